@@ -195,8 +195,10 @@ What the model gives the bench
 ------------------------------
 
 The model is a time-based edge model. The bench calls it at every rising edge of ``clk_tx`` with the
-8 bits of each lane (and of the forwarded-clock lane), and at every rising edge of ``clk_dp`` it asks
-for each lane's ``q0..q7`` at that lane's ``phase`` and ``trim``. The model also says when
+8 bits of each lane (and of the forwarded-clock lane), and for every rising edge of ``clk_dp`` it asks
+for each lane's ``q0..q7`` at the ``phase`` and ``trim`` that the lane holds after that edge. Each
+bit is taken with the code that was in force when its phase edge entered the phase select, as in
+the transistor lane. The model also says when
 ``clk_dp`` and ``clk_dw`` edges happen (the forwarded clock delayed by the route and the DLL, with a
 divider state that the bench chooses), and drives ``dll_lock`` a characterised time after
 ``dll_start`` falls, or never, or not at all when told that the DLL locked at two periods. Lane
@@ -237,6 +239,320 @@ framing step would leave words split by 4, 8 or 12 bits while a PRBS7 check stil
 In data mode the controller watches a synchronised ``dll_lock`` and a watchdog on a toggle from the
 datapath. On a loss it drops ``rx_valid`` and ``link_up``, sets the status and runs wake with the
 retained codes. A register write during training or wake is held until it ends.
+
+Edges in simulation
+-------------------
+
+``clk_tw`` rises in the same time step as ``clk_tx``, and ``clk_dw`` in the same time step as
+``clk_dp``, never ahead of them in the event order, because the gearboxes move data between each
+pair of clocks as one synchronous design. ``d2d_tx`` finds the word boundary itself, from a toggle
+on ``clk_tw`` that it samples on ``clk_tx``. ``tx_bits`` changes just after a ``clk_tx`` rising
+edge, and ``d2d_rx`` samples ``rx_bits`` on the ``clk_dp`` rising edge. The logic bench changes
+``rx_bits`` on the falling edge of ``clk_dp``.
+
+Transmit words
+--------------
+
+Each lane has its own PRBS7 register, which runs from reset and never stops, so it can never
+reach zero. Lane ``l`` starts from the state that the all-ones register of ``pirwave/prbs.py``
+reaches after ``8 l`` steps, which keeps neighbouring lanes from sending the same bits at the same
+time. Word bit 0 is the oldest bit of the sequence.
+
+A 13-bit word counter ``c`` also runs from reset on ``clk_tw``, and every lane sends the same
+framing word at the same time. The word with ``c mod 8 = 0`` is the marked word, all ones
+(``16'hFFFF``). Every other word is a counter word:
+
+======  ==============
+bits    content
+======  ==============
+0       0
+7..1    ``c[6:0]``
+8       0
+14..9   ``c[12:7]``
+15      0
+======  ==============
+
+The zeros at bits 0, 8 and 15 break every run of 16 ones except the marker itself, so the
+marker appears at exactly one bit slip in a stream of framing words. A whole-word error between
+lanes shows as a different counter, including an error of eight words.
+
+Receive datapath
+----------------
+
+On ``clk_dp`` each lane registers ``q0..q7``, rebuilds eight serial bits with the slot 0 bit of
+the previous capture (``pirwave/rxorder.py``) and shifts them into a 32-bit history. The order
+follows the phase code that stood three ``clk_dp`` edges earlier, when the bits were launched
+through the phase select, so a change of phase does not scramble the bits still in flight. On ``clk_dw``
+the lane takes the 16 bits at its slip (slip 0 is the oldest, slip 15 the newest), delays them by
+0 to 3 words and hands them to ``rx_data``. The marker is compared at all 16 slips of the same
+history in every word cycle.
+
+Sweep pipeline and latency
+--------------------------
+
+All 16 lanes take the same code during the sweep, with the slip held at 12 and the word delay at
+0. The code changes on a ``clk_dw`` rising edge every 9 word cycles. The checker loads its seed
+from the last seven bits of the first word after the change (the dropped word) and then checks
+eight words, 128 bits. A seed of all zeros fails the code.
+
+The credit latency is 4 word cycles (``CREDIT_LATENCY`` in ``rtl/d2d_pkg.sv``), counted from the
+edge that sets a code to the edge that loads its seed, and the sweep slip is 12 (``SWEEP_SLIP``).
+Both follow from the pipeline below. The phase select and trim switch just after the ``clk_dw``
+edge that sets a code, so only samples launched by later phase edges use the new code. Counted
+from the P0 edge that opens a sampling cycle, slot 0 is captured one period later and slots 1 to 3
+two periods later, so the word that the lane hands over at the first ``clk_dp`` edge after the
+change still holds old-code samples alone and the word of the second edge new-code samples alone.
+``d2d_rx`` registers each word at the ``clk_dp`` edge after the one that handed it over.
+
+==================================================================  ==================
+event                                                               ``clk_dp`` edge
+==================================================================  ==================
+code set, on an edge shared with ``clk_dw``                         0
+last old-code word registered by ``d2d_rx``                         2
+first new-code word registered                                      3
+first new-code bit enters the history (bit 1 of that edge's byte)   4
+word at slip 12 registered on ``clk_dw``                            6
+checker loads the seed from that word (word cycle 4)                8
+==================================================================  ==================
+
+Counted in serial bits from the start of the history byte shifted at edge 0, the first new-code
+bit is bit 33. Bit 32 comes from the last old-code word but is ordered by the new phase code, so
+it is lost when the phase changes. The dropped word covers bits 28 to 43, of which the seed is
+bits 37 to 43, and the checked words cover bits 44 to 171. The next code's first bit is bit 177
+and its lost bit is 176, so the checked bits hold only this code with 4 bits of margin on either
+side.
+
+Two effects can eat into the margin. The link model takes a new code for every phase edge from
+the ``clk_dp`` edge that set it on, and it places each sampling cycle whole periods before the
+edge that hands its bits over. The logic bench's P0 edges move by a few picoseconds with the
+crosstalk on the clock lane, so the cycle opened at the change can fall on either side of it. At
+a change of phase the model may then take one old-code sample with the new code and lose one of
+bits 173 to 175. In the transistor lane the phase select switches a divider and clock-to-q delay
+after that P0 edge, and if that takes more than one UI (625 ps), bit 33 is lost as well.
+
+We checked the margin on the logic bench by moving the credit in a copy of the RTL and running
+training from reset, the one-code window, the eye on a phase boundary and all four phase codes.
+Slips 8, 10, 11, 13, 14 and 15, and latency 5 with slip 0 (bits 48 to 175 checked), passed all
+four cases. Slip 7 failed all four phase codes (the lane with its one code at phase 3 missed
+it), and latency 5 with slip 1 failed all four cases, with one-code windows missed and codes off
+their centres. So the pass region runs from slip 8 to latency 5 with slip 0, 4 bits either side
+of slip 12.
+
+The sweep visits positions in order. For each position it checks the canonical code (trim below
+N) and then, where it exists, the code of the previous phase at the same position (trim + N at
+most 31), which gives 4N + 4 (32 - N) = 128 codes whatever N is. The sweep takes
+128 x 9 = 1152 word cycles plus the 4 of the latency.
+
+Window rule
+-----------
+
+A code passes with no bit error in its 128 checked bits, a non-zero seed, and 16 to 48 ones in each
+64-bit half. Position ``x = phase x N + trim``, taken modulo 4N, passes when any code at ``x``
+passes. N is held in register ``0x04`` and may be 16 to 32, so a position has at most two codes
+and every position from 0 to 4N - 1 has a code with a trim below N.
+
+Each lane keeps the widest run of passing positions, joining the run that ends at 4N - 1 with the
+run that starts at 0. Of two runs of equal width the first in position order wins. The centre is
+``start + (width - 1) / 2`` (rounded down, modulo 4N). The lane takes the canonical code of the
+centre if that code passed, otherwise the other code at that position. For example, with N = 24,
+a window from position 70 to 81 has its centre at 75 and gives phase 3, trim 3, or phase 2,
+trim 27 if phase 3, trim 3 failed.
+
+A lane with no passing position is flagged (no window), gets the reset code (phase 1, trim 16),
+and takes no further part in training.
+
+Word alignment and verify
+-------------------------
+
+In framing mode each good lane watches 16 word cycles. It must see the marker exactly twice, at
+one slip, eight words apart. Its arrival is the word cycle of the first sighting, modulo 8. The
+first good lane is the reference, and every lane's offset from it is taken in -4 to 3 words. Each
+lane gets its slip and a word delay of (latest offset - own offset). A lane that misses the marker
+is flagged (align failed). When the offsets of the good lanes spread over more than 3 words,
+training stops with status 7.
+
+The verify then locks a 13-bit counter to the first counter word of the first good lane, and for
+16 words compares every good lane with the framing word that the counter gives. A lane with any
+difference is flagged (verify failed) and its count of wrong words goes to its status register.
+Training continues while at least one lane is good.
+
+Data start and loss
+-------------------
+
+After the verify the controller steps the sideband to data. ``rx_valid`` rises with the first
+aligned word that differs from the expected framing word on any good lane, so the first valid
+word is the first data word. A data word that happens to equal the next framing word on every
+good lane would be dropped.
+
+``rx_valid`` is cleared through an asynchronous reset when ``dll_lock`` falls, so it drops before
+a word torn by a lost clock edge reaches ``rx_data``, even when ``clk_dw`` has stopped. The
+controller also drops ``link_up`` when its synchronised ``dll_lock`` falls or when the datapath's
+heartbeat (a toggle every 2 word cycles) has not changed for 16 local cycles. It then sets status
+10, goes to idle and runs wake with the kept codes, up to three more times if a wake fails.
+
+Clock domains and crossings
+---------------------------
+
+``clk_tx`` with ``clk_tw``, and ``clk_dp`` with ``clk_dw``, are synchronous pairs, each timed as
+one clock and its divide-by-2 with shared rising edges. ``clk_local`` is asynchronous to both
+pairs. Every domain takes ``rst_n`` through its own reset synchroniser (asserted at once, released
+on the second edge). The datapath's reset also follows the controller's ``run`` level, which is
+low in idle and until lock, and the reset of ``rx_valid`` also follows ``dll_lock``, so both clear
+with no datapath clock. The phase and trim registers follow ``rst_n`` alone, so they keep their
+codes through idle.
+
+=======================================  ==================  =========================================
+signal                                   from, to            crossing
+=======================================  ==================  =========================================
+``sideband``                             RX local, TX word   two-flop synchroniser, two equal samples
+``dll_lock``                             analog, local       two-flop synchroniser
+``run`` and ``dll_lock`` as resets        local, datapath     reset synchroniser
+``allow_data``                           local, datapath     two-flop synchroniser
+``request`` and ``acknowledge``          both ways           toggles through two-flop synchronisers
+command, N, lane mask, kept codes        local, datapath     held from request to acknowledge
+codes, slips, windows, verify results    datapath, local     held from acknowledge to next request
+heartbeat, ``rx_valid``                  datapath, local     two-flop synchroniser
+=======================================  ==================  =========================================
+
+Registers
+---------
+
+Registers are 32 bits wide. A read returns data on the cycle after ``reg_re``, and unused bits
+and addresses read 0. Writes go through a queue of four. While training or wake runs they wait in
+the queue and event 2 is set. A write to a full queue is lost and sets event 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - ``0x00``
+     - control
+     - R/W
+     - write: bit 0 train, bit 1 idle, bit 2 wake (idle wins, then train); read: bit 0 training,
+       bit 1 idle, bit 2 waking, bits 5..4 sideband mode
+     - training from reset
+   * - ``0x01``
+     - status
+     - R
+     - bits 3..0 status code, bit 4 ``link_up``, bit 5 ``busy``
+     - 1
+   * - ``0x02``
+     - events
+     - R/W1C
+     - sticky event bits (see below)
+     - 0
+   * - ``0x03``
+     - time-out
+     - R
+     - bits 3..0 the wait that last timed out, bits 31..16 local cycles from ``dll_start``
+       falling to the synchronised ``dll_lock``
+     - 0
+   * - ``0x04``
+     - N
+     - R/W
+     - bits 5..0 trim steps per UI, 16 to 32
+     - 24
+   * - ``0x05``
+     - lane-failed mask
+     - R
+     - bit ``l`` set when lane ``l`` failed training
+     - 0
+   * - ``0x06``
+     - sequence time
+     - R
+     - bits 15..0 local cycles of the last training or wake, from its start to ``link_up``
+     - 0
+   * - ``0x10 + l``
+     - code
+     - R/W
+     - bits 7..0 phase (0 to 3), bits 15..8 trim (0 to 31)
+     - phase 1, trim 16
+   * - ``0x20 + l``
+     - slip and delay
+     - R/W
+     - bits 7..0 bit slip (0 to 15), bits 15..8 word delay (0 to 3)
+     - 0, 0
+   * - ``0x30 + l``
+     - lane status
+     - R
+     - bit 0 no window, bit 1 align failed, bit 2 verify failed, bit 3 failed, bits 15..8 window
+       width in positions, bits 23..16 wrong words in the verify
+     - 0
+
+Codes, slips and delays are kept through idle, and wake applies them. A write to a code or to a
+slip and delay in data mode is applied at once. A value out of range, any bit set above the
+fields, or N outside 16 to 32 leaves the register as it was and sets event 3. A write to an
+address that is not writable sets event 5.
+
+Status codes, events and time-outs
+----------------------------------
+
+=====  ================================================================
+code   meaning
+=====  ================================================================
+1      training or wake running
+2      link up, every lane good
+3      link up, some lanes failed (lane-failed mask)
+4      ``dll_lock`` did not come within 1000 local cycles
+5      a datapath command or the first data word timed out (no datapath clock)
+6      no lane has a passing window
+7      word alignment failed (no lane aligned, or offsets spread over 3 words)
+8      verify failed on every lane, or found no counter word
+9      idle by request
+10     link lost in data mode, wake with the kept codes running
+=====  ================================================================
+
+=====  ================================================================
+event  set when
+=====  ================================================================
+0      ``dll_lock`` fell in data mode
+1      the datapath heartbeat stopped in data mode
+2      a write was held while training or wake ran
+3      a written value was out of range
+4      a write was lost to a full queue
+5      a write went to an address that is not writable
+6      a wait timed out (register ``0x03`` says which)
+=====  ================================================================
+
+=====  ==================  ===============
+step   wait                limit (local cycles)
+=====  ==================  ===============
+1      ``dll_lock``        1000
+2      apply codes         64
+3      sweep               1400
+4      word alignment      96
+5      verify              96
+6      first data word     64
+=====  ==================  ===============
+
+Time budget
+-----------
+
+The controller's own waits are fixed: 8 local cycles in idle before every training or wake (this
+also gives the fresh lock), 16 with the sideband at PRBS before ``dll_start`` falls, 8 after lock
+for the datapath's reset to release, and 16 with the sideband at framing before the alignment.
+Each command costs about 3 cycles for the request synchroniser and 3 for the acknowledge.
+
+=============================================  ===========  ============  ==========  ===========
+part, in cycles of 10 ns                       plan, reset  logic, reset  plan, wake  logic, wake
+=============================================  ===========  ============  ==========  ===========
+idle, clock start, DLL lock, datapath release  110          50            110         50
+sweep with its latency and hand-over           1152         1163          -           -
+apply the kept codes                           -            -             -           6
+framing, alignment, verify, first data word    110          75            70          76
+total, against 2000 and 200                    1372         1288          180         132
+=============================================  ===========  ============  ==========  ===========
+
+The logic's figures come from one cocotb run of both tops on the link model with the typed-in tt
+tables (``tests/cases/model_tables_tt.json``, DLL lock 100 ns), counted in local cycles from the
+release of ``rst_n`` or from the wake write to ``link_up``. The logic bench measures the times
+again in its own cases on the characterised tt tables (12.90 us from the training request and
+1.32 us for wake, ``signoff sim signoff/pirwave.toml logic --corner tt``). The
+wake spends more than the plan's 70 cycles after lock, which the shorter lock wait covers.
 
 Cases for the logic bench
 -------------------------
