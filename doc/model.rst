@@ -1,0 +1,292 @@
+Link model
+==========
+
+The link model (``pirwave/model.py``) follows every bit of a lane as one edge in time. It knows when
+each edge reaches the sense amplifier input, when each sense amplifier samples, and whether the
+decision reaches the retiming latch in time. Where the timing is met it returns the bit that was
+sent, and elsewhere a seeded random bit. The logic bench runs ``d2d_tx`` and ``d2d_rx`` on it bit by
+bit, and the model and lane benches compare its eye with the transistor lane's. Its numbers come
+from short ngspice decks that ``pirwave/characterise.py`` runs at the same corner.
+
+Times are in picoseconds on the bench's own time axis, and a lane's bits go b0 first.
+
+Edges
+-----
+
+Bit ``k`` (0 to 7) of the word latched at the ``clk_tx`` rising edge at time ``t`` starts at the SA
+input at
+
+    A = t + L[k mod 4] + 2500 floor(k / 4) + R + s ΔRF / 2 + I[r] + X
+
+where ``L`` is the TX launch of the bit position (``tx_launch_ps``), ``R`` the route from the TX
+output through the bumps and four segment-plus-pair stages (``route_ps``), ``s`` is +1 when T rises
+and -1 when it falls, ``ΔRF`` the rising minus the falling arrival (``rise_fall_ps``), ``I[r]`` the
+ISI term after a run of ``r`` equal bits (``isi_ps``, the eighth entry for eight or more), and ``X``
+the crosstalk push. When a bit equals the one before it there is no edge, and the line keeps its
+level.
+
+The aggressor is PRBS9 on the same UI grid. When it switches at the same boundary, the victim's edge
+moves by ``xtalk_same_ps`` if the aggressor's true line goes the same way as the victim's, and by
+``xtalk_opposite_ps`` if it goes the other way, scaled by ``1 - |d| / xtalk_width_ps`` for an
+aggressor whose edges sit ``d`` = ``xtalk_offset_ps`` off the victim's. The slice's neighbours
+launch from the same TX lane, so the tables hold ``d = 0``.
+
+Sampling, retime and capture
+----------------------------
+
+With phase code ``phase``, sense amplifier ``k`` serves slot ``s = (k + phase) mod 4`` (the rule of
+``pirwave/rxorder.py``). In the sampling cycle opened by the P0 edge at ``B`` its clock rises at
+
+    x = B + Φ[s] + D[trim] + O[k]
+
+with ``Φ`` the locked DLL phases after P0 (``dll_phase_ps``), ``D`` the delay from a DLL phase
+through the spine buffer, ``rx_phsel``, ``rx_trim`` and the clock buffer (``trim_ps``), and ``O`` the
+sense amplifier's own trim offset (``trim_offset_ps``). Random jitter adds a seeded normal term of
+the stated sigma to ``x``.
+
+A decision is right when
+
+1. no edge lies strictly between ``x - t_su - a`` and ``x + t_h + a``, with ``t_su`` and ``t_h`` the
+   SA's setup and hold (``sa_setup_ps``, ``sa_hold_ps``) and ``a`` the supply allowance (the stated
+   supply noise in mV times ``trim_supply_ps_per_mv``), and
+2. the decision meets the retiming latch. The latch closes on the undelayed phase ``n = 3`` UI after
+   the slot's own, at ``E = B + Φ[(s + n) mod 4] + 2500 floor((s + n) / 4) + D_rt`` with ``D_rt`` the
+   retime clock path (``retime_clock_ps``). The decision must come ``t_rs`` (``retime_setup_ps``)
+   before ``E``, ``x + a + t_cq + t_rs <= E``, and the next one must come after it,
+   ``x - a + 2500 + t_cq >= E``, with ``t_cq`` the SA's clock-to-q (``sa_clk_to_q_ps``).
+
+If ``rxorder`` ever chooses the retime edge by the trim's top bit, the model takes ``n`` from its
+``retime_ui(trim)``. A bit retimed on P0 or P1 is latched again on the next P2, and every bit is
+captured on the first P0 edge after that. Counted from the P0 edge that opens its sampling cycle,
+slot 0 is captured one period (2500 ps) later and slots 1 to 3 two periods later. ``receive`` at the
+``clk_dp`` rising edge ``t`` (a P0 edge) returns the group captured at ``t - 5000`` as q0..q3 and the
+group captured at ``t - 2500`` as q4..q7, each in SA order, as ``levels/rx_lane.sp`` does.
+``rxorder.serial()`` of successive words gives back the stream sent.
+
+By default every bit of a word is taken with the code given in that ``receive`` call, which is
+what the logic bench's credit latency is set for. With ``code_in_force=True`` a code is taken as in
+force from the first call that gave it (and the first code since the start), and each bit takes the
+code that was in force when its phase edge entered the phase select (``B + Φ[s]``), because a sample
+launched earlier went through the old phase select and trim. The first word after a change is then
+all old code and the fourth all new. This is closer to the transistors, and it moves the first
+new-code bit about two ``clk_dp`` edges later than the default does. On the tt tables the logic
+bench failed 6 of its 17 cases with it, because the sweep then credits counts to neighbouring codes,
+so the sweep's credit latency must be set again before the bench can take it.
+
+The capture and the P2 latch have more than 350 ps of setup at tt ("Receive lane", results), so the
+model does not check them.
+
+Forwarded clock and DLL
+-----------------------
+
+The clock lane is a lane like the others carrying ``8'b0011_0011``. Each of its rising edges at the
+SA input gives a P0 edge ``dll_p0_ps`` later (``rx_clkbuf``, the reference buffer, the DLL's first
+stage and its spine driver). P0 runs whenever the forwarded clock runs, locked or not, and stops with
+it, so the bench's ``clk_dp`` and ``clk_dw`` stop too.
+
+``dll_start`` is high until the bench lowers it. ``lock`` rises ``dll_lock_ns`` after ``start``
+falls, or after the first forwarded-clock edge if the clock starts later. A gap of more than 1.5
+periods in the forwarded clock after ``start`` fell loses the lock for good, because a missed edge
+leaves DN set and runs vctl to a rail; only a new ``start`` pulse brings it back. ``start`` high
+clears ``lock`` at once. The sense amplifiers' phases are right only while the DLL is locked, so a
+lane given its ``ClockModel`` returns random bits otherwise. The fault ``never_lock`` keeps ``lock``
+low for ever, and ``two_periods`` keeps it low while the phases are wrong, because the lock cell
+asserts only when the phases span one period. Tables from a DLL that never locked
+(``dll_lock_ns`` null) behave as ``never_lock``.
+
+Eye
+---
+
+``eye_width_ps`` sends 254 bits of PRBS7 with PRBS9 on the aggressor and takes every edge's arrival
+``A`` at the SA input. Each edge spends ``edge_band_ps`` inside +-50 mV, centred on ``A``. The eye is
+the largest gap between those bands folded onto one UI, as ``pirwave/lane_measure.py`` measures the
+transistor eye. Random jitter takes 7.03 sigma (an error rate of 1e-12) from each side, and the
+supply allowance its shift from each side. Both are stated inputs and both are zero for the eye
+compared with the transistors, because ngspice's devices are silent in transient.
+
+For example, a lane with evenly spaced launches, no ISI, no crosstalk and no band has an eye of
+625 ps minus ``|rise_fall_ps|``.
+
+Tables
+------
+
+The tables are a JSON file with the keys below, ``corner``, and ``generated_by`` naming the command
+that wrote it. ``load_tables`` refuses a missing key, a value that is not a finite number, a trim
+that does not rise with its code, phases out of order and setup and hold that add up to less than
+zero. ``characterise`` adds ``cpu_s`` (ngspice CPU seconds in all) and ``cpu_s_parts`` (by deck).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+     - From
+     - tt
+   * - ``stage_vctl_v``
+     - vctl for 625 ps a stage
+     - ``benches/stage_char.py``, chain of four ``dll_stage``
+     - 0.650 V
+   * - ``trim_ps`` (32)
+     - DLL phase to SA clock, by trim code
+     - trim deck: 32 paths of spine buffer, ``rx_phsel``, ``rx_trim`` and clock buffer, vbias from
+       ``dll_bias`` at the stage vctl, second clock edge
+     - 866 to 1597 ps
+   * - ``trim_steps_per_ui``
+     - N, whole trim steps in a UI from the mean step
+     - trim deck
+     - 27
+   * - ``trim_supply_ps_per_mv``
+     - clock-path delay change per mV of supply
+     - trim deck, a code-16 path on a supply 1 % high
+     - 0.89 ps/mV
+   * - ``retime_clock_ps``
+     - DLL phase to the retiming latch's closing edge
+     - trim deck, a retime path with its two inverters and both latches
+     - 392 ps
+   * - ``trim_offset_ps`` (4)
+     - each SA's own trim offset
+     - stated input; zero until the mismatch run of the four clock paths exists
+     - 0
+   * - ``dll_lock_ns``
+     - ``start`` falling to ``lock`` rising
+     - DLL deck: ``levels/dll.sp`` from ``rx_clkbuf`` with 16 lanes of spine load
+     - 102.0 ns
+   * - ``dll_phase_ps`` (4)
+     - locked P0 to P3 after P0
+     - DLL deck, mean of four periods after lock
+     - 0, 618, 1236, 1854 ps
+   * - ``dll_p0_ps``
+     - forwarded clock at the RX bump (T - C crossing) to P0
+     - DLL deck
+     - 972 ps
+   * - ``tx_launch_ps`` (4)
+     - ``clk_tx`` edge to the TX output crossing, by bit position
+     - route deck: ``tx_lane`` with the bench phases, seven words of PRBS7
+     - 2909, 3539, 4160, 4787 ps
+   * - ``route_ps``
+     - TX output to SA input crossing, mean
+     - route deck: bumps, ``levels/route.sp``, bumps, SA input loads
+     - 318.0 ps
+   * - ``rise_fall_ps``
+     - rising minus falling arrival
+     - route deck, edges after equal runs
+     - -1.3 ps
+   * - ``isi_ps`` (8)
+     - arrival shift after a run of 1 to 8 equal bits
+     - route deck, aggressor held
+     - -1.4, 0.9, 1.0, -0.2, 0.5, 0.5, 0.5, 0.5 ps
+   * - ``xtalk_same_ps``, ``xtalk_opposite_ps``
+     - push from an aligned aggressor switching the same or the other way
+     - route deck, aggressor PRBS9 from its own ``tx_lane`` in the second half
+     - 29.5, -23.1 ps
+   * - ``xtalk_width_ps``, ``xtalk_offset_ps``
+     - offset at which the push is gone; offset of the slice's aggressor
+     - stated: two edge times; 0
+     - 200, 0
+   * - ``edge_band_ps``
+     - time an edge spends inside +-50 mV at the SA input
+     - route deck
+     - 2.3 ps
+   * - ``sa_setup_ps``, ``sa_hold_ps``
+     - data edge before and after the SA clock that the decision can't vouch for
+     - SA deck: 21 ``rx_sa`` with data edges stepped by 8 ps around their clocks, both directions,
+       worst of each side
+     - -31.4, 47.4 ps
+   * - ``sa_clk_to_q_ps``
+     - SA clock to decision
+     - SA deck, both directions, worst
+     - 166 ps
+   * - ``retime_setup_ps``
+     - data to output of the retiming master latch while it is open
+     - SA deck, a ``dlatch`` on one SA's output
+     - 116 ps
+
+Setup and hold follow the usual signs: a negative setup means the decision still takes a data edge
+that comes after the clock edge. The SA deck drives full-swing data through kit inverters into a
+bump, as the last repeater does, so its window is narrower than the small-signal aperture of the
+receive lane figures.
+
+Characterisation
+----------------
+
+``python3 -m pirwave.characterise --corner tt --out FILE`` runs the five decks by hand at one corner
+(``--jobs 2`` runs two at once) and prints each figure; under signoff the lane bench calls
+``characterise(folder)``, which takes the header and netlist that signoff gives. The committed
+``tests/cases/model_tables_tt.json`` is the output of that command at tt.
+
+The DLL deck runs in segments of 100 ns from the release of ``start``. The lock cell asserts within
+16 periods once the phases span one period, so when vctl has not moved by 2 mV over a whole segment
+and ``lock`` is low, the loop will never lock and the run stops there. A lock later than 1 us
+also counts as none.
+
+Results
+-------
+
+Each column below is one run of ``python3 -m pirwave.characterise --corner C`` on the schematic
+blocks, and the transistor eye is the lane bench's figure on the schematic lane. The model
+eye uses no jitter and no supply noise. CPU time is ngspice's own, on a machine shared with other
+simulations (load average near 11 on 8 cores), which makes it up to half as long again as on a
+quiet machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - model eye at the SA input
+     - 562 ps
+     - 529 ps
+     - 587 ps
+   * - transistor eye at the SA input (lane bench)
+     - 580 ps
+     - 554 ps
+     - 595 ps
+   * - model against transistors
+     - 3.1 %
+     - 4.5 %
+     - 1.4 %
+   * - DLL lock after ``start`` falls
+     - 102.0 ns
+     - 80.1 ns
+     - 89.0 ns
+   * - trim steps per UI (N)
+     - 27
+     - 23
+     - 27
+   * - crosstalk push, same way and other way
+     - +29.5, -23.1 ps
+     - +44.4, -36.4 ps
+     - +17.8, -14.9 ps
+   * - CPU time: DLL, stage, trim, route, SA
+     - 99, 20, 90, 99, 19 s
+     - 129, 60, 112, 130, 53 s
+     - 202, 52, 123, 162, 18 s
+   * - CPU time in all, against 500 s at tt
+     - 327 s
+     - 484 s
+     - 558 s
+
+The same decks alone on a quieter machine took 86 s (DLL), 19 s (stage), 105 s (trim) and 27 s
+(SA) at tt, and an earlier slow run with a lighter route deck 292 s in all, so the load of the shared machine accounts for a
+good part of these figures.
+
+At slow the model finds two things that the transistor lane's short run does not show. The locked
+phases sit 0, 573, 1147 and 1721 ps after P0, so one trim code serves four sampling points up to
+154 ps off their ideal places, and only 18 of the 32 trims of each phase pass (21 at tt and 29
+at fast). And slot 0, retimed on P3 only 1721 ps after P0, misses the retiming latch for trims 29
+to 31 by 17 to 73 ps. This is the case in which the retime edge would be chosen by the trim's top
+bit.
+
+Fault
+-----
+
+``tests/faults/circuit_model_pump_swapped.patch`` swaps the ``up`` and ``dn`` pins of ``dll_cp``.
+With it the DLL deck stops 200 ns after the release of ``start`` with no lock and vctl held near the
+top of its range (1.155 V at tt, 1.040 V at slow, 1.220 V at fast), so the tables carry
+``dll_lock_ns`` as null and the model's DLL never locks. These are runs of the DLL deck alone, in a
+patched copy, at each corner. On the fast tables with that DLL, the logic bench's training case
+(``tb/runner.py``) saw no ``link_up`` within 40 us of reset, where the same tables with the DLL that
+locks gave ``train_us`` 12.9 and ``wake_us`` 1.31. The whole model bench has not been run with the
+fault.

@@ -1,0 +1,762 @@
+"""Block characterisation for the link model: one short ngspice deck per table, at one corner."""
+
+import argparse
+import importlib.util
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from pirwave import model, spice
+from pirwave.prbs import prbs7, prbs9
+from pirwave.rxtiming import delays
+from pirwave.waves import crossings, read_wrdata
+
+ROOT = spice.ROOT
+UI = 625e-12
+PERIOD = 4 * UI
+WORD = 8 * UI
+EDGE = 40e-12
+CLOCK_TO_Q = 100e-12
+THRESHOLD = 0.05
+TRIMS = 32
+LANES = 16
+
+# route pattern: the lane bench's PRBS7 start, seven words, the aggressor quiet for the first half
+ROUTE_SEED = 0x33
+ROUTE_WORDS = 7
+ROUTE_SKIP_BITS = 8
+AGGRESSOR_FROM_BIT = 32
+AGGRESSOR_SEED = 0x1FF
+# crosstalk falls to nothing once the aggressor's edge is this far off the victim's (two edge times)
+XTALK_WIDTH_PS = 200.0
+
+# DLL: release after the clock has run a while; no lock within LOCK_LIMIT counts as none
+DLL_FIRST_EDGE = 1e-9
+DLL_RELEASE = 10e-9
+DLL_SETTLE = 12.5e-9
+DLL_SEGMENT = 100e-9
+STUCK_VOLTS = 2e-3
+LOCK_LIMIT = 1e-6
+
+# SA: data edges placed around the second and third clock edges
+SA_CLOCK = (1e-9, 3.5e-9, 6e-9)
+# source offsets: the SA decides about 115 ps after the source edge at tt, with room for the corners
+SA_OFFSETS_PS = [-200, -60, 0, 30] + list(range(60, 180, 8)) + [240, 320]
+
+# trim: the delays are read on the second clock edge
+TRIM_EDGE = 0.5e-9
+TRIM_STOP = 6e-9
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# measurements
+
+def steps_per_ui(trim_ps, ui_ps=model.UI_PS):
+    """Whole trim steps in one UI, from the mean step over the 32 codes."""
+    trim = np.asarray(trim_ps, dtype=float)
+    if trim.shape != (TRIMS,) or not np.all(np.isfinite(trim)):
+        raise CharacteriseError("need 32 finite trim delays")
+    step = (trim[-1] - trim[0]) / (TRIMS - 1)
+    if step <= 0:
+        raise CharacteriseError("the trim delay does not rise with the code")
+    return int(round(ui_ps / step))
+
+
+def path_delays(source, arrivals, after):
+    """Delay from the first SOURCE edge after AFTER to the next edge of each arrival list, in seconds."""
+    source = np.asarray(source, dtype=float)
+    later = source[source > after]
+    if later.size == 0:
+        raise CharacteriseError("no source edge after the settling time")
+    start = later[0]
+    found = []
+    for k, edges in enumerate(arrivals):
+        edges = np.asarray(edges, dtype=float)
+        next_edges = edges[edges > start]
+        if next_edges.size == 0:
+            raise CharacteriseError(f"path {k} lost its clock edge")
+        found.append(next_edges[0] - start)
+    return np.array(found)
+
+
+def lock_time(time, lock, release, level):
+    """Time from RELEASE to the first rise of LOCK past LEVEL after it, or None if it never rises."""
+    rises = crossings(time, lock, level, +1)
+    rises = rises[rises > release]
+    return float(rises[0] - release) if rises.size else None
+
+
+def stuck(time, vctl, segment=DLL_SEGMENT, volts=STUCK_VOLTS):
+    """True when vctl ends a whole SEGMENT where it began it, within VOLTS."""
+    time = np.asarray(time, dtype=float)
+    if time[-1] - time[0] < segment:
+        return False
+    return bool(abs(vctl[-1] - np.interp(time[-1] - segment, time, vctl)) < volts)
+
+
+def phase_offsets(edges):
+    """Mean time of P1..P3 after P0 (P0 first, so 0) from the rising edges of the four phases."""
+    if len(edges) != 4:
+        raise CharacteriseError("need edges of four phases")
+    p0 = np.asarray(edges[0], dtype=float)
+    if p0.size < 2:
+        raise CharacteriseError("too few P0 edges")
+    out = [0.0]
+    for k in range(1, 4):
+        pk = np.asarray(edges[k], dtype=float)
+        gaps = []
+        for e in p0[:-1]:
+            after = pk[pk > e]
+            if after.size:
+                gaps.append(after[0] - e)
+        if not gaps:
+            raise CharacteriseError(f"no P{k} edge after P0")
+        out.append(float(np.mean(gaps)))
+    if any(b <= a for a, b in zip(out, out[1:])):
+        raise CharacteriseError("the locked phases are out of order: " + ", ".join(f"{x * 1e12:.0f}" for x in out))
+    return out
+
+
+def latest_before(references, edges, least=0.0):
+    """Mean delay from the latest REFERENCE edge at least LEAST before each of EDGES."""
+    references = np.sort(np.asarray(references, dtype=float))
+    found = []
+    for e in edges:
+        before = references[references <= e - least]
+        if before.size:
+            found.append(e - before[-1])
+    if not found:
+        raise CharacteriseError("no reference edge before the measured edges")
+    return float(np.mean(found))
+
+
+def sa_window(offsets, took_new):
+    """(setup, hold) of a sampler from data edges at OFFSETS (data edge minus clock edge).
+
+    TOOK_NEW says, per offset, whether the decision took the new bit. Setup is minus the latest
+    offset below which every decision took the new bit, hold the earliest offset above which every
+    one kept the old bit, so setup + hold is the uncertain span.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    took_new = np.asarray(took_new, dtype=bool)
+    if offsets.shape != took_new.shape or offsets.size < 2:
+        raise CharacteriseError("offsets and decisions must be equal vectors")
+    order = np.argsort(offsets)
+    offsets, took_new = offsets[order], took_new[order]
+    if not took_new[0] or took_new[-1]:
+        raise CharacteriseError("the data edges do not bracket the sampling point")
+    first_old = int(np.argmin(took_new))
+    last_new = int(np.nonzero(took_new)[0][-1])
+    return float(-offsets[first_old - 1]), float(offsets[last_new + 1])
+
+
+def worst_window(*windows):
+    """The widest (setup, hold) of several, each side on its own."""
+    if not windows:
+        raise CharacteriseError("no windows")
+    return max(w[0] for w in windows), max(w[1] for w in windows)
+
+
+def bit_index(times, origin, ui=UI):
+    """Bit numbers of edge TIMES, from their whole UIs after ORIGIN plus the common launch delay."""
+    times = np.asarray(times, dtype=float)
+    angle = np.angle(np.mean(np.exp(2j * np.pi * (times - origin) / ui)))
+    delay = float(np.mod(angle * ui / (2 * np.pi), ui))
+    return np.round((times - origin - delay) / ui).astype(int)
+
+
+def route_fit(records):
+    """Launch, route, rise/fall, ISI and crosstalk figures from edge records.
+
+    Each record is a dict: bit (position 0..7 in its word), launch (TX output crossing minus the
+    clk_tx edge, ps), arrival (SA input crossing minus the clk_tx edge, ps), rising, run (bits of
+    the previous level), aggressor (+1 same way, -1 the other way, 0 quiet or None while the
+    aggressor is held).
+    """
+    if not records:
+        raise CharacteriseError("no edges to fit")
+    period = PERIOD * 1e12
+    launch = []
+    for k in range(4):
+        values = [r["launch"] - period * (r["bit"] // 4) for r in records if r["bit"] % 4 == k]
+        if not values:
+            raise CharacteriseError(f"no edge launched at bit position {k}")
+        launch.append(float(np.mean(values)))
+
+    quiet = [r for r in records if r["aggressor"] is None]
+    if not any(r["rising"] for r in quiet) or all(r["rising"] for r in quiet):
+        raise CharacteriseError("the quiet part needs rising and falling edges")
+    residual = {id(r): r["arrival"] - launch[r["bit"] % 4] - period * (r["bit"] // 4) for r in records}
+    route = float(np.mean([residual[id(r)] for r in quiet]))
+
+    # rise/fall from edges after equal runs, so the ISI does not leak into it
+    pairs = []
+    for run in range(1, 9):
+        up = [residual[id(r)] for r in quiet if r["rising"] and min(r["run"], 8) == run]
+        down = [residual[id(r)] for r in quiet if not r["rising"] and min(r["run"], 8) == run]
+        if up and down:
+            pairs.append((np.mean(up) - np.mean(down), len(up) + len(down)))
+    if not pairs:
+        raise CharacteriseError("no run length with both a rising and a falling edge")
+    rise_fall = float(sum(d * n for d, n in pairs) / sum(n for _, n in pairs))
+
+    def clean(r):
+        return residual[id(r)] - route - (rise_fall / 2 if r["rising"] else -rise_fall / 2)
+
+    isi = [None] * 8
+    for run in range(1, 9):
+        values = [clean(r) for r in quiet if min(r["run"], 8) == run]
+        if values:
+            isi[run - 1] = float(np.mean(values))
+    known = [k for k, v in enumerate(isi) if v is not None]
+    if not known:
+        raise CharacteriseError("no run length seen")
+    # an unseen run length takes the nearest shorter one, or the shortest seen
+    for k in range(8):
+        if isi[k] is None:
+            shorter = [j for j in known if j < k]
+            isi[k] = isi[shorter[-1]] if shorter else isi[known[0]]
+
+    driven = [r for r in records if r["aggressor"] is not None]
+    same = [clean(r) - isi[min(r["run"], 8) - 1] for r in driven if r["aggressor"] == 1]
+    other = [clean(r) - isi[min(r["run"], 8) - 1] for r in driven if r["aggressor"] == -1]
+    if not same or not other:
+        raise CharacteriseError("the aggressor did not switch both ways against the victim's edges")
+    return {"tx_launch_ps": launch, "route_ps": route, "rise_fall_ps": rise_fall, "isi_ps": isi,
+            "xtalk_same_ps": float(np.mean(same)), "xtalk_opposite_ps": float(np.mean(other))}
+
+
+def band_time(time, diff, threshold, start, stop):
+    """Mean time an edge of DIFF spends inside +-THRESHOLD, over START..STOP."""
+    from pirwave.lane_measure import band_intervals
+
+    keep = (time >= start) & (time <= stop)
+    intervals = band_intervals(time[keep], diff[keep], threshold)
+    if intervals.shape[0] == 0:
+        raise CharacteriseError("no edge crosses the band")
+    widths = intervals[:, 1] - intervals[:, 0]
+    if np.any(widths >= UI):
+        raise CharacteriseError("the signal stays inside the band for a UI")
+    return float(np.mean(widths))
+
+
+# sources
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def bit_points(bits, slot, start, high, edge=EDGE):
+    points = [(0.0, high * bits[0])]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            at = start + n * slot
+            points += [(at - edge / 2, high * bits[n - 1]), (at + edge / 2, high * bits[n])]
+    return points
+
+
+def clock_points(high, first, stop, invert=False):
+    low, top = (high, 0.0) if invert else (0.0, high)
+    points = [(0.0, low)]
+    t = first
+    while t < stop:
+        points += [(t, low), (t + EDGE, top), (t + PERIOD / 2, top), (t + PERIOD / 2 + EDGE, low)]
+        t += PERIOD
+    return points
+
+
+# trim delays
+
+def trim_deck(vctl, volts):
+    lines = ["Vdd vdd 0 {vdd}", "Vsup vsup 0 {1.01*vdd}", f"Vctl vctl 0 {vctl:.5g}",
+             "Xbias vctl vbias vdd 0 dll_bias", "Xwv vbias 0 cparasitic c=100f",
+             f"Vsrc srcs 0 PULSE(0 {volts} {TRIM_EDGE:.4g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.5g} {PERIOD:.5g})",
+             "Rsrc srcs srcr 100", "Xsrc p srcr vdd 0 sg13g2_buf_8"]
+
+    def path(name, code, supply):
+        bits = " ".join(supply if code >> i & 1 else "0" for i in range(5))
+        # pb carries the spine buffer's wire and the seven other phase-select inputs of rx_lane
+        return [f"Xpb{name} pb{name} p {supply} 0 sg13g2_buf_4", f"Xwp{name} pb{name} 0 cparasitic c=40f",
+                *spine_loads(name, supply),
+                f"Xps{name} pb{name} 0 0 0 {supply} 0 0 0 cs{name} {supply} 0 rx_phsel",
+                f"Xwcs{name} cs{name} 0 cparasitic c=3f",
+                f"Xtr{name} cs{name} ct{name} {bits} vbias {supply} 0 rx_trim",
+                f"Xcb{name} ck{name} ct{name} {supply} 0 sg13g2_buf_4",
+                # the SA clock input is its gate load in the wire, as in the deskew bench
+                f"Xwck{name} ck{name} 0 cparasitic c=19f"]
+
+    def spine_loads(name, supply):
+        # rx_lane hangs an inv_4 (the P2 flop's clock or its dummy) and an inv_2 (the divider or its
+        # dummy) on every spine
+        return [f"Xsq{name} sq{name} pb{name} {supply} 0 sg13g2_inv_4", f"Xwq{name} sq{name} 0 cparasitic c=6f",
+                f"Xsd{name} sd{name} pb{name} {supply} 0 sg13g2_inv_2", f"Xwd{name} sd{name} 0 cparasitic c=1f"]
+
+    for code in range(TRIMS):
+        lines += path(str(code), code, "vdd")
+    lines += path("s", 16, "vsup")
+
+    # retime clock: phase select, two inverters and the flop's two latches, as in rx_lane
+    lines += ["Xpbr pbr p vdd 0 sg13g2_buf_4", "Xwpr pbr 0 cparasitic c=40f", *spine_loads("r", "vdd"),
+              "Xpr pbr 0 0 0 vdd 0 0 0 cr vdd 0 rx_phsel",
+              "Xri crn cr vdd 0 sg13g2_inv_2", "Xrt crt crn vdd 0 sg13g2_inv_2",
+              "Xrm 0 crn crt rm vdd 0 dlatch", "Xrs rm crt crn rr vdd 0 dlatch",
+              "Xwcr crn 0 cparasitic c=2f", "Xwct crt 0 cparasitic c=2f"]
+    probes = ["v(p)"] + [f"v(ck{c})" for c in range(TRIMS)] + ["v(cks)", "v(crn)"]
+    # stop once the slowest code has passed the measured edge (after its first pulse has ended),
+    # rather than at a fixed time
+    measured = TRIM_EDGE + PERIOD
+    lines += [".option trtol=1", ".control",
+              f"stop when time > {measured:.6g}",
+              f"tran 20p {TRIM_STOP:.6g}",
+              "delete all",
+              f"stop when v(ck{TRIMS - 1}) < {volts * 0.1:.4g}",
+              "resume",
+              "delete all",
+              f"stop when v(ck{TRIMS - 1}) > {volts * 0.9:.4g}",
+              "resume",
+              "let n = length(time) - 1",
+              "let tend = time[n] + 100p",
+              "delete all",
+              "stop when time > $&tend",
+              "resume",
+              f"wrdata trim.dat {' '.join(probes)}", "rusage", ".endc"]
+    return "\n".join(lines), probes
+
+
+def trim_tables(folder, vctl):
+    volts = spice.vdd()
+    body, probes = trim_deck(vctl, volts)
+    text = spice.run("model characterisation: 32 trim codes, supply step and retime clock", body, folder, "trim")
+    names = ["p"] + [f"ck{c}" for c in range(TRIMS)] + ["cks", "crn"]
+    waves = read_wrdata(Path(folder) / "trim.dat", names)
+    t = waves["time"]
+    half = volts / 2
+    source = crossings(t, waves["p"], half, +1)
+    arrivals = [crossings(t, waves[f"ck{c}"], half, +1) for c in range(TRIMS)]
+    after = TRIM_EDGE + PERIOD / 2
+    trim = path_delays(source, arrivals, after) * 1e12
+    supply = path_delays(source, [crossings(t, waves["cks"], 1.01 * half, +1)], after)[0] * 1e12
+    retime = path_delays(source, [crossings(t, waves["crn"], half, -1)], after)[0] * 1e12
+    sensitivity = (trim[16] - supply) / (0.01 * volts * 1e3)
+    return {"trim_ps": [float(x) for x in trim], "trim_steps_per_ui": steps_per_ui(trim),
+            "trim_supply_ps_per_mv": max(0.0, float(sensitivity)), "retime_clock_ps": float(retime)}, \
+        spice.cpu_seconds(text)
+
+
+# DLL lock and phases
+
+def dll_deck(volts, stop):
+    half = volts / 2
+    start_points = [(0.0, volts), (DLL_RELEASE, volts), (DLL_RELEASE + EDGE, 0.0)]
+    lines = [f".include {ROOT / 'levels' / 'dll.sp'}", "Vdd vdd 0 {vdd}", "Vspine vspine 0 {vdd}",
+             f"Vt st 0 {pwl(clock_points(volts, DLL_FIRST_EDGE, stop))}",
+             f"Vc sc 0 {pwl(clock_points(volts, DLL_FIRST_EDGE, stop, invert=True))}",
+             "Rt st bt 100", "Rc sc bc 100",
+             "Xbt1 ct bt vdd 0 sg13g2_buf_2", "Xbc1 cc bc vdd 0 sg13g2_buf_2",
+             "Xbt2 ckt ct vdd 0 sg13g2_buf_8", "Xbc2 ckc cc vdd 0 sg13g2_buf_8",
+             "Xpt ckt vdd 0 bump_esd", "Xpc ckc vdd 0 bump_esd",
+             "Xcb ckt ckc ref vdd 0 rx_clkbuf",
+             f"Vs ss 0 {pwl(start_points)}", "Rs ss bs 100", "Xsb start bs vdd 0 sg13g2_buf_2",
+             "Xdll ref start p0 p1 p2 p3 vctl vbias lock vdd 0 dll",
+             "Xwl lock 0 cparasitic c=5f"]
+    # every phase meets the 16 lanes' spine buffers. vbias meets the starver gates of 64 trims (two
+    # 3.2 x 0.5 um devices each) as wire load, because the replica bias keeps their kick off vctl.
+    for k in range(4):
+        lines += [f"Xsp{k} sp{k} p{k} vspine 0 sg13g2_buf_4 m={LANES}",
+                  f"Xws{k} sp{k} 0 cparasitic c={36 * LANES}f"]
+    lines.append("Xwv vbias 0 cparasitic c=2p")
+    probes = ["clock", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(lock)", "v(vctl)"]
+    # Run in segments until lock. The lock cell asserts within 16 periods of the phases spanning
+    # one period, so a loop whose vctl has not moved over a whole segment without lock never locks,
+    # and the run stops there rather than at the limit.
+    lines += [".option klu", ".control",
+              "save v(ckt) v(ckc) v(p0) v(p1) v(p2) v(p3) v(lock) v(vctl)",
+              f"stop when v(lock) > {half:.4g}",
+              f"stop when time > {DLL_RELEASE + DLL_SEGMENT:.6g}",
+              f"tran 20p {stop:.6g}",
+              "let n = length(time) - 1",
+              "let tlast = time[n]",
+              "let vlast = v(vctl)[n]",
+              f"while (v(lock)[n] < {half:.4g}) and (tlast < {stop * 0.999:.6g})",
+              "  delete all",
+              f"  stop when v(lock) > {half:.4g}",
+              f"  let tnext = tlast + {DLL_SEGMENT:.6g}",
+              "  stop when time > $&tnext",
+              "  resume",
+              "  let n = length(time) - 1",
+              "  let tlast = time[n]",
+              f"  if mag(v(vctl)[n] - vlast) < {STUCK_VOLTS:.4g}",
+              "    break",
+              "  end",
+              "  let vlast = v(vctl)[n]",
+              "end",
+              f"if v(lock)[n] > {half:.4g}",
+              "  delete all",
+              f"  let tend = tlast + {DLL_SETTLE:.4g}",
+              "  stop when time > $&tend",
+              "  resume",
+              "end",
+              "let clock = v(ckt) - v(ckc)",
+              f"wrdata dll.dat {' '.join(probes)}",
+              "rusage", ".endc"]
+    return "\n".join(lines), probes
+
+
+def dll_tables(folder):
+    volts = spice.vdd()
+    stop = DLL_RELEASE + LOCK_LIMIT
+    body, probes = dll_deck(volts, stop)
+    text = spice.run("model characterisation: DLL lock from start and locked phases", body, folder, "dll")
+    names = ["clock", "p0", "p1", "p2", "p3", "lock", "vctl"]
+    waves = read_wrdata(Path(folder) / "dll.dat", names)
+    t = waves["time"]
+    half = volts / 2
+    found = lock_time(t, waves["lock"], DLL_RELEASE + EDGE / 2, half)
+    cpu = spice.cpu_seconds(text)
+    window = t[-1] - 4 * PERIOD
+    arrivals = crossings(t, waves["clock"], 0.0, +1)
+    if found is None:
+        # no lock: P0 still follows the reference through the line, if its edges survive
+        if t[-1] < stop * 0.999 and not stuck(t, waves["vctl"]):
+            raise CharacteriseError(f"the DLL run stopped at {t[-1]:.4g} s without lock")
+        p0 = crossings(t, waves["p0"], half, +1)
+        p0 = p0[p0 > window]
+        return {"dll_lock_ns": None, "dll_phase_ps": None,
+                "dll_p0_ps": latest_before(arrivals, p0) * 1e12 if p0.size else None,
+                "dll_vctl_v": float(waves["vctl"][-1])}, cpu
+    if t[-1] < DLL_RELEASE + found + DLL_SETTLE * 0.99:
+        raise CharacteriseError("the DLL run ended before its phases settled")
+    edges = [crossings(t, waves[f"p{k}"], half, +1) for k in range(4)]
+    edges = [e[e > window] for e in edges]
+    phases = phase_offsets(edges)
+    p0 = edges[0][:-1]
+    return {"dll_lock_ns": found * 1e9, "dll_phase_ps": [x * 1e12 for x in phases],
+            "dll_p0_ps": latest_before(arrivals, p0) * 1e12,
+            "dll_vctl_v": float(np.mean(waves["vctl"][t > window]))}, cpu
+
+
+# route
+
+def route_pattern():
+    victim = prbs7(8 * ROUTE_WORDS, seed=ROUTE_SEED)
+    aggressor = prbs9(8 * ROUTE_WORDS, seed=AGGRESSOR_SEED)
+    aggressor[:AGGRESSOR_FROM_BIT] = aggressor[AGGRESSOR_FROM_BIT]
+    return victim, aggressor
+
+
+def route_deck(volts):
+    victim, aggressor = route_pattern()
+    words = victim.reshape(-1, 8)
+    stop = ROUTE_WORDS * WORD + PERIOD + 2 * UI
+    lines = [f".include {ROOT / 'levels' / 'tx_lane.sp'}", f".include {ROOT / 'levels' / 'route.sp'}",
+             "Vtx vtx 0 {vdd}", "Vrep vrep 0 {vdd}", "Vbench vbench 0 {vdd}", "Vagg vagg 0 {vdd}"]
+
+    # bench phases and clk200 through 100 ohm into kit buffers, as in the lane bench
+    for k in range(4):
+        lines += [f"Vph{k} ph{k}s 0 PULSE(0 {volts} {k * UI:.5g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.5g} {PERIOD:.5g})",
+                  f"Rph{k} ph{k}s ph{k}r 100", f"Xph{k} ph{k} ph{k}r vbench 0 sg13g2_buf_8"]
+    lines += [f"Vclk clks 0 PULSE(0 {volts} 0 {EDGE:.3g} {EDGE:.3g} {WORD / 2 - EDGE:.5g} {WORD:.5g})",
+              "Rclk clks clkr 100", "Xclk clk200 clkr vbench 0 sg13g2_buf_8"]
+    for k in range(8):
+        lines += [f"Vd{k} d{k}s 0 {pwl(bit_points(words[:, k], WORD, CLOCK_TO_Q, volts))}",
+                  f"Rd{k} d{k}s d{k} 100", f"Xf{k} b{k} d{k} vbench 0 sg13g2_buf_2"]
+
+    # victim: TX lane, bumps, route, bumps and four SA inputs on each line
+    lines += ["Xtx b0 b1 b2 b3 b4 b5 b6 b7 clk200 ph0 ph1 ph2 ph3 txt txc vtx 0 tx_lane",
+              "Xbtt txt vtx 0 bump_esd", "Xbtc txc vtx 0 bump_esd",
+              "Xrt txt txc agt agc rxt rxc ago agco vrep 0 route",
+              "Xbrt rxt vrep 0 bump_esd", "Xbrc rxc vrep 0 bump_esd",
+              "Xst rxt 0 cparasitic c=60f", "Xsc rxc 0 cparasitic c=60f"]
+
+    # aggressor pair from its own TX lane on the same phases, so its edges line up as a neighbour's do
+    aggressor_words = aggressor.reshape(-1, 8)
+    for k in range(8):
+        lines += [f"Vg{k} g{k}s 0 {pwl(bit_points(aggressor_words[:, k], WORD, CLOCK_TO_Q, volts))}",
+                  f"Rg{k} g{k}s g{k} 100", f"Xg{k} a{k} g{k} vbench 0 sg13g2_buf_2"]
+    lines += ["Xtxa a0 a1 a2 a3 a4 a5 a6 a7 clk200 ph0 ph1 ph2 ph3 agt agc vagg 0 tx_lane",
+              "Xbat agt vagg 0 bump_esd", "Xbac agc vagg 0 bump_esd",
+              "Xbao ago vagg 0 bump_esd", "Xbaco agco vagg 0 bump_esd",
+              "Xsa ago 0 cparasitic c=60f", "Xsac agco 0 cparasitic c=60f"]
+    lines += [".option klu", ".control", f"tran 20p {stop:.6g}", "let launch = v(txt) - v(txc)",
+              "let eye = v(rxt) - v(rxc)", "let aggressor = v(agt) - v(agc)",
+              "wrdata route.dat launch eye aggressor", "rusage", ".endc"]
+    return "\n".join(lines), stop
+
+
+def route_records(waves, victim):
+    """Edge records for route_fit from the TX output, SA input and aggressor waveforms."""
+    t = waves["time"]
+    clock_edge = EDGE / 2
+    launch = crossings(t, waves["launch"], 0.0)
+    launch_rise = crossings(t, waves["launch"], 0.0, +1)
+    arrive_rise = crossings(t, waves["eye"], 0.0, +1)
+    arrive_fall = crossings(t, waves["eye"], 0.0, -1)
+    aggressor_edges = crossings(t, waves["aggressor"], 0.0)
+    aggressor_rise = crossings(t, waves["aggressor"], 0.0, +1)
+    if launch.size < 16:
+        raise CharacteriseError(f"only {launch.size} edges launched")
+
+    index = bit_index(launch, clock_edge + PERIOD)
+    records = []
+    for n, at in zip(index, launch):
+        if n < ROUTE_SKIP_BITS:
+            continue
+        up = bool(np.isin(at, launch_rise))
+        if n >= victim.size or victim[n] == victim[n - 1]:
+            raise CharacteriseError(f"the TX output has an edge at {at:.4g} s that the pattern has not")
+        if up != bool(victim[n]):
+            raise CharacteriseError("the TX output is inverted against the bits sent")
+        # its own arrival is the first one the same way after the launch, since the route is shorter than 2 UI
+        same_way = arrive_rise if up else arrive_fall
+        later = same_way[same_way > at]
+        if later.size == 0:
+            raise CharacteriseError(f"the edge launched at {at:.4g} s never reaches the SA input")
+        there = later[0]
+        if there - at > 2 * UI:
+            raise CharacteriseError(f"the edge launched at {at:.4g} s took {there - at:.3g} s")
+        run = 1
+        while n - 1 - run >= 0 and victim[n - 1 - run] == victim[n - 1]:
+            run += 1
+        relation = None
+        if n >= AGGRESSOR_FROM_BIT + 1:
+            near = aggressor_edges[np.abs(aggressor_edges - at) < UI / 2]
+            if near.size > 1:
+                raise CharacteriseError("two aggressor edges on one victim edge")
+            if near.size == 0:
+                relation = 0
+            else:
+                relation = 1 if bool(np.isin(near[0], aggressor_rise)) == up else -1
+        word_start = (n // 8) * WORD + clock_edge
+        records.append({"bit": int(n % 8), "launch": (at - word_start) * 1e12, "arrival": (there - word_start) * 1e12,
+                        "rising": up, "run": run, "aggressor": relation})
+    expected = int(np.count_nonzero(np.diff(victim[ROUTE_SKIP_BITS - 1:])))
+    if len(records) != expected:
+        raise CharacteriseError(f"{len(records)} edges measured where the pattern has {expected}")
+    return records
+
+
+def aggressor_offset(waves):
+    """Mean time of the aggressor's TX edges after the victim's nearest, in ps, over the driven part."""
+    t = waves["time"]
+    launch = crossings(t, waves["launch"], 0.0)
+    mine = crossings(t, waves["aggressor"], 0.0)
+    if launch.size == 0 or mine.size == 0:
+        raise CharacteriseError("no aggressor or victim edge")
+    offsets = []
+    for a in mine:
+        nearest = launch[np.argmin(np.abs(launch - a))]
+        if abs(a - nearest) < UI / 2:
+            offsets.append(a - nearest)
+    if not offsets:
+        raise CharacteriseError("the aggressor never switches near a victim edge")
+    return float(np.mean(offsets)) * 1e12
+
+
+def route_tables(folder):
+    volts = spice.vdd()
+    body, stop = route_deck(volts)
+    text = spice.run("model characterisation: TX lane, bumps and four segments with an aggressor", body, folder, "route")
+    waves = read_wrdata(Path(folder) / "route.dat", ["launch", "eye", "aggressor"])
+    if waves["time"][-1] < stop * 0.999:
+        raise CharacteriseError("the route run stopped early")
+    victim, _ = route_pattern()
+    records = route_records(waves, victim)
+    figures = route_fit(records)
+
+    # the slice's neighbours launch from the same TX lane, so their edges are aligned; the pushes
+    # measured at this bench's offset are referred back to an aligned aggressor
+    offset = aggressor_offset(waves)
+    weight = 1.0 - abs(offset) / XTALK_WIDTH_PS
+    if weight < 0.5:
+        raise CharacteriseError(f"the aggressor is {offset:.0f} ps off the victim's edges")
+    figures["xtalk_same_ps"] /= weight
+    figures["xtalk_opposite_ps"] /= weight
+    figures.update(xtalk_width_ps=XTALK_WIDTH_PS, xtalk_offset_ps=0.0, xtalk_bench_offset_ps=offset)
+    start = ROUTE_SKIP_BITS * UI + PERIOD
+    figures["edge_band_ps"] = band_time(waves["time"], waves["eye"], THRESHOLD, start, waves["time"][-1]) * 1e12
+    return figures, spice.cpu_seconds(text)
+
+
+# sense amplifier
+
+def sa_deck(volts):
+    stop = SA_CLOCK[-1] + 1e-9
+    lines = ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
+             f"Vck cks 0 {pwl(clock_points(volts, SA_CLOCK[0], stop))}",
+             "Rck cks ckr 100", "Xck ckm ckr vbench 0 sg13g2_buf_8"]
+    for i, offset in enumerate(SA_OFFSETS_PS):
+        rise = SA_CLOCK[1] + offset * 1e-12
+        fall = SA_CLOCK[2] + offset * 1e-12
+        high = [(0.0, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, volts), (fall - EDGE / 2, volts),
+                (fall + EDGE / 2, 0.0)]
+        low = [(t, volts - v) for t, v in high]
+        for name, points in (("t", high), ("c", low)):
+            # the last repeater's drive into the bump, and three more SA inputs
+            lines += [f"V{name}{i} {name}s{i} 0 {pwl(points)}", f"R{name}{i} {name}s{i} {name}a{i} 100",
+                      f"X{name}a{i} {name}b{i} {name}a{i} vbench 0 sg13g2_inv_2",
+                      f"X{name}b{i} {name}{i} {name}b{i} vbench 0 sg13g2_inv_16",
+                      f"X{name}p{i} {name}{i} vbench 0 bump_esd",
+                      f"X{name}w{i} {name}{i} 0 cparasitic c=45f"]
+        lines += [f"Xkb{i} ck{i} ckm vdd 0 sg13g2_buf_4", f"Xwk{i} ck{i} 0 cparasitic c=3f",
+                  f"Xsa{i} t{i} c{i} ck{i} q{i} qb{i} vdd 0 rx_sa", f"Xwq{i} q{i} 0 cparasitic c=3f"]
+        if i == 0:
+            # the retime master, held transparent, and its slave as in rx_lane
+            lines += ["Xrm q0 vdd 0 m0 vdd 0 dlatch", "Xrs m0 0 vdd r0 vdd 0 dlatch",
+                      "Xwm m0 0 cparasitic c=2f"]
+        else:
+            lines.append(f"Xwd{i} q{i} 0 cparasitic c=5f")
+    lets = [f"let d{i} = v(t{i}) - v(c{i})" for i in range(len(SA_OFFSETS_PS))]
+    probes = [f"d{i}" for i in range(len(SA_OFFSETS_PS))] + [f"v(ck{i})" for i in range(len(SA_OFFSETS_PS))] \
+        + [f"v(q{i})" for i in range(len(SA_OFFSETS_PS))] + ["v(m0)"]
+    lines += [".control", f"tran 10p {stop:.6g}", *lets, f"wrdata sa.dat {' '.join(probes)}", "rusage", ".endc"]
+    return "\n".join(lines), stop
+
+
+def sa_tables(folder):
+    volts = spice.vdd()
+    body, stop = sa_deck(volts)
+    text = spice.run("model characterisation: SA setup, hold and clock-to-q", body, folder, "sa")
+    count = len(SA_OFFSETS_PS)
+    names = [f"d{i}" for i in range(count)] + [f"ck{i}" for i in range(count)] + [f"q{i}" for i in range(count)] + ["m0"]
+    waves = read_wrdata(Path(folder) / "sa.dat", names)
+    t = waves["time"]
+    half = volts / 2
+    windows = []
+    for edge, new in ((1, 1), (2, 0)):
+        offsets, took = [], []
+        for i in range(count):
+            clock = crossings(t, waves[f"ck{i}"], half, +1)
+            clock = clock[np.abs(clock - SA_CLOCK[edge]) < PERIOD / 4]
+            data = crossings(t, waves[f"d{i}"], 0.0)
+            data = data[np.abs(data - SA_CLOCK[edge]) < PERIOD / 4]
+            if clock.size != 1 or data.size != 1:
+                raise CharacteriseError(f"SA {i}: no single clock and data edge near clock edge {edge}")
+            offsets.append((data[0] - clock[0]) * 1e12)
+            took.append((np.interp(clock[0] + 0.6e-9, t, waves[f"q{i}"]) > half) == bool(new))
+        windows.append(sa_window(offsets, took))
+    setup, hold = worst_window(*windows)
+
+    # clock-to-q and the retime latch's d-to-q, on the earliest data edge, both ways
+    clock = crossings(t, waves["ck0"], half, +1)
+    out = crossings(t, waves["q0"], half)
+    latch = crossings(t, waves["m0"], half)
+    clock = clock[clock > SA_CLOCK[1] - PERIOD / 4]
+    clock_to_q = delays(clock, out[out > clock[0]])
+    through = delays(out[out > clock[0]], latch[latch > out[out > clock[0]][0]])
+    if clock_to_q.size < 2 or through.size < 2:
+        raise CharacteriseError("the SA or its retime latch did not switch both ways")
+    return {"sa_setup_ps": setup, "sa_hold_ps": hold, "sa_clk_to_q_ps": float(clock_to_q.max() * 1e12),
+            "retime_setup_ps": float(through.max() * 1e12)}, spice.cpu_seconds(text)
+
+
+# stage vctl
+
+def stage_vctl(folder):
+    path = ROOT / "benches" / "stage_char.py"
+    spec = importlib.util.spec_from_file_location("stage_char", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    vctl = float(module.vctl_for_625ps(folder))
+    cpu = sum(spice.cpu_seconds(Path(folder, f"{name}.log").read_text()) for name in ("coarse", "fine"))
+    return vctl, cpu
+
+
+# all of it
+
+def characterise(folder, jobs=1, trim_offsets_ps=(0.0, 0.0, 0.0, 0.0), generated_by=None):
+    """Tables for the link model at the current corner, from this run's own block simulations.
+
+    Runs the stage, trim, DLL, route and SA decks in FOLDER (at most JOBS ngspice at once) and
+    returns checked Tables, with the CPU seconds in 'cpu_s' and each deck's in 'cpu_s_parts'.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = spice.corner_name()
+
+    def stage_and_trim():
+        vctl, cpu_stage = stage_vctl(folder / "stage")
+        figures, cpu_trim = trim_tables(folder / "trim", vctl)
+        figures["stage_vctl_v"] = vctl
+        return figures, {"stage": cpu_stage, "trim": cpu_trim}
+
+    def one(function, name):
+        def run():
+            figures, cpu = function(folder / name)
+            return figures, {name: cpu}
+        return run
+
+    tasks = [one(dll_tables, "dll"), stage_and_trim, one(route_tables, "route"), one(sa_tables, "sa")]
+    with ThreadPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        results = [f.result() for f in [pool.submit(task) for task in tasks]]
+
+    raw = {"generated_by": generated_by or f"pirwave.characterise.characterise at corner {corner}",
+           "corner": corner, "ui_ps": model.UI_PS, "trim_offset_ps": [float(x) for x in trim_offsets_ps],
+           "source": "schematic"}
+    parts = {}
+    for figures, cpu in results:
+        raw.update(figures)
+        parts.update(cpu)
+    raw["cpu_s_parts"] = {k: round(v, 1) for k, v in parts.items()}
+    raw["cpu_s"] = round(sum(parts.values()), 1)
+    return model.check_tables(raw)
+
+
+FIGURES = ("stage_vctl_v", "dll_lock_ns", "dll_p0_ps", "dll_vctl_v", "route_ps", "rise_fall_ps", "edge_band_ps",
+           "xtalk_same_ps", "xtalk_opposite_ps", "xtalk_bench_offset_ps", "sa_setup_ps", "sa_hold_ps",
+           "sa_clk_to_q_ps", "retime_setup_ps", "retime_clock_ps", "trim_steps_per_ui", "trim_supply_ps_per_mv")
+
+
+def figures(tables):
+    """name = number figures of a characterisation, for a bench's stdout."""
+    out = {}
+    for name in FIGURES:
+        value = tables.get(name)
+        if value is not None:
+            out[name] = float(value)
+    out["trim_span_ps"] = tables["trim_ps"][-1] - tables["trim_ps"][0]
+    out["trim_ps_code0"] = tables["trim_ps"][0]
+    out["eye_model_ps"] = model.eye_width_ps(tables)
+    if tables["dll_phase_ps"]:
+        for k in range(1, 4):
+            out[f"dll_phase{k}_ps"] = tables["dll_phase_ps"][k]
+    out["dll_locked"] = 0.0 if tables["dll_lock_ns"] is None else 1.0
+    for name, value in tables["cpu_s_parts"].items():
+        out[f"cpu_s_{name}"] = float(value)
+    out["cpu_s"] = float(tables["cpu_s"])
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the blocks for the link model at one corner.")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner for a hand run (signoff sets its own)")
+    parser.add_argument("--out", required=True, help="JSON file for the tables")
+    parser.add_argument("--folder", help="run folder (default build/work/model/CORNER)")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    options = parser.parse_args(argv)
+    if options.corner and not spice.under_signoff():
+        os.environ["PIRWAVE_CORNER"] = options.corner
+    corner = spice.corner_name()
+    folder = Path(options.folder) if options.folder else ROOT / "build" / "work" / "model" / corner
+    command = f"python3 -m pirwave.characterise --corner {corner} --out {options.out}"
+    began = time.time()
+    tables = characterise(folder, jobs=options.jobs, generated_by=command)
+    model.save_tables(tables, options.out)
+    for name, value in figures(tables).items():
+        print(f"{name} = {value:.6g}")
+    print(f"wall_s = {time.time() - began:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, CharacteriseError, model.TableError, ValueError, OSError) as failure:
+        print(f"characterisation failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,536 @@
+"""Edge-timing model of a pirwave lane, its forwarded clock and the DLL, bit by bit."""
+
+import bisect
+import json
+import math
+import random
+from pathlib import Path
+
+from pirwave import rxorder
+from pirwave.prbs import prbs7, prbs9
+
+UI_PS = 625.0
+PERIOD_PS = 4 * UI_PS
+WORD_PS = 8 * UI_PS
+TRIMS = 32
+PHASES = 4
+THRESHOLD_MV = 50.0
+
+# a forwarded-clock gap longer than this counts as a lost edge
+GAP_PS = 1.5 * PERIOD_PS
+
+# random jitter is taken at +-Q sigma, the Q of a 1e-12 error rate
+Q_1E12 = 7.03
+
+# history kept behind the latest sample, in ps
+KEEP_PS = 40 * WORD_PS
+
+FAULTS = ("stuck0", "stuck1", "silent", "no_window")
+CLOCK_FAULTS = ("never_lock", "two_periods")
+
+# a DLL that never locked has no lock time or phases, and maybe no P0 either
+NEVER_LOCKED = ("dll_lock_ns", "dll_phase_ps", "dll_p0_ps")
+
+# key: (length or None for a scalar, unit); every table must hold all of them
+FIELDS = {
+    "ui_ps": (None, "ps"),
+    "stage_vctl_v": (None, "V"),
+    "tx_launch_ps": (4, "ps"),
+    "route_ps": (None, "ps"),
+    "rise_fall_ps": (None, "ps"),
+    "isi_ps": (8, "ps"),
+    "xtalk_same_ps": (None, "ps"),
+    "xtalk_opposite_ps": (None, "ps"),
+    "xtalk_width_ps": (None, "ps"),
+    "xtalk_offset_ps": (None, "ps"),
+    "edge_band_ps": (None, "ps"),
+    "dll_p0_ps": (None, "ps"),
+    "dll_phase_ps": (4, "ps"),
+    "dll_lock_ns": (None, "ns"),
+    "trim_ps": (TRIMS, "ps"),
+    "trim_offset_ps": (4, "ps"),
+    "trim_steps_per_ui": (None, "steps"),
+    "trim_supply_ps_per_mv": (None, "ps/mV"),
+    "retime_clock_ps": (None, "ps"),
+    "retime_setup_ps": (None, "ps"),
+    "sa_setup_ps": (None, "ps"),
+    "sa_hold_ps": (None, "ps"),
+    "sa_clk_to_q_ps": (None, "ps"),
+}
+
+
+class TableError(ValueError):
+    pass
+
+
+class Tables(dict):
+    """The characterised figures of one corner, by the names of FIELDS, plus 'corner' and 'generated_by'."""
+
+    def __getattr__(self, name):
+        try:
+            return self[name]
+        except KeyError as missing:
+            raise AttributeError(name) from missing
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TableError(f"table entry {name} is not a finite number: {value!r}")
+    return float(value)
+
+
+def check_tables(raw):
+    """A Tables from a mapping, refusing a missing, garbled or implausible entry."""
+    if not isinstance(raw, dict):
+        raise TableError("the tables must be a JSON object")
+    missing = [name for name in FIELDS if name not in raw]
+    if missing:
+        raise TableError(f"the tables lack {', '.join(missing)}")
+    for name in ("corner", "generated_by"):
+        if not isinstance(raw.get(name), str) or not raw[name]:
+            raise TableError(f"the tables need a '{name}' string")
+    tables = Tables(corner=raw["corner"], generated_by=raw["generated_by"])
+    for name, (length, _) in FIELDS.items():
+        value = raw[name]
+        if value is None and name in NEVER_LOCKED and raw["dll_lock_ns"] is None:
+            tables[name] = None
+        elif length is None:
+            tables[name] = _number(name, value)
+        else:
+            if not isinstance(value, list) or len(value) != length:
+                raise TableError(f"table entry {name} must be a list of {length} numbers")
+            tables[name] = [_number(f"{name}[{k}]", v) for k, v in enumerate(value)]
+    for name, value in raw.items():
+        if name not in tables:
+            tables[name] = value
+
+    # plausibility: a swapped or mis-scaled table must not pass
+    if tables["ui_ps"] != UI_PS:
+        raise TableError(f"ui_ps is {tables['ui_ps']}, the model runs at {UI_PS} ps")
+    trim = tables["trim_ps"]
+    if any(b <= a for a, b in zip(trim, trim[1:])):
+        raise TableError("trim_ps must rise with the code")
+    phases = tables["dll_phase_ps"]
+    if phases is not None and (phases[0] != 0.0 or any(b <= a for a, b in zip(phases, phases[1:]))
+                               or phases[-1] >= PERIOD_PS):
+        raise TableError("dll_phase_ps must start at 0 and rise within one period")
+    launch = tables["tx_launch_ps"]
+    if any(b <= a for a, b in zip(launch, launch[1:])):
+        raise TableError("tx_launch_ps must rise with the bit position")
+    if tables["trim_steps_per_ui"] != round(tables["trim_steps_per_ui"]) or tables["trim_steps_per_ui"] < 1:
+        raise TableError("trim_steps_per_ui must be a positive whole number")
+    tables["trim_steps_per_ui"] = int(tables["trim_steps_per_ui"])
+    for name in ("route_ps", "dll_lock_ns", "sa_clk_to_q_ps", "retime_clock_ps", "xtalk_width_ps"):
+        if tables[name] is not None and tables[name] <= 0:
+            raise TableError(f"{name} must be positive")
+    for name in ("edge_band_ps", "trim_supply_ps_per_mv"):
+        if tables[name] < 0:
+            raise TableError(f"{name} must not be negative")
+    if tables["sa_setup_ps"] + tables["sa_hold_ps"] < 0:
+        raise TableError("sa_setup_ps + sa_hold_ps is negative: setup and hold look swapped in sign")
+    return tables
+
+
+def load_tables(path):
+    path = Path(path)
+    try:
+        raw = json.loads(path.read_text())
+    except FileNotFoundError as missing:
+        raise TableError(f"no model tables at {path}") from missing
+    except json.JSONDecodeError as garbled:
+        raise TableError(f"{path} is not JSON: {garbled}") from garbled
+    return check_tables(raw)
+
+
+def save_tables(tables, path):
+    checked = check_tables(dict(tables))
+    ordered = {"generated_by": checked["generated_by"], "corner": checked["corner"]}
+    ordered.update({name: checked[name] for name in FIELDS})
+    ordered.update({k: v for k, v in checked.items() if k not in ordered})
+    Path(path).write_text(json.dumps(ordered, indent=1) + "\n")
+
+
+# edges at the SA input
+
+class Line:
+    """Bits of one lane on their way to the SA input: values, nominal and actual boundary arrivals.
+
+    Bit n starts at its boundary, where the line changes when bit n differs from bit n - 1. The
+    arrival of that edge is the TX launch of its position, the route, half the rise/fall
+    difference, the ISI of the previous run and the aggressor's push.
+    """
+
+    def __init__(self, tables, aggressor_seed=0x1FF, offset_ps=0.0):
+        self.tables = tables
+        self.offset = offset_ps
+        self.values = []
+        self.nominal = []
+        self.arrival = []
+        self.edge = []
+        self.last = 0
+        self.run = 8
+        self.aggressor = prbs9(511, seed=aggressor_seed)
+        self.aggressor_index = 0
+        self.aggressor_last = int(self.aggressor[-1])
+        self.dropped = 0
+
+    def push(self, launch_ps, value):
+        t = self.tables
+        nominal = launch_ps + t["route_ps"] + self.offset
+        value = int(value) & 1
+
+        aggressor = int(self.aggressor[self.aggressor_index])
+        self.aggressor_index = (self.aggressor_index + 1) % self.aggressor.size
+        aggressor_moves = aggressor != self.aggressor_last
+        self.aggressor_last = aggressor
+
+        if value != self.last:
+            direction = 1 if value else -1
+            at = nominal + direction * t["rise_fall_ps"] / 2 + t["isi_ps"][min(self.run, 8) - 1]
+            if aggressor_moves:
+                same = (1 if aggressor else -1) == direction
+                weight = max(0.0, 1.0 - abs(t["xtalk_offset_ps"]) / t["xtalk_width_ps"])
+                at += weight * (t["xtalk_same_ps"] if same else t["xtalk_opposite_ps"])
+            self.edge.append(True)
+            self.run = 1
+        else:
+            at = nominal
+            self.edge.append(False)
+            self.run += 1
+        self.values.append(value)
+        self.nominal.append(nominal)
+        self.arrival.append(at)
+        self.last = value
+
+    def forget(self, before_ps):
+        """Drop bits whose boundary lies well before BEFORE_PS, keeping the lists short."""
+        cut = bisect.bisect_left(self.nominal, before_ps) - 4
+        if cut > 256:
+            del self.values[:cut], self.nominal[:cut], self.arrival[:cut], self.edge[:cut]
+            self.dropped += cut
+
+    def sample(self, low_ps, high_ps):
+        """(value, clean) of the line between LOW_PS and HIGH_PS; not clean when an edge lies strictly inside."""
+        m = bisect.bisect_right(self.nominal, high_ps) - 1
+        value = 0
+        clean = True
+        first = max(0, m - 3)
+        if first > 0:
+            value = self.values[first - 1]
+        for j in range(first, min(len(self.values), m + 3)):
+            at = self.arrival[j]
+            if at <= low_ps:
+                value = self.values[j]
+            elif self.edge[j] and at < high_ps:
+                clean = False
+        return value, clean
+
+
+def launch_time(tables, t_ps, k):
+    """TX launch of bit K (0..7) of the word latched at the clk_tx rising edge at T_PS."""
+    return t_ps + tables["tx_launch_ps"][k % 4] + PERIOD_PS * (k // 4)
+
+
+# retime and capture
+
+def retime_ui(trim):
+    """UIs from an SA's own phase to its retime edge, by the rule that rxorder states."""
+    rule = getattr(rxorder, "retime_ui", None)
+    return int(rule(trim)) if rule else 3
+
+
+def capture_delay(slot, trim):
+    """Time from the P0 edge that opens a sampling cycle to the P0 edge that captures SLOT's bit.
+
+    The retime edge is the undelayed phase RETIME_UI UIs after the slot's own. A bit retimed on
+    P0 or P1 is latched again on P2, and every bit is captured on the next P0 edge after that.
+    """
+    retime = slot + retime_ui(trim)
+    latched = retime if retime % PHASES in (2, 3) else retime + (2 - retime % PHASES) % PHASES
+    return PERIOD_PS * (latched // PHASES + 1)
+
+
+class LaneModel:
+    """One data lane: TX launch, route, SA sampling, retime and capture."""
+
+    def __init__(self, tables, lane=0, seed=1, jitter_ps=0.0, supply_noise_mv=0.0, fault=None, clock=None,
+                 code_in_force=False):
+        self.tables = tables if isinstance(tables, Tables) else check_tables(tables)
+        self.lane = lane
+        self.jitter = float(jitter_ps)
+        self.supply = float(supply_noise_mv) * self.tables["trim_supply_ps_per_mv"]
+        if self.jitter < 0 or self.supply < 0:
+            raise ValueError("jitter and supply noise must not be negative")
+        self.fault = _check_lane_fault(fault)
+        self.clock = clock
+        self.random = random.Random((seed << 8) ^ lane)
+        offset = self.fault[1] if isinstance(self.fault, tuple) and self.fault[0] == "offset_ps" else 0.0
+        self.line = Line(self.tables, aggressor_seed=(0x1FF - lane) or 1, offset_ps=offset)
+        self.stats = {"samples": 0, "random": 0}
+        self.code_in_force = bool(code_in_force)
+        self.codes = []
+
+    def send(self, t_ps, bits8):
+        if self.fault == "silent":
+            bits8 = 0
+        for k in range(8):
+            self.line.push(launch_time(self.tables, t_ps, k), (int(bits8) >> k) & 1)
+
+    def receive(self, t_ps, phase, trim):
+        if self.fault == "stuck0":
+            return 0
+        if self.fault == "stuck1":
+            return 0xFF
+        if not (0 <= phase < PHASES and 0 <= trim < TRIMS):
+            raise ValueError(f"code out of range: phase {phase}, trim {trim}")
+        self.line.forget(t_ps - KEEP_PS)
+        self._note_code(t_ps, phase, trim)
+        # the oldest bit of the word was sampled in the cycle three periods back
+        locked = self.clock is None or (self.clock.phases_valid(t_ps - 3 * PERIOD_PS)
+                                        and self.clock.phases_valid(t_ps))
+        word = 0
+        for group, capture in enumerate((t_ps - 2 * PERIOD_PS, t_ps - PERIOD_PS)):
+            for k in range(PHASES):
+                if not locked:
+                    bit = None
+                elif self.code_in_force:
+                    bit = self._decide_in_force(capture, k)
+                else:
+                    bit = self._decide(capture, k, phase, trim)
+                if bit is None:
+                    bit = self.random.getrandbits(1)
+                    self.stats["random"] += 1
+                self.stats["samples"] += 1
+                word |= bit << (PHASES * group + k)
+        return word
+
+    def _note_code(self, t_ps, phase, trim):
+        """Keep the codes given, each in force from the first call that gave it.
+
+        The first code is taken as in force since the start, because the lane held it from reset.
+        """
+        if not self.codes:
+            self.codes.append((-math.inf, phase, trim))
+        elif (phase, trim) != self.codes[-1][1:]:
+            if t_ps < self.codes[-1][0]:
+                raise ValueError("receive() must be called in time order")
+            self.codes.append((t_ps, phase, trim))
+            if len(self.codes) > 64:
+                del self.codes[:32]
+
+    def code_at(self, t_ps):
+        """The (phase, trim) in force at T_PS, or None before the oldest code kept."""
+        index = bisect.bisect_right(self.codes, (t_ps, PHASES, TRIMS)) - 1
+        return self.codes[index][1:] if index >= 0 else None
+
+    def _decide_in_force(self, capture_ps, k):
+        """SA k's bit in the group captured at CAPTURE_PS, taken with the code in force when its phase
+        edge entered the phase select, or None when no code fits.
+
+        A code fits when the phase edge that its own slot and capture timing point to comes while
+        that code is in force; the newest code that fits is taken.
+        """
+        for index in range(len(self.codes) - 1, -1, -1):
+            _, phase, trim = self.codes[index]
+            slot = rxorder.slot_of(k, phase)
+            edge = capture_ps - capture_delay(slot, trim) + self.tables["dll_phase_ps"][slot]
+            if self.code_at(edge) == (phase, trim):
+                return self._decide(capture_ps, k, phase, trim)
+            if self.codes[index][0] < capture_ps - 3 * PERIOD_PS:
+                break
+        return None
+
+    def sampling_instant(self, base_ps, sense_amplifier, phase, trim):
+        """SA clock edge of the sampling cycle opened by the P0 edge at BASE_PS."""
+        t = self.tables
+        slot = rxorder.slot_of(sense_amplifier, phase)
+        return base_ps + t["dll_phase_ps"][slot] + t["trim_ps"][trim] + t["trim_offset_ps"][sense_amplifier]
+
+    def _decide(self, capture_ps, k, phase, trim):
+        """SA k's bit in the group captured at CAPTURE_PS, or None where the model can't vouch for it."""
+        t = self.tables
+        if self.fault == "no_window":
+            return None
+        if isinstance(self.fault, tuple) and self.fault[0] == "window" and (phase, trim) != self.fault[1:]:
+            return None
+        slot = rxorder.slot_of(k, phase)
+        base = capture_ps - capture_delay(slot, trim)
+        x = self.sampling_instant(base, k, phase, trim)
+        if self.jitter:
+            x += self.random.gauss(0.0, self.jitter)
+
+        # SA: no edge between setup before and hold after, widened by the supply allowance
+        value, clean = self.line.sample(x - t["sa_setup_ps"] - self.supply, x + t["sa_hold_ps"] + self.supply)
+        if not clean:
+            return None
+
+        # retime: the decision must meet the latch on the undelayed phase RETIME_UI after its own
+        retime = slot + retime_ui(trim)
+        edge = base + t["dll_phase_ps"][retime % PHASES] + PERIOD_PS * (retime // PHASES) + t["retime_clock_ps"]
+        if x + self.supply + t["sa_clk_to_q_ps"] + t["retime_setup_ps"] > edge:
+            return None
+        if x - self.supply + PERIOD_PS + t["sa_clk_to_q_ps"] < edge:
+            return None
+        return value
+
+
+def _check_lane_fault(fault):
+    if fault is None or fault in FAULTS:
+        return fault
+    if isinstance(fault, (tuple, list)) and len(fault) == 3 and fault[0] == "window":
+        phase, trim = fault[1], fault[2]
+        if 0 <= phase < PHASES and 0 <= trim < TRIMS:
+            return ("window", int(phase), int(trim))
+    if isinstance(fault, (tuple, list)) and len(fault) == 2 and fault[0] == "offset_ps":
+        return ("offset_ps", float(fault[1]))
+    raise ValueError(f"unknown lane fault {fault!r}")
+
+
+class ClockModel:
+    """The forwarded-clock lane (1100 on the same TX and route), rx_clkbuf and the DLL."""
+
+    def __init__(self, tables, fault=None):
+        self.tables = tables if isinstance(tables, Tables) else check_tables(tables)
+        if fault is not None and fault not in CLOCK_FAULTS:
+            raise ValueError(f"unknown clock fault {fault!r}")
+        self.fault = fault
+        self.line = Line(self.tables)
+        self.p0 = []
+        self.runs = []
+        self.start_changes = [(-math.inf, 1)]
+
+    def send(self, t_ps, bits8):
+        before = len(self.line.values)
+        for k in range(8):
+            self.line.push(launch_time(self.tables, t_ps, k), (int(bits8) >> k) & 1)
+        if self.tables["dll_p0_ps"] is not None:
+            for j in range(before, len(self.line.values)):
+                if self.line.edge[j] and self.line.values[j]:
+                    self._p0_edge(self.line.arrival[j] + self.tables["dll_p0_ps"])
+        self.line.forget(t_ps - KEEP_PS)
+
+    def _p0_edge(self, at):
+        if self.p0 and at <= self.p0[-1]:
+            raise ValueError("forwarded clock edges out of order: send() must be called in time order")
+        if not self.p0 or at - self.p0[-1] > GAP_PS:
+            self.runs.append(len(self.p0))
+        self.p0.append(at)
+
+    def start(self, t_ps, level):
+        level = 1 if level else 0
+        if t_ps < self.start_changes[-1][0]:
+            raise ValueError("start() must be called in time order")
+        if level != self.start_changes[-1][1]:
+            self.start_changes.append((t_ps, level))
+
+    def _start_level(self, t_ps):
+        index = bisect.bisect_right(self.start_changes, (t_ps, 2)) - 1
+        return self.start_changes[index]
+
+    def phases_valid(self, t_ps):
+        """True when the DLL holds its phases one period apart at T_PS."""
+        if self.fault or self.tables["dll_lock_ns"] is None:
+            return False
+        since, level = self._start_level(t_ps)
+        if level:
+            return False
+        last = bisect.bisect_right(self.p0, t_ps) - 1
+        if last < 0 or t_ps - self.p0[last] > GAP_PS:
+            return False
+        run = self.runs[bisect.bisect_right(self.runs, last) - 1]
+        begin = since
+        if self.p0[run] > since:
+            # the clock came back after start fell: fine if it was not running at release,
+            # lost for good (a missed edge runs vctl to the rail) if it was
+            if run > 0 and self.p0[run - 1] > since:
+                return False
+            begin = self.p0[run]
+        return t_ps >= begin + 1000.0 * self.tables["dll_lock_ns"]
+
+    def lock(self, t_ps):
+        return 1 if self.phases_valid(t_ps) else 0
+
+    def p0_edges(self, t0_ps, t1_ps):
+        low = bisect.bisect_left(self.p0, t0_ps)
+        high = bisect.bisect_left(self.p0, t1_ps)
+        return self.p0[low:high]
+
+
+# eye
+
+def edge_arrivals(tables, bits=254, seed=None, aggressor_seed=0x1FF):
+    """Arrival times (ps) at the SA input of every edge of PRBS7 sent bit by bit from t = 0."""
+    tables = tables if isinstance(tables, Tables) else check_tables(tables)
+    line = Line(tables, aggressor_seed=aggressor_seed)
+    pattern = prbs7(bits, seed=seed)
+    for n in range(0, bits - bits % 8, 8):
+        word = sum(int(b) << k for k, b in enumerate(pattern[n:n + 8]))
+        for k in range(8):
+            line.push(launch_time(tables, n / 8 * WORD_PS, k), (word >> k) & 1)
+    return [a for j, (a, e) in enumerate(zip(line.arrival, line.edge)) if e and j >= 16]
+
+
+def eye_width_ps(tables, jitter_ps=0.0, supply_noise_mv=0.0):
+    """Horizontal opening at the SA input at +-50 mV, folded at the UI, over PRBS7 with PRBS9 on the aggressor.
+
+    Each edge occupies its arrival +- half the band time. Random jitter takes Q_1E12 sigma from each
+    side and the supply allowance its clock-path shift from each side.
+    """
+    tables = tables if isinstance(tables, Tables) else check_tables(tables)
+    if jitter_ps < 0 or supply_noise_mv < 0:
+        raise ValueError("jitter and supply noise must not be negative")
+    half = tables["edge_band_ps"] / 2
+    arrivals = edge_arrivals(tables)
+    if len(arrivals) < 2:
+        raise ValueError("too few edges for an eye")
+    folded = sorted(((a - half) % UI_PS, 2 * half) for a in arrivals)
+
+    # merge on the circle, then the largest gap
+    spans = []
+    for start, width in folded:
+        end = start + width
+        if spans and start <= spans[-1][1]:
+            spans[-1][1] = max(spans[-1][1], end)
+        else:
+            spans.append([start, end])
+    if spans[-1][1] - spans[0][0] >= UI_PS and len(spans) == 1:
+        return 0.0
+    gaps = [b[0] - a[1] for a, b in zip(spans, spans[1:])]
+    gaps.append(spans[0][0] + UI_PS - spans[-1][1])
+    width = max(gaps)
+    width -= 2 * Q_1E12 * jitter_ps + 2 * supply_noise_mv * tables["trim_supply_ps_per_mv"]
+    return max(0.0, width)
+
+
+# one lane end to end
+
+def code_errors(tables, phase, trim, words=48, lane=0, fault=None, seed=1, settle_words=8):
+    """PRBS7 bit errors of one lane at one code, with the forwarded clock, DLL and rxorder's bit order.
+
+    Returns (errors, compared). The DLL is released at t = 0 and the check starts a word after
+    lock, so the errors belong to the code alone.
+    """
+    tables = tables if isinstance(tables, Tables) else check_tables(tables)
+    clock = ClockModel(tables)
+    link = LaneModel(tables, lane=lane, seed=seed, fault=fault, clock=clock)
+    lock_words = int(math.ceil(1000.0 * tables["dll_lock_ns"] / WORD_PS)) + 2
+    total = lock_words + settle_words + words + 4
+    sent = prbs7(8 * total, seed=0x33)
+    clock.start(0.0, 0)
+    for w in range(total):
+        at = w * WORD_PS
+        link.send(at, sum(int(b) << k for k, b in enumerate(sent[8 * w:8 * w + 8])))
+        clock.send(at, 0b0011_0011)
+    begin = (lock_words + settle_words) * WORD_PS
+    edges = clock.p0_edges(begin, total * WORD_PS)[::2][:words]
+    received = []
+    for at in edges:
+        q = link.receive(at, phase, trim)
+        received.append([(q >> k) & 1 for k in range(8)])
+    stream = rxorder.serial(received, phase)
+    best = None
+    for offset in range(0, len(sent) - len(stream)):
+        errors = int(sum(int(a) != int(b) for a, b in zip(stream, sent[offset:offset + len(stream)])))
+        if best is None or errors < best:
+            best = errors
+    return best, len(stream)

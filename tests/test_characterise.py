@@ -1,0 +1,286 @@
+import re
+
+import numpy as np
+import pytest
+
+from pirwave import characterise as ch
+from pirwave import model
+
+PS = 1e-12
+
+
+# trim
+
+def test_steps_per_ui_known_answer():
+    assert ch.steps_per_ui([700 + 25 * c for c in range(32)]) == 25
+    assert ch.steps_per_ui([700 + 12.5 * c for c in range(32)]) == 50
+
+
+@pytest.mark.parametrize("trim", [[700 - 25 * c for c in range(32)], [700.0] * 31, [700.0] * 31 + [float("nan")]])
+def test_steps_per_ui_refuses_bad_delays(trim):
+    with pytest.raises(ch.CharacteriseError):
+        ch.steps_per_ui(trim)
+
+
+def test_path_delays_from_the_edge_after_settling():
+    source = np.array([0.5, 3.0, 5.5]) * 1e-9
+    arrivals = [np.array([1.2, 3.7, 6.2]) * 1e-9, np.array([1.9, 4.4]) * 1e-9]
+    found = ch.path_delays(source, arrivals, after=1e-9)
+    assert found == pytest.approx([700 * PS, 1400 * PS])
+
+
+def test_path_delays_lost_edge_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.path_delays(np.array([0.5e-9, 3e-9]), [np.array([1e-9])], after=1e-9)
+
+
+# DLL
+
+def ramp(times, at, high=1.2):
+    return np.where(times >= at, high, 0.0)
+
+
+def test_lock_time_known_answer():
+    t = np.linspace(0, 300e-9, 30001)
+    lock = ramp(t, 110e-9)
+    assert ch.lock_time(t, lock, 10e-9, 0.6) == pytest.approx(100e-9, abs=2e-11)
+
+
+def test_lock_before_release_is_not_counted_and_never_is_none():
+    t = np.linspace(0, 300e-9, 30001)
+    early = np.where((t > 2e-9) & (t < 5e-9), 1.2, 0.0) + ramp(t, 60e-9)
+    assert ch.lock_time(t, early, 10e-9, 0.6) == pytest.approx(50e-9, abs=2e-11)
+    assert ch.lock_time(t, np.zeros_like(t), 10e-9, 0.6) is None
+
+
+def test_phase_offsets_known_answer():
+    p0 = np.arange(5) * 2500 * PS
+    edges = [p0, p0 + 620 * PS, p0 + 1255 * PS, p0 + 1880 * PS]
+    assert ch.phase_offsets(edges) == pytest.approx([0, 620 * PS, 1255 * PS, 1880 * PS])
+
+
+def test_phase_offsets_out_of_order_fails():
+    p0 = np.arange(5) * 2500 * PS
+    with pytest.raises(ch.CharacteriseError):
+        ch.phase_offsets([p0, p0 + 1255 * PS, p0 + 620 * PS, p0 + 1880 * PS])
+    with pytest.raises(ch.CharacteriseError):
+        ch.phase_offsets([p0[:1], p0, p0, p0])
+
+
+def test_latest_before():
+    references = np.arange(6) * 2500 * PS
+    edges = references[1:] + 800 * PS
+    assert ch.latest_before(references, edges) == pytest.approx(800 * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.latest_before(references + 1e-6, edges)
+
+
+# SA
+
+def test_sa_window_known_answer():
+    offsets = [-100, -50, 0, 30, 36, 42, 48, 100]
+    took_new = [True, True, True, True, True, False, False, False]
+    assert ch.sa_window(offsets, took_new) == (-36.0, 42.0)
+
+
+def test_sa_window_in_any_order_of_offsets():
+    offsets = [48, -100, 36, 100, 0, 42, 30, -50]
+    took_new = [False, True, True, False, True, False, True, True]
+    assert ch.sa_window(offsets, took_new) == (-36.0, 42.0)
+
+
+def test_sa_window_with_an_uncertain_span():
+    # a wrong decision inside the span widens it on both sides
+    offsets = [-40, -20, 0, 20, 40, 60]
+    took_new = [True, True, False, True, False, False]
+    assert ch.sa_window(offsets, took_new) == (20.0, 40.0)
+
+
+@pytest.mark.parametrize("took_new", [[True] * 4, [False] * 4, [False, False, True, True]])
+def test_sa_window_not_bracketed_fails(took_new):
+    with pytest.raises(ch.CharacteriseError):
+        ch.sa_window([-50, 0, 50, 100], took_new)
+
+
+def test_worst_window_takes_each_side_in_both_orders():
+    assert ch.worst_window((-30.0, 50.0), (-20.0, 40.0)) == (-20.0, 50.0)
+    assert ch.worst_window((-20.0, 40.0), (-30.0, 50.0)) == (-20.0, 50.0)
+    with pytest.raises(ch.CharacteriseError):
+        ch.worst_window()
+
+
+# route
+
+def test_bit_index():
+    origin = 2.52e-9
+    times = origin + np.array([3, 4, 9, 17]) * 625 * PS + 180 * PS
+    assert list(ch.bit_index(times, origin)) == [3, 4, 9, 17]
+
+
+def synthetic_records(launch=(2700.0, 3320.0, 3950.0, 4580.0), route=330.0, rise_fall=8.0,
+                      isi=(-6.0, -2.0, 0.0, 1.0, 2.0, 2.0, 2.0, 2.0), same=-4.0, opposite=5.0):
+    rng = np.random.default_rng(3)
+    records = []
+    for n in range(400):
+        bit = n % 8
+        rising = bool(n % 2)
+        run = int(rng.integers(1, 8))
+        relation = None if n < 200 else int(rng.choice([-1, 0, 1]))
+        base = launch[bit % 4] + 2500.0 * (bit // 4)
+        arrival = base + route + (rise_fall / 2 if rising else -rise_fall / 2) + isi[run - 1]
+        arrival += {None: 0.0, 0: 0.0, 1: same, -1: opposite}[relation]
+        records.append({"bit": bit, "launch": base, "arrival": arrival, "rising": rising, "run": run,
+                        "aggressor": relation})
+    return records
+
+
+def test_route_fit_recovers_a_known_route():
+    found = ch.route_fit(synthetic_records())
+    assert found["tx_launch_ps"] == pytest.approx([2700.0, 3320.0, 3950.0, 4580.0])
+    assert found["rise_fall_ps"] == pytest.approx(8.0)
+    assert found["xtalk_same_ps"] == pytest.approx(-4.0)
+    assert found["xtalk_opposite_ps"] == pytest.approx(5.0)
+    # route and ISI are known up to a constant that moves between them
+    isi = np.array(found["isi_ps"][:7])
+    assert isi - isi[2] == pytest.approx(np.array([-6.0, -2.0, 0.0, 1.0, 2.0, 2.0, 2.0]))
+    assert found["route_ps"] + found["isi_ps"][2] == pytest.approx(330.0)
+
+
+def test_route_fit_sign_of_rise_fall_and_crosstalk():
+    found = ch.route_fit(synthetic_records(rise_fall=-8.0, same=5.0, opposite=-4.0))
+    assert found["rise_fall_ps"] == pytest.approx(-8.0)
+    assert (found["xtalk_same_ps"], found["xtalk_opposite_ps"]) == pytest.approx((5.0, -4.0))
+
+
+def test_route_fit_fails_without_the_needed_edges():
+    records = synthetic_records()
+    with pytest.raises(ch.CharacteriseError):
+        ch.route_fit([r for r in records if not (r["aggressor"] is None and r["rising"])])
+    with pytest.raises(ch.CharacteriseError):
+        ch.route_fit([r for r in records if r["aggressor"] != -1])
+    with pytest.raises(ch.CharacteriseError):
+        ch.route_fit([])
+
+
+def edge_wave(times, directions, stop, rise=100 * PS, step=5 * PS):
+    """A differential wave of +-1 V with linear edges centred on TIMES."""
+    t = np.arange(0, stop, step)
+    level = -directions[0] * np.ones_like(t)
+    for at, d in zip(times, directions):
+        level = np.where(t >= at + rise / 2, d, np.where(t > at - rise / 2, d * (t - at) / (rise / 2), level))
+    return t, level
+
+
+def test_band_time_known_answer():
+    times = np.arange(1, 9) * 625 * PS
+    directions = np.array([1, -1] * 4)
+    t, v = edge_wave(times, directions, 6e-9)
+    # 100 mV of a 2 V swing in 100 ps
+    assert ch.band_time(t, v, 0.05, 0.0, 6e-9) == pytest.approx(5 * PS, rel=0.02)
+
+
+def test_band_time_without_edges_fails():
+    t = np.linspace(0, 5e-9, 500)
+    with pytest.raises(ch.CharacteriseError):
+        ch.band_time(t, np.ones_like(t), 0.05, 0.0, 5e-9)
+
+
+def route_waves(delay_ps=400.0, invert=False):
+    victim, aggressor = ch.route_pattern()
+    origin = ch.EDGE / 2 + ch.PERIOD + 200 * PS
+    edges = [n for n in range(1, victim.size) if victim[n] != victim[n - 1]]
+    times = origin + np.array(edges) * ch.UI
+    directions = np.array([1 if victim[n] else -1 for n in edges]) * (-1 if invert else 1)
+    stop = ch.ROUTE_WORDS * ch.WORD + 3e-9
+    t, launch = edge_wave(times, directions, stop)
+    _, eye = edge_wave(times + delay_ps * PS, directions, stop)
+    a_edges = [n for n in range(1, aggressor.size) if aggressor[n] != aggressor[n - 1]]
+    _, aggr = edge_wave(origin + np.array(a_edges) * ch.UI + 20 * PS,
+                        np.array([1 if aggressor[n] else -1 for n in a_edges]), stop)
+    return {"time": t, "launch": launch, "eye": eye, "aggressor": aggr}, victim
+
+
+def test_route_records_pair_each_launch_with_its_arrival():
+    waves, victim = route_waves()
+    records = ch.route_records(waves, victim)
+    assert [r["arrival"] - r["launch"] for r in records] == pytest.approx([400.0] * len(records), abs=0.5)
+    quiet = [r for r in records if r["aggressor"] is None]
+    driven = [r for r in records if r["aggressor"] is not None]
+    assert quiet and driven and {r["aggressor"] for r in driven} == {-1, 0, 1}
+    assert ch.aggressor_offset(waves) == pytest.approx(20.0, abs=0.5)
+
+
+def test_route_records_refuse_an_inverted_line():
+    waves, victim = route_waves(invert=True)
+    with pytest.raises(ch.CharacteriseError):
+        ch.route_records(waves, victim)
+
+
+# decks
+
+def element_names(deck):
+    netlist = deck.split(".control")[0]
+    return [line.split()[0].lower() for line in netlist.splitlines()
+            if line.strip() and line.split()[0][0].lower() in "xvrc"]
+
+
+@pytest.mark.parametrize("make", [lambda: ch.trim_deck(0.65, 1.2)[0], lambda: ch.dll_deck(1.2, 1e-6)[0],
+                                  lambda: ch.route_deck(1.2)[0], lambda: ch.sa_deck(1.2)[0]])
+def test_decks_have_unique_element_names(make):
+    names = element_names(make())
+    assert len(names) == len(set(names))
+
+
+def test_trim_deck_sets_each_code_once():
+    deck = ch.trim_deck(0.65, 1.2)[0]
+    codes = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[-1] == "rx_trim":
+            bits = fields[3:8]
+            supply = fields[-3]
+            codes[fields[0]] = sum(1 << i for i, b in enumerate(bits) if b == supply)
+    assert sorted(v for k, v in codes.items() if k != "Xtrs") == list(range(32))
+    assert codes["Xtrs"] == 16
+    # the source node must not be any path's SA clock
+    sources = {line.split()[1] for line in deck.splitlines() if line.startswith("V")}
+    clocks = {f"ck{c}" for c in range(32)} | {"cks"}
+    assert not sources & clocks
+
+
+def test_figures_need_the_cpu_parts():
+    tables = dict(model.load_tables(ch.ROOT / "tests" / "cases" / "model_tables_tt.json"))
+    tables.pop("cpu_s_parts", None)
+    with pytest.raises(KeyError):
+        ch.figures(tables)
+
+
+def test_dll_deck_stops_at_lock_and_settles():
+    deck = ch.dll_deck(1.2, 1e-6)[0]
+    assert re.search(r"stop when v\(lock\) > 0\.6", deck)
+    assert "resume" in deck and "rusage" in deck
+
+
+def test_stuck_loop_needs_a_whole_still_segment():
+    t = np.linspace(0, 400e-9, 4001)
+    still = np.full_like(t, 1.2)
+    assert ch.stuck(t, still, segment=100e-9, volts=2e-3)
+    moving = 1.2 - 0.5e6 * t
+    assert not ch.stuck(t, moving, segment=100e-9, volts=2e-3)
+    settling = np.where(t < 350e-9, 1.2 - 1e6 * t, 1.2 - 350e-3)
+    assert not ch.stuck(t, settling, segment=100e-9, volts=2e-3)
+    assert not ch.stuck(t[:500], still[:500], segment=100e-9, volts=2e-3)
+
+
+def test_characterise_without_the_kit_fails(tmp_path, monkeypatch):
+    import subprocess
+    import sys
+
+    env = {k: v for k, v in __import__("os").environ.items() if k not in ("PDK_ROOT", "SIGNOFF_HEADER")}
+    done = subprocess.run([sys.executable, "-m", "pirwave.characterise", "--corner", "tt",
+                           "--out", str(tmp_path / "t.json"), "--folder", str(tmp_path / "run")],
+                          capture_output=True, text=True, env=env, cwd=str(ch.ROOT))
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert done.stderr.startswith("characterisation failed:") and "Traceback" not in done.stderr
+    assert not (tmp_path / "t.json").exists()
