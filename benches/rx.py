@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.stage_char import characterise  # noqa: E402
 from pirwave import spice  # noqa: E402
 from pirwave.prbs import prbs7  # noqa: E402
 from pirwave.rxorder import serial  # noqa: E402
@@ -25,6 +26,13 @@ TRIM_CODE = 16
 FIXED_WORDS = ["11110000", "10101010", "11001100", "10000000", "01111111"]
 PREAMBLE = "1010"
 POSTAMBLE = "01101001"
+CPU = []
+
+
+def simulate_text(title, body, folder, name):
+    text = spice.run(title, body, folder, name)
+    CPU.append(spice.cpu_seconds(text))
+    return text
 
 def payload(prbs_bits=127, fixed=True):
     words = [int(c) for word in FIXED_WORDS for c in word] if fixed else []
@@ -90,7 +98,7 @@ def deck(bits, data_start, phase, code, stop, vbias_ratio):
 
     lines.append(f".tran 10p {stop:.4e} 0 40p")
     probes = waves_probed()
-    lines += [".control", "run", f"wrdata waves.dat {' '.join(f'v({p})' for p in probes)}", ".endc"]
+    lines += [".control", "run", f"wrdata waves.dat {' '.join(f'v({p})' for p in probes)}", "rusage", ".endc"]
     return "\n".join(lines)
 
 
@@ -103,8 +111,8 @@ def waves_probed():
 
 
 def simulate(folder, name, bits, data_start, phase, code, stop, vbias_ratio):
-    text = spice.run(f"rx lane, phase {phase}, trim {code}", deck(bits, data_start, phase, code, stop, vbias_ratio),
-                     folder, name)
+    text = simulate_text(f"rx lane, phase {phase}, trim {code}",
+                         deck(bits, data_start, phase, code, stop, vbias_ratio), folder, name)
     probes = waves_probed()
     waves = read_wrdata(Path(folder) / "waves.dat", probes)
     (Path(folder) / "waves.dat").rename(Path(folder) / f"{name}.dat")
@@ -164,6 +172,7 @@ def analyse(waves, phase, bits, first_payload, count):
         if decisions.size:
             clock_to_q.append(delays(edges(waves, f"xlane.ck{k}", +1), decisions).max())
         retime.append(margins(later(edges(waves, f"xlane.crn{k}", -1)), decisions))
+        figures[f"retime_setup_sa{k}"] = retime[-1][0] if retime[-1][0] is not None else float("nan")
         retime_phase = (k + phase + 3) % 4
         if retime_phase in (0, 1):
             relatch.append(margins(later(edges(waves, "xlane.p2n", -1)), later(edges(waves, f"xlane.r{k}"))))
@@ -196,40 +205,50 @@ APERTURE_CLOCK = 1e-9
 APERTURE_BUFFERS = 250e-12
 
 
-def aperture_deck(small, large):
-    """One SA per offset; inp steps from 0.6 V - SMALL to 0.6 V + LARGE at the clock plus the offset."""
+def aperture_deck(small, large, shift=0.0):
+    """One SA per offset; inp steps from 0.6 V - SMALL to 0.6 V + LARGE at the clock plus SHIFT and the offset."""
     vdd = spice.vdd()
     lines = ["Vdd vdd 0 {vdd}", "Vcm cm 0 0.6",
              f"Vck cksrc 0 pwl(0 0 {APERTURE_CLOCK - EDGE / 2:.4e} 0 {APERTURE_CLOCK + EDGE / 2:.4e} {vdd})",
              "Rck cksrc cka 100", "Xck ckb cka vdd 0 sg13g2_buf_8"]
     for i, offset in enumerate(APERTURE_OFFSETS):
-        t = APERTURE_CLOCK + APERTURE_BUFFERS + offset
+        t = APERTURE_CLOCK + APERTURE_BUFFERS + shift + offset
         lines += [f"Vi{i} i{i} 0 pwl(0 {0.6 - small} {t - 2.5e-12:.5e} {0.6 - small} {t + 2.5e-12:.5e} {0.6 + large})",
                   f"Ri{i} i{i} inp{i} 100",
                   f"Xb{i} ck{i} ckb vdd 0 sg13g2_buf_4",
                   f"Xsa{i} inp{i} cm ck{i} q{i} qb{i} vdd 0 rx_sa"]
-    lines.append(f".tran 1p {APERTURE_CLOCK + 0.6e-9:.4e}")
+    lines.append(f".tran 1p {APERTURE_CLOCK + 0.6e-9 + max(shift, 0.0):.4e}")
     probes = " ".join(f"v(q{i})" for i in range(len(APERTURE_OFFSETS)))
-    lines += [".control", "run", f"wrdata waves.dat v(ck0) {probes}", ".endc"]
+    lines += [".control", "run", f"wrdata waves.dat v(ck0) {probes}", "rusage", ".endc"]
     return "\n".join(lines)
 
 
 def flip_time(folder, name, small, large):
     """Offset of the input step at which the decision turns from low to high, from the SA clock edge."""
-    spice.run(f"rx_sa aperture, step {small * 1e3:.0f} to {large * 1e3:.0f} mV", aperture_deck(small, large),
-              folder, name)
-    names = ["ck0"] + [f"q{i}" for i in range(len(APERTURE_OFFSETS))]
-    waves = read_wrdata(Path(folder) / "waves.dat", names)
-    (Path(folder) / "waves.dat").rename(Path(folder) / f"{name}.dat")
-    clock = edges(waves, "ck0", +1)[0]
-    decided = np.array([waves[f"q{i}"][-1] > spice.vdd() / 2 for i in range(len(APERTURE_OFFSETS))])
+    shift = 0.0
+    # the buffers' delay moves with the corner, so the offsets move along until they straddle the flip
+    for _ in range(4):
+        simulate_text(f"rx_sa aperture, step {small * 1e3:.0f} to {large * 1e3:.0f} mV",
+                      aperture_deck(small, large, shift), folder, name)
+        names = ["ck0"] + [f"q{i}" for i in range(len(APERTURE_OFFSETS))]
+        waves = read_wrdata(Path(folder) / "waves.dat", names)
+        (Path(folder) / "waves.dat").rename(Path(folder) / f"{name}.dat")
+        clock = edges(waves, "ck0", +1)[0]
+        decided = np.array([waves[f"q{i}"][-1] > spice.vdd() / 2 for i in range(len(APERTURE_OFFSETS))])
+        if decided.all():
+            shift += APERTURE_OFFSETS[-1] - APERTURE_OFFSETS[0]
+            continue
+        if not decided.any():
+            shift -= APERTURE_OFFSETS[-1] - APERTURE_OFFSETS[0]
+            continue
+        break
     # a large step that lands during regeneration can kick the latch back once, so the first
     # flip from the early side is the one that counts
     flips = np.nonzero(decided[:-1] != decided[1:])[0]
     if flips.size == 0 or not decided[0] or decided[-1]:
         raise RuntimeError(f"{name}: the decision does not flip over the step offsets")
     middle = (APERTURE_OFFSETS[flips[0]] + APERTURE_OFFSETS[flips[0] + 1]) / 2
-    return APERTURE_CLOCK + APERTURE_BUFFERS + middle - clock
+    return APERTURE_CLOCK + APERTURE_BUFFERS + shift + middle - clock
 
 
 def aperture(folder):
@@ -255,8 +274,8 @@ def phase_select_skew(folder):
                   f"Xw{j} out{j} 0 cparasitic c=3f"]
     lines.append(f".tran 1p {START + 2 * PERIOD:.4e}")
     names = [f"p{k}" for k in range(4)] + [f"out{j}" for j in range(4)]
-    lines += [".control", "run", f"wrdata waves.dat {' '.join(f'v({n})' for n in names)}", ".endc"]
-    spice.run("rx_phsel delay from each input", "\n".join(lines), folder, "phsel")
+    lines += [".control", "run", f"wrdata waves.dat {' '.join(f'v({n})' for n in names)}", "rusage", ".endc"]
+    simulate_text("rx_phsel delay from each input", "\n".join(lines), folder, "phsel")
     waves = read_wrdata(Path(folder) / "waves.dat", names)
     (Path(folder) / "waves.dat").rename(Path(folder) / "phsel.dat")
     spread, rising = [], []
@@ -280,12 +299,18 @@ def main():
     parser.add_argument("--sweep-codes", default="24,25,26,27,28,29,30,31")
     parser.add_argument("--sweep-prbs", type=int, default=24, help="PRBS bits in each sweep run")
     parser.add_argument("--prbs", type=int, default=127, help="PRBS bits in each pattern run")
-    parser.add_argument("--vctl", type=float, default=0.537, help="divider ratio for vctl (0.644 V locks the DLL at tt)")
+    parser.add_argument("--vctl", type=float, help="divider ratio for vctl (default: the stage chain's 625 ps vctl "
+                        "at the corner over vdd)")
     args = parser.parse_args()
     folder = args.out or spice.run_folder("rx")
     folder.mkdir(parents=True, exist_ok=True)
 
     figures = {}
+    if args.vctl is None:
+        vctl, cpu = characterise(folder)
+        CPU.append(cpu)
+        args.vctl = vctl / spice.vdd()
+    figures["vctl"] = args.vctl * spice.vdd()
     width, early, late = aperture(folder)
     figures["sa_aperture"] = width
     figures["sa_aperture_start"] = early
@@ -331,7 +356,7 @@ def main():
         figures[f"bit_errors_phase{phase}"] = found["bit_errors"]
         figures["bits_checked"] = count
         for key, value in found.items():
-            if key != "bit_errors":
+            if key != "bit_errors" and not key.startswith("retime_setup_sa"):
                 previous = figures.get(key)
                 pick = max if key == "sa_clock_to_q" else min
                 figures[key] = value if previous is None else pick(previous, value)
@@ -345,6 +370,10 @@ def main():
             sweep_checked += count
             key = f"retime_setup_trim{code}"
             figures[key] = min(figures.get(key, found["retime_setup"]), found["retime_setup"])
+            for k in range(4):
+                slack = f"retime_slack_phase{phase}_sa{k}"
+                value = found[f"retime_setup_sa{k}"]
+                figures[slack] = float(np.fmin(figures.get(slack, value), value))
             figures["trim_sweep_retime_setup"] = min(figures.get("trim_sweep_retime_setup", figures[key]),
                                                      figures[key])
     if sweep_checked:
@@ -355,6 +384,7 @@ def main():
     figures["sampling_delay_trim31"] = sampling[31]
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+    print(f"cpu_s = {sum(CPU):.1f}")
 
     # (figure, least, most)
     limits = [("sa_aperture", None, 40e-12), ("phsel_skew", None, 5e-12), ("retime_setup", 100e-12, None), ("retime_hold", 100e-12, None),
@@ -371,4 +401,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, RuntimeError, ValueError, OSError) as error:
+        print(f"rx bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -119,5 +119,52 @@ because the clock-to-q of the flop before them and the data select come out of t
 Codes 24 and 31 ran at phase codes 0 and 3, and code 28 at phase code 3. The code 24 and 28 runs
 reused the calibration of the full run. The runs above used a PRBS7 generator
 inside the bench, and the bench now takes ``pirwave/prbs.py``, whose sequence starts at another
-point of the same PRBS7. Phase codes 1 and 2, trim codes 25 to 27, 29 and 30, mismatch and the slow and
-fast corners have not been run yet.
+point of the same PRBS7. They were also made with the first ``rx_trim``, which had one slow node
+an edge, and have not been repeated with the split trim described in the deskew page.
+
+Results at slow
+---------------
+
+The split trim is longer than the first one, so the retime three UI after the SA's phase was
+checked at slow (1.14 V, 125 C) over the top eight trim codes. The runs are schematic, with vctl
+from the stage chain at slow (0.797 V and 0.804 V in the two parts), and were made in two parts::
+
+    PIRWAVE_CORNER=slow python3 benches/rx.py --out build/work/trim/rx_slow_a --phases 1,2 --sweep-phases ""
+    PIRWAVE_CORNER=slow python3 benches/rx.py --out build/work/trim/rx_slow_b --phases "" --sweep-phases 0,3
+
+The retime slack is the setup figure of the retime flop's master latch, from the last change of
+the SA's decision to the edge that closes the latch. Each SA's figure is the worst over trims 24 to
+31 at that phase code. The last two runs (trims 30 and 31 at phase code 3) took an ``rx_sa``
+whose SR latch has its stacked inputs swapped, a change made while the sweep ran. Their SA
+clock-to-q and slack agree with the same trims at phase code 0 within 4 ps.
+
+=========================================  =====================  ===========================
+figure                                     slow                   run
+=========================================  =====================  ===========================
+bit errors, phase codes 1 and 2, trim 16   0 of 167 each          rx_slow_a
+bit errors, trims 24 to 31, phase 0 and 3  0 of 384 (24 a run)    rx_slow_b
+retime slack, phase 0, SA 0 to 3           242, 245, 245, 241 ps  rx_slow_b, worst at trim 31
+retime slack, phase 3, SA 0 to 3           239, 240, 243, 243 ps  rx_slow_b, worst at trim 31
+retime setup, trim 16                      636 ps                 rx_slow_a
+retime setup, trims 24 to 31               428, 405, 375, 349,    rx_slow_b, worst SA
+                                           321, 293, 266, 239 ps
+SA clock-to-q, worst                       240 ps                 rx_slow_a
+P2 flop setup and hold, worst              258 ps, 1.55 ns        rx_slow_a
+capture setup and hold, worst              339 ps, 1.04 ns        rx_slow_a
+phase to SA clock, trim 16 and 31          1.50, 1.90 ns          rx_slow_a
+rx_phsel delay and spread                  260 ps, 1.1 ps         rx_slow_a
+SA aperture, 10 to 90 %                    57 ps                  rx_slow_a
+CPU time                                   1217 s, 2320 s         rx_slow_a, rx_slow_b
+=========================================  =====================  ===========================
+
+The retime three UI after the SA's phase keeps at least 239 ps of setup at slow on every SA at
+the top code, and the slack falls by about 27 ps a code, the trim step. We therefore keep the rule
+of one retime edge three UI after the SA's own for all trim codes. The trim's mismatch (deskew page)
+moves an SA's clock by a few tens of picoseconds, well inside that slack. Both runs exit non-zero
+because the SA aperture (57 ps at slow) is over its 40 ps budget, an open item of ``rx_sa``.
+
+The split trim was also run at tt (``PIRWAVE_CORNER=tt python3 benches/rx.py --out
+build/work/trim/rx_tt --phases 0 --sweep-phases 3 --sweep-codes 31``): phase code 0 gave 0 errors in
+167 bits, trim 31 at phase code 3 gave 0 in 24 with 483 to 489 ps of retime slack, and the phase to
+SA clock delay was 1.22 ns at trim 16 and 1.57 ns at trim 31. The fast corner and phase codes 1 and
+2 at tt were not run with the split trim.

@@ -69,3 +69,66 @@ def test_garbled_delay_fails():
         deskew.figures(table)
     with pytest.raises(ValueError):
         deskew.figures([["x"] * 32] * 4)
+
+
+VDD = 1.2
+
+
+def ramp_wave(fall, period=2.5e-9, cycles=3, step=1e-12, cut=None):
+    """Driver square wave and a node that falls linearly over FALL from each driver edge, then rises at the next fall.
+
+    With CUT, the node is pulled back up after CUT seconds of its fall.
+    """
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time, period)
+    driver = np.where(phase < period / 2, VDD, 0.0)
+    held = np.clip(phase, 0, period / 2 if cut is None else cut)
+    node = np.where(phase < period / 2, VDD * np.clip(1 - held / fall, 0, 1), VDD)
+    if cut is not None:
+        node = np.where((phase >= cut) & (phase < period / 2), VDD, node)
+    return time, driver, node
+
+
+def test_swing_known_answer():
+    time, driver, node = ramp_wave(600e-12)
+    found = deskew.swing_times(time, driver, node, VDD, start=1e-9)
+    assert found.size == 2
+    assert found == pytest.approx([540e-12, 540e-12], abs=2e-12)
+
+
+def test_unfinished_swing_fails():
+    time, driver, node = ramp_wave(1.2e-9, cut=800e-12)
+    with pytest.raises(ValueError):
+        deskew.swing_times(time, driver, node, VDD, start=1e-9)
+
+
+def test_swing_never_reaching_the_rail_fails():
+    time, driver, node = ramp_wave(600e-12)
+    with pytest.raises(ValueError):
+        deskew.swing_times(time, driver, np.maximum(node, 0.2 * VDD), VDD, start=1e-9)
+
+
+def test_swing_missing_or_garbled_input_fails():
+    time, driver, node = ramp_wave(600e-12)
+    with pytest.raises(ValueError):
+        deskew.swing_times(time[:-1], driver, node, VDD)
+    with pytest.raises(ValueError):
+        deskew.swing_times([], [], [], VDD)
+    bad = node.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        deskew.swing_times(time, driver, bad, VDD)
+    with pytest.raises(ValueError):
+        deskew.swing_times(time, driver, node, VDD, start=10e-9)
+
+
+@pytest.mark.parametrize("order", [("a", "c"), ("c", "a")])
+def test_slowest_in_either_order(order):
+    swings = {"a": np.array([500e-12, 520e-12]), "c": np.array([610e-12, 590e-12])}
+    found = deskew.slowest({key: swings[key] for key in order})
+    assert found == ("c", pytest.approx(610e-12))
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        deskew.slowest({})
