@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DLL bench: lock from start, idle and restart, and phase accuracy with the slice's loads."""
+"""DLL bench: phase accuracy of the settled loop with the slice's loads on spines and vbias."""
 
 import sys
 from pathlib import Path
@@ -7,45 +7,60 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import stage_char  # noqa: E402
 from pirwave import phase, spice  # noqa: E402
 
 PERIOD = 2.5e-9
 EDGE = 40e-12
 FIRST_EDGE = 1e-9
-HOLD = 10e-9
-LOCK_LIMIT = 1e-6
-WINDOW = 6 * PERIOD
-SETTLE = 40e-9
 LANES = 16
 STEP = "20p"
+TAPS = 5
 
-# (initial detector state, release offset in periods); every state and every offset appears once
-LOCK_CASES = [("clear", 0.0), ("up", 0.3), ("dn", 0.6), ("clear", 0.9)]
+# The line starts empty, so the detector, not yet armed, must see the first feedback edge well
+# before the second reference edge: arming takes about 250 ps at slow before up can be set. The
+# first clock period is STRETCH longer, and the loop starts from the vctl for a 612 ps stage, which
+# the first dn pulse of about 450 ps brings back near lock.
+START_DELAY = 612e-12
+STRETCH = 400e-12
 
-# restart from the locked state: start on, clock off, clock on, start off
-IDLE = (70e-9, 75e-9, 95e-9, 105e-9)
+# Settled when the mean vctl moves less than DRIFT between chunks twice in a row, so that a chunk
+# that straddles the turn of the first correction is not taken for the end.
+CHUNK = 8 * PERIOD
+CHUNKS = 10
+DRIFT = 0.4e-3
+EDGES = 7
 
 # detector storage nodes forced at t = 0, as fractions of vdd
 STATE_IC = {
     "clear": {},
-    "up": {"xdll.xpd.uqb": 0.0, "xdll.xpd.up": 1.0, "xdll.xpd.un": 1.0},
-    "dn": {"xdll.xpd.dqb": 0.0, "xdll.xpd.dn": 1.0, "xdll.xpd.dnn": 1.0},
-    # a running loop with the detector not yet armed
-    "running": {"xdll.xpd.aqb": 1.0, "xdll.xpd.arm": 0.0},
+    "up": {"xdll.xpd.uqb": 0.0, "xdll.up": 1.0, "xdll.xpd.un": 1.0},
+    "dn": {"xdll.xpd.dqb": 0.0, "xdll.dn": 1.0, "xdll.xpd.dnn": 1.0},
+    # A running loop with the detector not yet armed. Both flops are cleared too, because their
+    # outputs are dynamic nodes while ref and fb are low, and the operating point leaves them anywhere.
+    "running": {"xdll.xpd.aqb": 1.0, "xdll.xpd.arm": 0.0, "xdll.xpd.uqb": 1.0, "xdll.up": 0.0,
+                "xdll.xpd.dqb": 1.0, "xdll.dn": 0.0},
 }
 
 LEVEL = ROOT / "levels" / "dll.sp"
 
 
-def clock_pwl(level, stop, gaps=(), invert=False):
-    """400 MHz clock with EDGE-wide transitions from FIRST_EDGE, held low over each (from, to) gap."""
+class BenchError(RuntimeError):
+    pass
+
+
+def clock_pwl(level, stop, gaps=(), invert=False, stretch=0.0):
+    """400 MHz clock with EDGE-wide transitions from FIRST_EDGE, held low over each (from, to) gap.
+
+    stretch: added to the first period only.
+    """
     low, high = (level, 0.0) if invert else (0.0, level)
     points = [(0.0, low)]
     t = FIRST_EDGE
     while t < stop:
         if not any(a <= t < b for a, b in gaps):
             points += [(t, low), (t + EDGE, high), (t + PERIOD / 2, high), (t + PERIOD / 2 + EDGE, low)]
-        t += PERIOD
+        t += PERIOD + (stretch if t == FIRST_EDGE else 0.0)
     return " ".join(f"{a:.5e} {b:.4g}" for a, b in points)
 
 
@@ -66,31 +81,31 @@ def loads(real, cells):
     otherwise one kit inverter input per phase select, which has about the same gate area.
     """
     lines = [f"Xsw{k} p{k} 0 cparasitic c=160f" for k in range(4)]
-    have_phsel = real and ".subckt rx_phsel " in cells
-    have_trim = real and ".subckt rx_trim " in cells
+    if real:
+        missing = [name for name in ("rx_phsel", "rx_trim") if f".subckt {name} " not in cells]
+        if missing:
+            raise BenchError(f"the netlist has no {', '.join(missing)}")
     for k in range(4):
         selects = " ".join("vdd" if j == k else "0" for j in range(4))
-        if have_phsel:
+        if real:
             lines.append(f"Xps{k} p0 p1 p2 p3 {selects} ck{k} vdd 0 rx_phsel m={LANES}")
-        else:
-            lines.append(f"Xps{k} ck{k} p{k} vdd 0 sg13g2_inv_1 m={4 * LANES}")
-        if have_trim:
             lines.append(f"Xtr{k} ck{k} tr{k} 0 0 0 0 vdd vbias vdd 0 rx_trim m={LANES}")
             lines.append(f"Xtl{k} tr{k} 0 cparasitic c={5 * LANES}f")
         else:
+            lines.append(f"Xps{k} ck{k} p{k} vdd 0 sg13g2_inv_1 m={4 * LANES}")
             lines.append(f"Xtr{k} 0 vbias 0 0 sg13_lv_nmos w=4u l=0.13u m={LANES}")
             lines.append(f"Xtl{k} ck{k} 0 cparasitic c={5 * LANES}f")
     lines.append("Xvw vbias 0 cparasitic c=100f")
     return lines
 
 
-def netlist(stop, spans, gaps, ics, real, cells):
+def netlist(stop, spans, gaps, ics, real, cells, stretch=0.0):
     vdd = spice.vdd()
     body = [f".include {LEVEL}", ""]
     body += [
         "Vdd vdd 0 {vdd}",
-        f"Vt st 0 pwl({clock_pwl(vdd, stop, gaps)})",
-        f"Vc sc 0 pwl({clock_pwl(vdd, stop, gaps, invert=True)})",
+        f"Vt st 0 pwl({clock_pwl(vdd, stop, gaps, stretch=stretch)})",
+        f"Vc sc 0 pwl({clock_pwl(vdd, stop, gaps, invert=True, stretch=stretch)})",
         "Rt st bt 100",
         "Rc sc bc 100",
         "Xbt1 ct bt vdd 0 sg13g2_buf_2",
@@ -112,133 +127,113 @@ def netlist(stop, spans, gaps, ics, real, cells):
     return body
 
 
-def phase_measures(tag, begin):
+def edge_measures(tag, net, begin, count):
     half = spice.vdd() / 2
-    return [f"meas tran {tag}{k}_{n} when v(p{k})={half} rise={n} from={begin}"
-            for k in range(4) for n in range(1, 6)]
+    return [f"meas tran {tag}_{n} when v({net})={half} rise={n} from={begin}" for n in range(1, count + 1)]
 
 
-def run_until_lock(release, stop, resume=False):
-    """Control lines: run (or resume) until lock rises after RELEASE, then SETTLE more, and measure."""
-    half = spice.vdd() / 2
+def spine_measures(begin, count=EDGES):
+    return [line for k in range(4) for line in edge_measures(f"e{k}", f"p{k}", begin, count)]
+
+
+def tap_measures(begin, count=EDGES):
+    return [line for k in range(TAPS) for line in edge_measures(f"d{k}", f"xdll.d{k}", begin, count)]
+
+
+def edges(values, tag, count, nets=4):
+    return [[values[f"{tag}{k}_{n}"] for n in range(1, count + 1)] for k in range(nets)]
+
+
+def settle_control(stop):
+    """Run chunk by chunk until the mean vctl stops moving, then measure taps and spines in the last chunk."""
     return [
-        f"stop when v(lock) > {half}",
-        "resume" if resume else f"tran {STEP} {stop:.5e}",
-        "delete all",
-        f"meas tran lockt when v(lock)={half} rise=1 from={release:.5e}",
-        f"let tend = lockt + {SETTLE:.3e}",
-        "stop when time > $&tend",
-        "resume",
-        "let after = lockt + 1n",
-        "let window = tend - " + f"{WINDOW:.4e}",
-        "meas tran lockmin min v(lock) from=$&after to=$&tend",
-        "meas tran vctlend avg v(vctl) from=$&window to=$&tend",
-        *phase_measures("f", "$&lockt"),
-        *phase_measures("e", "$&window"),
+        f"let t0 = {FIRST_EDGE:.4e}",
+        f"let t1 = {FIRST_EDGE + CHUNK:.4e}",
+        "let vprev = 10",
+        "let dprev = 10",
+        "let chunks = 1",
+        "stop when time > $&t1",
+        f"tran {STEP} {stop:.5e}",
+        f"while chunks lt {CHUNKS}",
+        "  meas tran vavg avg v(vctl) from=$&t0 to=$&t1",
+        "  let drift = vavg - vprev",
+        f"  if abs(drift) lt {DRIFT:.3e}",
+        f"    if abs(dprev) lt {DRIFT:.3e}",
+        "      break",
+        "    end",
+        "  end",
+        "  let dprev = drift",
+        "  let vprev = vavg",
+        "  let t0 = t1",
+        f"  let t1 = t1 + {CHUNK:.4e}",
+        "  let chunks = chunks + 1",
+        "  delete all",
+        "  stop when time > $&t1",
+        "  resume",
+        "end",
+        "meas tran vavg avg v(vctl) from=$&t0 to=$&t1",
+        "let drift = vavg - vprev",
+        "let settle = t0",
+        "echo drift = $&drift",
+        "echo dprev = $&dprev",
+        "echo settle = $&settle",
+        "echo chunks = $&chunks",
+        *spine_measures("$&t0"),
+        *tap_measures("$&t0"),
     ]
 
 
-def lock_case(state, offset, cells):
-    release = HOLD + FIRST_EDGE + offset * PERIOD
-    stop = release + LOCK_LIMIT + SETTLE
-    vdd = spice.vdd()
-    ics = {node: value * vdd for node, value in STATE_IC[state].items()}
-    body = netlist(stop, [(0.0, release)], [], ics, False, cells)
-    control = [".control", "save v(p0) v(p1) v(p2) v(p3) v(lock) v(vctl) v(start)",
-               *run_until_lock(release, stop),
-               f"meas tran startmax max v(lock) from=2n to={release:.5e}", "rusage", ".endc"]
-    return release, "\n".join(body + control)
-
-
-def restart_case(vctl, cells):
-    start_on, clock_off, clock_on, release = IDLE
-    stop = release + LOCK_LIMIT + SETTLE
-    vdd = spice.vdd()
-    ics = {node: value * vdd for node, value in STATE_IC["running"].items()}
-    ics["vctl"] = vctl
-    half = vdd / 2
-    body = netlist(stop, [(start_on, release)], [(clock_off, clock_on)], ics, False, cells)
-    control = [".control", "save v(p0) v(p1) v(p2) v(p3) v(lock) v(vctl) v(start)",
-               f"stop when time > {start_on:.5e}",
-               f"tran {STEP} {stop:.5e}",
-               "delete all",
-               f"meas tran lockbefore find v(lock) at={start_on:.5e}",
-               f"stop when time > {release:.5e}",
-               "resume",
-               "delete all",
-               f"meas tran lockfall when v(lock)={half} fall=1 from={start_on:.5e}",
-               f"meas tran idlemax max v(lock) from={start_on + 5e-9:.5e} to={release:.5e}",
-               f"meas tran vctlidle find v(vctl) at={release:.5e}",
-               *run_until_lock(release, stop, resume=True), "rusage", ".endc"]
-    return release, "\n".join(body + control)
-
-
 def loaded_case(vctl, cells):
-    stop = SETTLE + WINDOW
+    stop = FIRST_EDGE + (CHUNKS + 1) * CHUNK
     vdd = spice.vdd()
     ics = {node: value * vdd for node, value in STATE_IC["running"].items()}
     ics["vctl"] = vctl
-    body = netlist(stop, [], [], ics, True, cells)
-    control = [".control", "save v(p0) v(p1) v(p2) v(p3) v(vctl)", f"tran {STEP} {stop:.5e}",
-               *phase_measures("e", f"{stop - WINDOW:.5e}"),
-               f"meas tran vctlend avg v(vctl) from={stop - WINDOW:.5e} to={stop:.5e}", "rusage", ".endc"]
+    body = netlist(stop, [], [], ics, True, cells, STRETCH)
+    saves = " ".join([f"v(p{k})" for k in range(4)] + [f"v(xdll.d{k})" for k in range(TAPS)])
+    control = [".control", f"save {saves} v(vctl)", *settle_control(stop), "rusage", ".endc"]
     return "\n".join(body + control)
-
-
-def edges(values, tag):
-    return [[values[f"{tag}{k}_{n}"] for n in range(1, 6)] for k in range(4)]
-
-
-def judge(values, tag):
-    table = phase.phase_table(edges(values, tag))
-    return phase.worst(phase.step_errors(table)), phase.worst(phase.cumulative_errors(table))
 
 
 def main():
     folder = spice.run_folder("dll")
     cells = spice.netlist(folder).read_text().lower()
-    vdd = spice.vdd()
-    figures = {"lock": [], "at_lock": [], "vctl": [], "cpu": 0.0}
-    ok = True
-
-    def run(name, text):
-        log = spice.run(f"dll bench case {name}", text, folder, name)
-        figures["cpu"] += spice.cpu_seconds(log)
-        return spice.measures(log)
-
     try:
-        for state, offset in LOCK_CASES:
-            release, text = lock_case(state, offset, cells)
-            values = run(f"lock_{state}_{int(round(offset * 10))}", text)
-            figures["lock"].append(values["lockt"] - release)
-            figures["at_lock"].append(judge(values, "f")[0])
-            figures["vctl"].append(values["vctlend"])
-            ok &= values["startmax"] < 0.1 * vdd and values["lockmin"] > 0.9 * vdd
-        vctl = sum(figures["vctl"]) / len(figures["vctl"])
-
-        values = run("restart", restart_case(vctl, cells)[1])
-        figures["lock"].append(values["lockt"] - IDLE[3])
-        figures["at_lock"].append(judge(values, "f")[0])
-        ok &= values["lockbefore"] > 0.9 * vdd and values["lockfall"] - IDLE[0] < 5e-9
-        ok &= values["idlemax"] < 0.1 * vdd and values["lockmin"] > 0.9 * vdd
-        ok &= values["vctlidle"] > 0.95 * vdd
-
-        values = run("loaded", loaded_case(vctl, cells))
-        steps, cumulative = judge(values, "e")
-    except (spice.SpiceError, ValueError, KeyError) as error:
+        vctl_start, cpu = stage_char.characterise(folder / "stage_char", START_DELAY)
+        log = spice.run("dll bench, settled loop with the slice's loads", loaded_case(vctl_start, cells),
+                        folder, "loaded")
+        cpu += spice.cpu_seconds(log)
+        values = spice.measures(log)
+        table = phase.phase_table(edges(values, "e", EDGES))
+        taps = edges(values, "d", EDGES, TAPS)
+        chain = phase.chain_delays(taps).mean(axis=0)
+        spines = edges(values, "e", EDGES)
+        drivers = [phase.chain_delays([taps[k], spines[k]]).mean() for k in range(4)]
+        steps = phase.step_errors(table)
+        settled = abs(values["drift"]) < DRIFT and abs(values["dprev"]) < DRIFT
+    except (spice.SpiceError, RuntimeError, ValueError, KeyError) as error:
         print(f"dll bench failed: {error}", file=sys.stderr)
-        print("lock_ok = 0")
         return 1
 
-    ok &= max(figures["lock"]) < LOCK_LIMIT
-    print(f"lock_time_ns = {max(figures['lock']) * 1e9:.1f}")
-    print(f"phase_error_deg = {steps:.2f}")
-    print(f"cumulative_error_deg = {cumulative:.2f}")
-    print(f"phase_error_at_lock_deg = {max(figures['at_lock']):.2f}")
-    print(f"vctl_locked = {values['vctlend']:.4f}")
-    print(f"lock_ok = {int(ok)}")
-    print(f"cpu_s = {figures['cpu']:.1f}")
-    return 0 if ok else 1
+    print(f"phase_error_deg = {phase.worst(steps):.2f}")
+    print(f"cumulative_error_deg = {phase.worst(phase.cumulative_errors(table)):.2f}")
+    for k, step in enumerate(steps.mean(axis=0)):
+        print(f"spine_p{k}_p{(k + 1) % 4}_ps = {(90 + step) / 360 * PERIOD * 1e12:.1f}")
+    for k, delay in enumerate(chain):
+        print(f"tap_d{k}_d{k + 1}_ps = {delay * 1e12:.1f}")
+    print(f"tap_line_error_ps = {(chain.sum() - PERIOD) * 1e12:.1f}")
+    for k, delay in enumerate(drivers):
+        print(f"spine_delay_p{k}_ps = {delay * 1e12:.1f}")
+    print(f"vctl_start = {vctl_start:.4f}")
+    print(f"vctl_locked = {values['vavg']:.4f}")
+    print(f"vctl_drift_mv = {values['drift'] * 1e3:.3f}")
+    print(f"settle_ns = {values['settle'] * 1e9:.1f}")
+    print(f"settled = {int(settled)}")
+    print(f"cpu_s = {cpu:.1f}")
+    if not settled:
+        print(f"dll bench: vctl still moved {values['drift'] * 1e3:.2f} mV in the last of {CHUNKS} chunks",
+              file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

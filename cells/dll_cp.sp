@@ -5,25 +5,28 @@
 Xr vdd nb vss rhigh w=0.5u l=8u                        ; about 22 kohm: 25 uA with a 0.55 V diode
 Xnd nb nb vss vss sg13_lv_nmos w=2u l=1u               ; diode, long for matching
 Xnp pb nb vss vss sg13_lv_nmos w=2u l=1u               ; copy into the pmos diode
-Xpd pb pb vdd vdd sg13_lv_pmos w=6u l=1u               ; pmos diode, three times the nmos for equal vgs
+Xpd pb pb vdd vdd sg13_lv_pmos w=10u l=1u              ; pmos diode, wide so the up source stays saturated at slow: up is 1 % under dn there, 6 % over at fast
 
-* current sources, steered between vctl and a dump node near the locked vctl
+* current sources, steered between vctl and a dump node that follows it
 Xni ns nb vss vss sg13_lv_nmos w=2u l=1u               ; dn sink, same as the diode
-Xpi ps pb vdd vdd sg13_lv_pmos w=6u l=1u               ; up source, same as the diode
+Xpi ps pb vdd vdd sg13_lv_pmos w=10u l=1u              ; up source, same as the diode
 Xnsw vctl dn ns vss sg13_lv_nmos w=0.5u l=0.13u        ; small: little charge injection
 Xnsx dump dnb ns vss sg13_lv_nmos w=0.5u l=0.13u       ; same as Xnsw
 Xpsw vctl upb ps vdd sg13_lv_pmos w=1u l=0.13u         ; twice the nmos switch
 Xpsx dump upd ps vdd sg13_lv_pmos w=1u l=0.13u         ; same as Xpsw
 
-* dump node: the two idle currents cancel here, the divider only takes up their mismatch
-Xrt vdd dump vss rhigh w=0.5u l=14u                    ; 36 kohm over 44 kohm: 0.66 V at 1.2 V
-Xrb dump vss vss rhigh w=0.5u l=17u                    ; see Xrt
-Xcd dump vss cap_cmim w=12u l=12u                      ; 0.2 pF: holds the dump node over a 300 ps pulse
+* dump node follows vctl through a unity-gain amplifier, so a source's drain stays put when it is steered
+Xot ot nb vss vss sg13_lv_nmos w=1u l=1u               ; tail, half the diode: 12 uA keeps the pair's sources low at slow
+Xoa oa vctl ot vss sg13_lv_nmos w=8u l=1u              ; input pair, wide and long: a few mV of offset, near weak inversion
+Xob dump dump ot vss sg13_lv_nmos w=8u l=1u            ; see Xoa, diode: closes the follower
+Xom oa oa vdd vdd sg13_lv_pmos w=16u l=1u              ; mirror load, wide: low vsg leaves the pair in saturation at slow
+Xon dump oa vdd vdd sg13_lv_pmos w=16u l=1u            ; see Xom
+Xcd dump vss cap_cmim w=12u l=12u                      ; 0.2 pF: holds the dump node over a 400 ps pulse and compensates the amplifier
 
 * switch drive: each dump switch opens one slow inverter after its vctl switch closes
-Xuip upb up vdd vdd sg13_lv_pmos w=0.5u l=0.13u        ; minimum inverter
-Xuin upb up vss vss sg13_lv_nmos w=0.3u l=0.13u        ; minimum inverter
-Xudp upd upb vdd vdd sg13_lv_pmos w=0.5u l=0.3u        ; long: about 50 ps of make-before-break
+Xuip upb up vdd vdd sg13_lv_pmos w=1u l=0.13u          ; as the detector's output inverter, so upb is as sharp as dn
+Xuin upb up vss vss sg13_lv_nmos w=0.6u l=0.13u        ; as Xuip
+Xudp upd upb vdd vdd sg13_lv_pmos w=1.2u l=0.3u        ; long: make-before-break, pmos as fast as the dn side's nmos
 Xudn upd upb vss vss sg13_lv_nmos w=0.3u l=0.3u        ; long, as Xudp
 Xdip dnb dn vdd vdd sg13_lv_pmos w=0.5u l=0.3u         ; long, as Xudp
 Xdin dnb dn vss vss sg13_lv_nmos w=0.3u l=0.3u         ; long, as Xudp
@@ -46,5 +49,7 @@ Xw6 upd vss cparasitic c=1f
 Xw7 dnb vss cparasitic c=1f
 Xw9 startb vss cparasitic c=1f
 Xw10 dump vss cparasitic c=2f
+Xw12 ot vss cparasitic c=1f
+Xw13 oa vss cparasitic c=1f
 Xw11 vctl vss cparasitic c=5f
 .ends

@@ -31,6 +31,10 @@ Xdpq3 d2 dnn vss vss sg13_lv_nmos w=0.8u l=0.13u       ; same as up
 Xdop dn dqb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; same as up
 Xdon dn dqb vss vss sg13_lv_nmos w=0.6u l=0.13u        ; same as up
 
+* dummy gates on ref, as the arm's Xap1 and Xapq2 on fb, so both inputs carry the same load
+Xrdp rdm ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; as Xap1
+Xrdn rdm ref vss vss sg13_lv_nmos w=0.4u l=0.13u       ; as Xapq2
+
 * both set: nor of the inverted outputs
 Xbp1 b1 uqb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; series pull-up, twice width
 Xbp2 both dqb b1 vdd sg13_lv_pmos w=1u l=0.13u         ; series pull-up

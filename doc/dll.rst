@@ -5,7 +5,7 @@ The receive clock comes from one delay-locked loop per slice. The forwarded cloc
 ``rx_clkbuf``, which turns them into one CMOS clock, and that clock is the DLL's reference. Four
 ``dll_stage`` cells in a line make the phases P0 to P3, 90 degrees apart, and a phase detector and charge
 pump hold the line's total delay at one period (2.5 ns). Every figure on this page comes from schematic
-simulation at the typical corner.
+simulation, and each names the run that made it.
 
 Blocks
 ------
@@ -14,9 +14,11 @@ Blocks
 Block          Ports                                   Job
 =============  ======================================  ==================================================
 ``rx_clkbuf``  ``ckt ckc ck vdd vss``                  T/C lines to one clock, switching at their crossing
+``dll_stage``  ``in out vctl vdd vss``                 starved delay stage, 625 ps when locked
 ``dll_pd``     ``ref fb start up dn vdd vss``          phase-frequency detector with start-up pairing
-``dll_cp``     ``up dn start vctl vdd vss``            25 uA charge pump and the 1 pF MIM loop capacitor
+``dll_cp``     ``up dn start vctl vdd vss``            steered charge pump and the 1 pF MIM loop capacitor
 ``dll_lock``   ``p0 p1 p2 p3 start lock vdd vss``      lock indicator for the training logic
+``dll_bias``   ``vctl vbias vdd vss``                  replica bias for the trims of the slice
 ``dll``        ``ref start p0 p1 p2 p3 vctl vbias``    the loop, in ``levels/dll.sp``
                ``lock vdd vss``
 =============  ======================================  ==================================================
@@ -28,40 +30,64 @@ locked state, so wake would read a stale ``lock``.
 Loop
 ----
 
-The reference passes a two-inverter buffer to tap d0 and then the four stages to d1 .. d4. A fifth,
-unused stage loads d4 like the others, and d1 .. d3 each carry one kit inverter in place of the
-detector's input, so every tap sees the same load and the four stage delays match. Each of d0 .. d3
-drives its phase spine through an ``sg13g2_inv_2`` and an ``sg13g2_inv_8``. The four spine drivers are
-identical and identically loaded, so they add the same delay to every phase. The detector compares the
-rising edges of d0 and d4, ahead of the spines, which keeps the spine load out of the loop.
+The reference passes a two-inverter buffer and then a dummy ``dll_stage`` (``Xs0``) to tap d0, and four
+stages make d1 to d4. A sixth stage loads d4. The dummy in front gives d0 the same edge as every other
+tap, so the first stage sees the same input slope as the others. Every tap d0 to d4 carries the same
+load: the next stage, an ``sg13g2_inv_4`` that drives an ``sg13g2_inv_16`` phase spine driver, a pair of
+``sg13g2_inv_1`` that buffer the detector input, and 3 fF of wire. Only the pairs on d0 and d4 go on to
+the detector, and only the spine drivers on d0 to d3 drive spines. ``dll_pd`` carries a dummy load on
+``ref`` that matches the arm's gates on ``fb``. In the same way ``dll_lock`` puts a dummy delay inverter
+on P2 and P3 to match the delay chains on P0 and P1.
+
+The spines are heavy (64 phase-select inputs and 160 fF of wire, about 340 fF each), so their drivers
+are large. At slow an ``inv_2`` and ``inv_8`` took 264 ps to drive a spine, and their mismatch moved the
+phases by up to 22 ps between spines. The ``inv_4`` and ``inv_16`` take 187 ps.
 
 ``dll_pd`` is a dynamic three-state detector: one flop sets ``up`` on a reference edge, one sets ``dn`` on a
-feedback edge, and both are cleared together about 250 ps after both are set. ``dll_cp`` steers matched
-up and down currents of 25 uA either into ``vctl`` or into a dump node held near the locked ``vctl``. The
-two idle currents cancel in the dump node, and the current sources' drains never swing to a rail, so no
-charge is shared into ``vctl`` when a switch closes. Each dump switch opens one slow inverter after its
-``vctl`` switch closes. Note that the first version, with plain switches, locked 165 ps short of one period
-because of charge sharing and switch overlap (see the design notes).
+feedback edge, and both are cleared together about 250 ps (tt) to 400 ps (slow) after both are set.
+``dll_cp`` steers matched up and down currents of about 21 uA (slow) to 32 uA (fast) either into ``vctl``
+or into a dump node. A unity-gain amplifier (a five-transistor OTA with its output tied to its inverting
+input) holds the dump node at ``vctl``, so a current source's drain stays where it is when the source is
+steered, and no charge is shared into ``vctl``. Each dump switch opens one slow inverter after its
+``vctl`` switch closes. The up side's switch driver is sized like the detector's output inverter, so the
+up and down switches overlap their dump switches for the same time.
 
-The line's delay slope near lock is about 8 ns/V at tt (delay against ``vctl`` for the four stages), so
-one cycle's correction is
+The static offset of detector and pump together, measured as the skew between ``fb`` and ``ref`` at
+which the net charge a cycle is zero with ``vctl`` held, is -3 ps at slow, -8 ps at tt and -2 ps at fast
+(a deck of ``dll_pd`` and ``dll_cp`` alone, run by hand and not kept in the repository). In the closed
+loop the line settles 3 ps short of one period at slow with nominal devices, 7 ps short at tt, and 1 to
+32 ps short over the five mismatch samples at slow (``tap_line_error_ps``).
+
+The line's delay slope near lock is about 8 ns/V at tt and 5 ns/V at slow (delay against ``vctl`` for
+the four stages), so one cycle's correction is
 
     a = K x I / C = 8 ns/V x 25 uA / 1 pF = 0.2
 
-of the phase error. A correction made in one cycle is seen by the detector one line delay later, so the
-loop acts as a sampled second-order loop. It is stable for a below 1 and settles without overshoot for
-a below 0.25. This gives a closed-loop bandwidth of about a x 400 MHz / 2 pi, near 13 MHz, and a linear
-settling time constant of five cycles.
+of the phase error at tt, and about 0.08 at slow. A correction made in one cycle is seen by the detector
+one line delay later, so the loop acts as a sampled second-order loop. It is stable for a below 1 and
+settles without overshoot for a below 0.25. The linear settling time constant is five cycles at tt and
+about 13 at slow.
 
 Start-up
 --------
 
 While ``start`` is high the detector's flops are held clear and ``vctl`` is pulled to vdd, the shortest
-delay (1.13 ns for the four stages at tt). After release the ``up`` flop stays disabled until the first
-feedback edge arrives. That edge sets ``dn`` and enables ``up``, so it is paired with the next reference
-edge, which is the correct pairing because the line is shorter than one period. The loop then pumps
-``vctl`` down and closes on one period from below. It can't settle on two periods, because it starts below
-one and keeps the correct pairing from then on. Wake is a cold start in the same way.
+delay (1.16 ns for the four stages at tt, 1.82 ns at slow). After release the ``up`` flop stays
+disabled until the first feedback edge arrives. That edge sets ``dn`` and enables ``up``, so it is paired
+with the next reference edge, which is the correct pairing because the line is shorter than one
+period. The loop then pumps ``vctl`` down and closes on one period from below. It can't settle on two
+periods, because it starts below one and keeps the correct pairing from then on. Wake is a cold start
+in the same way.
+
+Note that arming takes about 250 ps at slow before ``up`` can be set, so the first feedback edge must lead
+the next reference edge by more than that. From ``start`` the line is 700 ps short, but a testbench that starts a loop near
+lock with an empty line must give the first reference period some extra time (see the ``dll`` bench).
+
+When one reference edge is lost, ``dn`` stays set for a whole period and ``vctl`` falls by 43 mV at slow
+and 79 mV at fast. The three-state detector keeps its pairing, because the line stays shorter than two
+periods, so the loop pulls back to one period. ``lock`` drops and is set again 47 ns (slow) to 51 ns
+(fast) after the lost edge. Every divider clocked from P0 still slips by one cycle, which the training
+logic must notice.
 
 Lock indicator
 --------------
@@ -93,43 +119,97 @@ edges the same way and leaves the duty cycle alone. With T and C driven through 
 bump loads, the duty cycle at its output was 48.3 % with no skew between the lines, and 48.2 to 49.1 %
 with 30 to 60 ps of skew either way (the input itself was 48.9 %).
 
-Bench and figures
------------------
+Benches
+-------
 
-``benches/dll.py`` drives T and C from 400 MHz PWL sources with 40 ps edges through kit buffers and
-150 fF bump loads into ``rx_clkbuf``, and ``start`` through a kit buffer. Each phase spine carries 160 fF of
-wire. The bench runs these cases:
+Both benches drive T and C from 400 MHz PWL sources with 40 ps edges through 100 ohm and kit buffers
+into 150 fF bump loads and ``rx_clkbuf``, and ``start`` through a kit buffer.
 
-- lock from ``start`` with the detector set to each initial state (both clear, ``up`` set, ``dn`` set) and
-  release at 0, 0.3, 0.6 and 0.9 of a period after a reference edge, each state and each offset once;
-- idle and restart from the locked state: ``start`` rises, the clock stops 5 ns later for 20 ns, restarts,
-  and ``start`` falls 10 ns after it;
-- the locked line with the real ``rx_phsel`` and ``rx_trim`` inputs of 16 lanes on the spines and ``vbias``
-  (one instance per phase with m=16), started from the locked ``vctl``.
+``benches/dll.py`` (bench ``dll``, sampled) holds the locked loop with the slice's loads: each spine
+carries 160 fF of wire and the real ``rx_phsel`` of 16 lanes, and ``vbias`` the real ``rx_trim`` of 16
+lanes (one instance per phase with m=16). It first finds the ``vctl`` for a 612 ps stage with the stage
+characterisation chain, starts the loop there with the detector not yet armed, and stretches the first
+reference period by 400 ps so that the first feedback edge pairs with the second reference edge. It
+then runs in chunks of eight periods until the mean ``vctl`` moves less than 0.4 mV between chunks twice
+in a row (at most ten chunks), and measures the taps d0 to d4 and the spines P0 to P3 over the last
+chunk. ``phase_error_deg`` is the largest distance of a spine step from 90 degrees over six cycles, and
+``cumulative_error_deg`` the largest distance of Pk from k x 90 degrees. It prints each tap step
+(``tap_d0_d1_ps`` ...), the line's distance from one period, each spine step (``spine_p0_p1_ps`` ...) and
+each spine's delay from its tap (``spine_delay_p0_ps`` ...).
 
-The lock cases load each spine with 64 ``sg13g2_inv_1`` inputs instead of the phase selects, which have
-about the same gate area and cost half the simulation time. Each lock case stops 40 ns after ``lock`` rises.
+``benches/dll_start.py`` (bench ``dll_start``) locks from ``start`` with the detector set to each initial
+state (both clear, ``up`` set, ``dn`` set), released 0.3 of a period after a reference edge, and stops six
+periods after ``lock`` rises. Its spines carry 64 ``sg13g2_inv_1`` inputs instead of the phase selects,
+which have about the same gate area and cost half the simulation time. A fourth case starts from the
+locked state, removes one reference edge, waits until ``lock`` is set again, and then runs idle and
+restart: ``start`` rises, the clock stops 5 ns later for 20 ns, restarts, and ``start`` falls 10 ns after
+it. ``make dll-offsets CORNER=slow`` runs the lock from ``start`` for every initial state at release
+offsets of 0, 0.3, 0.6 and 0.9 of a period.
 
-Driven alone by four phases from kit inverters, ``dll_lock`` asserted ``lock`` with the phases 510 to
-625 ps apart and stayed low at 760 ps, 800 ps, 1250 ps (two periods) and 0 ps, and it went low within
-5 ns of ``start``.
+Figures
+-------
 
-The figures below come from two runs of the bench at tt with the same cells. The first gave the four lock
-cases, and the second, after a fix to the restart case's control lines, gave one lock case again with
-the restart and loaded cases. The repeated lock case matched the first run to 0.01 degrees.
+All figures come from the schematic. The ``dll`` row (``dll_phase``, at most 8 degrees at slow with five
+mismatch samples) is met. The design target of each Pk within 4 degrees of k x 90 from P0 is met too,
+the largest ``cumulative_error_deg`` being 3.19 degrees.
 
-===========================  =========  ==================================================
-Figure                       tt         Case
-===========================  =========  ==================================================
-``lock_time_ns``             99.1       worst of all releases (97.3 to 99.1)
-``phase_error_deg``          1.83       loaded, largest step error over six cycles
-``cumulative_error_deg``     1.83       loaded
-``phase_error_at_lock_deg``  3.29       at the moment ``lock`` rises
-``vctl_locked``              0.646 V    loaded
-``lock_ok``                  1          ``lock`` low during ``start``, high once set
-``cpu_s``                    501        one lock case, restart and loaded
-===========================  =========  ==================================================
+``signoff sim signoff/pirwave.toml dll --corner slow --samples 5`` gave:
 
-In the restart case ``lock`` fell 0.4 ns after ``start`` rose, stayed below 1 uV through the idle, and
-``vctl`` was back at 1.2 V at release. The loop locked again 99 ns after release. Each lock case costs
-about 150 CPU seconds, and the whole bench near 1000.
+======  ===============  ====================  ===================  =====================  ======================  =======
+Sample  phase error      cumulative error      tap steps d0..d4     line against 2500 ps   spine steps P0..P3..P0  CPU
+======  ===============  ====================  ===================  =====================  ======================  =======
+1       0.58 deg         0.68 deg              624, 623, 626, 626   -1.1 ps                624, 621, 629, 626      283 s
+2       1.24 deg         0.91 deg              625, 625, 625, 616   -10.3 ps               627, 616, 625, 631      308 s
+3       1.96 deg         1.66 deg              636, 612, 622, 621   -9.9 ps                637, 612, 621, 631      268 s
+4       1.11 deg         1.11 deg              628, 622, 619, 628   -2.5 ps                626, 620, 621, 633      237 s
+5       3.19 deg         3.19 deg              611, 625, 617, 615   -31.9 ps               614, 621, 619, 647      168 s
+======  ===============  ====================  ===================  =====================  ======================  =======
+
+Steps are in ps. Each spine's delay from its tap was 184 to 195 ps. The worst sample is set by the
+static offset of its detector and pump, which left the line 32 ps short of one period, and the next by
+the mismatch of single stages (636 and 612 ps in sample 3).
+
+At the other corners ``signoff sim signoff/pirwave.toml dll --corner tt --samples 0`` (and ``--corner
+fast``) gave, with nominal devices:
+
+==========================  =========  =========
+Figure                      tt         fast
+==========================  =========  =========
+``phase_error_deg``         0.65       0.31
+``cumulative_error_deg``    0.65       0.31
+``tap_line_error_ps``       -6.6       -1.2
+``spine_delay_p0_ps``       131.9      93.8
+``vctl_locked``             0.650 V    0.558 V
+``cpu_s``                   240        191
+==========================  =========  =========
+
+``signoff sim signoff/pirwave.toml dll_start --corner slow`` (and ``--corner fast``) gave:
+
+=================================  =========  =========  ==============================================
+Figure                             slow       fast       Case
+=================================  =========  =========  ==============================================
+``lock_time_ns_clear``             96.0       87.4       from ``start``, detector clear
+``lock_time_ns_up``                96.0       87.4       from ``start``, ``up`` set
+``lock_time_ns_dn``                96.0       87.4       from ``start``, ``dn`` set
+``lock_time_ns_restart``           94.7       88.5       after idle and restart
+``phase_error_at_lock_deg``        17.82      0.22       worst step error in the four cycles after ``lock`` rises
+``lost_edge_vctl_before``          0.814 V    0.557 V    locked, before the lost edge
+``lost_edge_vctl_min``             0.770 V    0.478 V    after the lost edge
+``lost_edge_lock_dropped``         1          1
+``lost_edge_relock_ns``            47.2       51.0       from the lost edge to ``lock`` set again
+``lost_edge_line_periods``         1.002      1.000      line delay before idle
+``lock_ok``                        1          1          ``lock`` low during ``start``, high once set
+``cpu_s``                          410        448
+=================================  =========  =========  ==============================================
+
+``start`` clears the detector, so the three initial states lock in exactly the same time. Note that at
+slow ``lock`` rises while the loop is still settling (17.8 degrees off), because the indicator's window
+of 0.82 to 1.2 periods is reached well before the loop's slow tail ends. The phases settle about 100 ns
+later, and the training logic's first codes must allow for it.
+
+``make dll-offsets CORNER=slow`` gave lock times of 94.3 to 96.0 ns over the three states and four
+release offsets, the same for every state at each offset, with ``lock_ok`` = 1 (905 CPU seconds).
+
+The stage characterisation (``benches/stage_char.py``, by hand) puts 625 ps at ``vctl`` = 0.804 V at
+slow, 0.650 V at tt and 0.558 V at fast, and the four stages at 1.82, 1.16 and 0.78 ns with ``vctl`` at
+vdd.

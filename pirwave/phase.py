@@ -56,3 +56,41 @@ def first_rise_after(times, after):
     if later.size == 0:
         raise ValueError(f"no edge after {after:.4g} s")
     return float(later[0])
+
+
+def chain_delays(edges):
+    """Delay of each link of a chain of taps, one row per edge of the first tap (seconds).
+
+    edges: rising-edge times of the taps in chain order. Each edge of the first tap is followed down
+    the chain, taking at every tap the first edge at or after the one before. Edges of the first tap
+    that run past the end of a later tap's record are dropped, and two first-tap edges that land on
+    the same later edge mean that an edge was lost, which fails.
+    """
+    if len(edges) < 2:
+        raise ValueError(f"need at least two taps, got {len(edges)}")
+    taps = [np.asarray(e, dtype=float) for e in edges]
+    for k, times in enumerate(taps):
+        if times.ndim != 1 or times.size == 0:
+            raise ValueError(f"tap {k} has no edges")
+        if np.any(np.diff(times) <= 0):
+            raise ValueError(f"tap {k} edges are not increasing")
+    rows, reached = [], [[] for _ in taps]
+    for start in taps[0]:
+        t, row, index = start, [], []
+        for times in taps[1:]:
+            later = np.nonzero(times >= t)[0]
+            if later.size == 0:
+                break
+            index.append(int(later[0]))
+            row.append(times[later[0]] - t)
+            t = times[later[0]]
+        if len(row) < len(taps) - 1:
+            continue
+        for k, i in enumerate(index):
+            if reached[k + 1] and reached[k + 1][-1] == i:
+                raise ValueError(f"two edges of tap 0 reach the same edge of tap {k + 1}")
+            reached[k + 1].append(i)
+        rows.append(row)
+    if not rows:
+        raise ValueError("no edge of the first tap reached the last tap")
+    return np.array(rows)

@@ -74,3 +74,49 @@ def test_first_rise_after():
     assert phase.first_rise_after([1.0, 2.0, 3.0], 1.5) == 2.0
     with pytest.raises(ValueError):
         phase.first_rise_after([1.0, 2.0], 2.5)
+
+
+def taps(delays, cycles=4, start=1e-9):
+    """Rising edges of a chain of taps with the given link delays (seconds)."""
+    offsets = np.concatenate([[0.0], np.cumsum(delays)])
+    return [start + np.arange(cycles) * PERIOD + d for d in offsets]
+
+
+def test_chain_delays_known_answer():
+    links = [600e-12, 650e-12, 625e-12, 700e-12]
+    found = phase.chain_delays(taps(links))
+    assert found.shape == (4, 4)
+    assert np.allclose(found, links)
+    assert np.sum(found, axis=1) == pytest.approx([2.575e-9] * 4)
+
+
+@pytest.mark.parametrize("links", [[550e-12, 700e-12], [700e-12, 550e-12]])
+def test_chain_delays_unequal_either_order(links):
+    found = phase.chain_delays(taps(links)).mean(axis=0)
+    assert np.allclose(found, links)
+
+
+def test_chain_delays_drop_edges_past_the_record():
+    edges = taps([625e-12] * 4)
+    edges[4] = edges[4][:-1]
+    found = phase.chain_delays(edges)
+    assert found.shape == (3, 4)
+    assert np.allclose(found, 625e-12)
+
+
+def test_chain_delays_lost_edge_fails():
+    edges = taps([625e-12] * 4)
+    edges[2] = np.delete(edges[2], 1)
+    with pytest.raises(ValueError, match="same edge of tap 2"):
+        phase.chain_delays(edges)
+
+
+def test_chain_delays_garbled_input_fails():
+    with pytest.raises(ValueError):
+        phase.chain_delays([[1e-9]])
+    with pytest.raises(ValueError):
+        phase.chain_delays([[1e-9, 2e-9], []])
+    with pytest.raises(ValueError):
+        phase.chain_delays([[2e-9, 1e-9], [3e-9]])
+    with pytest.raises(ValueError):
+        phase.chain_delays([[5e-9], [1e-9]])

@@ -55,6 +55,12 @@ for ph in ("p0", "p1"):
     wires.append(f"{ph}d")
 
 lines.append("")
+lines.append("* dummy first delay inverters on P2 and P3, so every phase carries the same load")
+for ph in ("p2", "p3"):
+    inv(f"d{ph}0", f"{ph}_0", ph, "0.3u", "0.5u", "0.3u", "as on P0 and P1")
+    wires.append(f"{ph}_0")
+
+lines.append("")
 lines.append("* samples: P1 and P2 low, P3 high after P0; P0 high after P1")
 flop("s1", "p1", "p0d", "start", "q1", "s1b", "minimum: sample of P1")
 flop("s2", "p2", "p0d", "start", "q2", "s2b", "minimum: sample of P2")
