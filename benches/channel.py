@@ -179,11 +179,11 @@ def plot(curves, path, folder):
     talk.legend(fontsize=8)
     talk.grid(True, alpha=0.3)
     try:
-        run = folder.relative_to(spice.ROOT)
+        target = Path(path).resolve().relative_to(spice.ROOT)
     except ValueError:
-        run = folder
-    fig.suptitle(f"1 mm segment, channel model: benches/channel.py, {spice.corner_name()}, run {run}",
-                 fontsize=9)
+        target = Path(path).name
+    fig.suptitle(f"1 mm segment, channel model, {spice.corner_name()} corner\n"
+                 f"PIRWAVE_CORNER={spice.corner_name()} python3 benches/channel.py --plot {target}", fontsize=9)
     fig.tight_layout()
     fig.savefig(path, dpi=80)
     plt.close(fig)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor lane: PRBS7 through data lane, clock lane and DLL, with bits, eye and energy."""
+"""Link model and transistor lane: training on the model, then PRBS7 through the lane on the codes it found."""
 
 import argparse
 import importlib.util
@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pirwave import rxorder, spice  # noqa: E402
-from pirwave.lane_measure import (align, clock_offset, energy, eye_opening, pick_code,  # noqa: E402
-                                  rising_edges, sample_words)
+from pirwave.lane_measure import (SUPPLY_PARTS, align, clock_spacing, energy, eye_opening,  # noqa: E402
+                                  lane_energy, level_drift, model_error_pct, rising_edges, sample_words,
+                                  time_below)
 from pirwave.prbs import prbs7, prbs9  # noqa: E402
 from pirwave.waves import crossings, read_wrdata  # noqa: E402
 
@@ -25,24 +26,31 @@ WORD = 8 * UI
 EDGE = 40e-12
 CLOCK_TO_Q = 100e-12
 
-RESET_CODE = (1, 16)
-STEP_TRIM = 24
-SHORT_STOP = 32 * UI
-SHORT_SETTLE = 16 * UI
-CHECK_START = 24 * UI
+LAUNCH_STOP = 32 * UI
+LAUNCH_SETTLE = 10 * UI
+# The DLL starts from its characterised vctl, but under uic its delay line settles from 0 V and the
+# detector takes that first feedback edge for a real one, pumping vctl down for about 2 ns. The loop
+# takes some 55 ns at tt to relock from there, so bits are checked only after that, as the training
+# logic waits for lock.
+CHECK_START = 88 * UI
 CHECK_WORDS = 17
 SETUP = 50e-12
 HOLD = 30e-12
 THRESHOLD = 0.05
 SPINE_LANES = 15
 
-# a seed that opens on a busy stretch of PRBS7, so the short passes see enough edges
+# a seed that opens on a busy stretch of PRBS7, so the launch pass sees enough edges
 PRBS_SEED = 0x33
+# the two neighbour pairs run PRBS9 from different states, so they never switch together
+NEIGHBOUR_SEED = 0x1FF
+CLOCK_NEIGHBOUR_SEED = 0x0A5
 
 LEVELS = ("tx_lane", "route", "rx_lane", "dll")
-CELLS = ("bump_esd", "rx_clkbuf")
+CELLS = ("bump_esd", "rx_clkbuf", "tx_driver")
 
-SUPPLIES = ("vtx", "vrep", "vrx", "vck", "vcb", "vdl")
+# counted supplies (see lane_energy); the bench's RTL stand-ins, neighbours and other lanes' spine loads are not
+SUPPLIES = SUPPLY_PARTS
+UNCOUNTED = ("vbench", "vagg", "vspine")
 
 
 class LaneError(RuntimeError):
@@ -71,13 +79,26 @@ def sense_clocks():
     return nets
 
 
-def initial_vctl(folder):
-    """vctl that puts each DLL stage at 625 ps, from this run's own stage characterisation."""
+def loop_capacitor():
+    """Inner node of the loop capacitor on vctl, as ngspice names it in the lane deck."""
+    cp = [line.split() for line in (ROOT / "levels" / "dll.sp").read_text().splitlines()
+          if line.strip() and line.split()[-1] == "dll_cp"]
+    caps = [line.split() for line in (ROOT / "cells" / "dll_cp.sp").read_text().splitlines()
+            if line.strip() and line.split()[0].lower().startswith("x") and "cap_cmim" in line.split()[1:4]
+            and line.split()[1] == "vctl"]
+    if len(cp) != 1 or len(caps) != 1:
+        raise LaneError("expected one dll_cp in the dll and one cap_cmim on its vctl")
+    return f"xdll.{cp[0][0].lower()}.{caps[0][0].lower()}.1"
+
+
+def stage_vctl(folder):
+    """vctl that puts each DLL stage at 625 ps from this run's own stage characterisation, and its CPU time."""
     path = ROOT / "benches" / "stage_char.py"
     module_spec = importlib.util.spec_from_file_location("stage_char", path)
     module = importlib.util.module_from_spec(module_spec)
     module_spec.loader.exec_module(module)
-    return float(module.vctl_for_625ps(folder))
+    vctl, cpu = module.characterise(folder)
+    return float(vctl), float(cpu)
 
 
 # sources
@@ -108,125 +129,65 @@ def sent_bits(stop):
     return prbs7(8 * (int(stop / WORD) + 3), seed=PRBS_SEED)
 
 
-def deck(includes, probes, phase, trim, stop, vctl, aggressor_shift, volts, output):
-    words = sent_bits(stop).reshape(-1, 8)
-    aggressor = prbs9(int(stop / UI) + 16)
-    select, trims = code_nets(phase, trim, "vrx")
+def supplies(names):
+    return [f"V{name} {name} 0 {{vdd}}" for name in names]
 
-    lines = list(includes)
-    lines.append("* supplies: counted apart, the bench and aggressor not counted")
-    for name in SUPPLIES + ("vbench", "vagg", "vspine"):
-        lines.append(f"V{name} {name} 0 {{vdd}}")
 
-    lines.append("\n* bench phases and clk200 through 100 ohm into kit buffers")
+def transmit_front(words, volts):
+    """Bench phases and clk200 on vph, and the TX RTL outputs on vbench."""
+    lines = ["\n* TX phases and clk200 through 100 ohm into kit buffers on vph, which feed the data and clock lanes"]
     for k in range(4):
         lines.append(f"Vph{k} ph{k}s 0 PULSE(0 {volts} {k * UI:.5g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.5g} {PERIOD:.5g})")
         lines.append(f"Rph{k} ph{k}s ph{k}r 100")
-        lines.append(f"Xph{k} ph{k} ph{k}r vbench 0 sg13g2_buf_8")
+        lines.append(f"Xph{k} ph{k} ph{k}r vph 0 sg13g2_buf_8")
     lines.append(f"Vclk clks 0 PULSE(0 {volts} 0 {EDGE:.3g} {EDGE:.3g} {WORD / 2 - EDGE:.5g} {WORD:.5g})")
     lines.append("Rclk clks clkr 100")
-    lines.append("Xclk clk200 clkr vbench 0 sg13g2_buf_8")
+    lines.append("Xclk clk200 clkr vph 0 sg13g2_buf_8")
 
     lines.append("\n* TX RTL outputs: PWL edges a flop's clock-to-q after clk200, through kit buffers")
     for k in range(8):
         lines.append(f"Vd{k} d{k}s 0 {bit_pwl(words[:, k], WORD, CLOCK_TO_Q, volts)}")
         lines.append(f"Rd{k} d{k}s d{k} 100")
         lines.append(f"Xf{k} b{k} d{k} vbench 0 sg13g2_buf_2")
+    return lines
 
-    lines.append("\n* victim: TX, bumps, route, bumps, RX")
+
+def neighbour(name, true_net, complement_net, bits, shift, volts):
+    """A neighbour pair sending BITS through tx_driver and bump_esd, like the victim, on vagg."""
+    lines = []
+    for side, net, values in (("t", true_net, bits), ("c", complement_net, 1 - bits)):
+        lines.append(f"V{name}{side} {name}{side}s 0 {bit_pwl(values, UI, shift, volts)}")
+        lines.append(f"R{name}{side} {name}{side}s {name}{side}r 100")
+        lines.append(f"X{name}{side}b {name}{side}m {name}{side}r vagg 0 sg13g2_buf_4")
+        lines.append(f"X{name}{side}d {name}{side}m {net} vagg 0 tx_driver")
+        lines.append(f"X{name}{side}p {net} vagg 0 bump_esd")
+    return lines
+
+
+def control(stop, probes, output, lets=()):
+    # The 20 ps step is ngspice's largest step as well; 2 ps doubled the CPU time.
+    return "\n".join([".option klu", ".control", "set num_threads=1", f"tran 20p {stop:.5g} uic", *lets,
+                      f"wrdata {output} {' '.join(probes)}", "rusage", ".endc"])
+
+
+# launch pass
+
+def launch_deck(includes, stop, volts):
+    """The victim's TX and the neighbour's driver into bumps and the first segment and pairs."""
+    words = sent_bits(stop).reshape(-1, 8)
+    lines = list(includes) + supplies(SUPPLIES + UNCOUNTED)
+    lines += transmit_front(words, volts)
+    lines.append("\n* victim TX and a neighbour pair into the first segment and its pairs")
     lines.append("Xtx b0 b1 b2 b3 b4 b5 b6 b7 clk200 ph0 ph1 ph2 ph3 txt txc vtx 0 tx_lane")
     lines.append("Xbtt txt vtx 0 bump_esd")
     lines.append("Xbtc txc vtx 0 bump_esd")
-    lines.append("Xrt txt txc agt agc rxt rxc ago agco vrep 0 route")
-    lines.append("Xbrt rxt vrx 0 bump_esd")
-    lines.append("Xbrc rxc vrx 0 bump_esd")
-    lines.append(f"Vrst rsts 0 PWL(0 {volts} 2n {volts} {2e-9 + EDGE:.5g} 0)")
-    lines.append("Rrst rsts rstr 100")
-    lines.append("Xrst rst rstr vbench 0 sg13g2_buf_1")
-    lines.append(f"Xrx rxt rxc p0 p1 p2 p3 vbias {' '.join(select)} {' '.join(trims)} rst "
-                 "q0 q1 q2 q3 q4 q5 q6 q7 rclk vrx 0 rx_lane")
-
-    lines.append("\n* aggressor pair: PRBS9 through inverters sized like the repeater, aligned with the victim")
-    lines.append(f"Va as 0 {bit_pwl(1 - aggressor, UI, aggressor_shift, volts)}")
-    lines.append(f"Vac acs 0 {bit_pwl(aggressor, UI, aggressor_shift, volts)}")
-    lines.append("Ra as ar 100")
-    lines.append("Rac acs acr 100")
-    lines.append("Xa agt ar vagg 0 sg13g2_inv_8")
-    lines.append("Xac agc acr vagg 0 sg13g2_inv_8")
-    lines.append("Xbat ago vagg 0 bump_esd")
-    lines.append("Xbac agco vagg 0 bump_esd")
-
-    lines.append("\n* clock lane: 1100 from a second TX over its own route, quiet neighbours")
-    lines.append("Xtxk vck vck 0 0 vck vck 0 0 clk200 ph0 ph1 ph2 ph3 ckt ckc vck 0 tx_lane")
-    lines.append("Xbkt ckt vck 0 bump_esd")
-    lines.append("Xbkc ckc vck 0 bump_esd")
-    lines.append("Xrk ckt ckc 0 vck rkt rkc rka rkac vck 0 route")
-    lines.append("Xbrkt rkt vck 0 bump_esd")
-    lines.append("Xbrkc rkc vck 0 bump_esd")
-    lines.append("Xcb rkt rkc ref vcb 0 rx_clkbuf")
-
-    lines.append("\n* DLL from its characterised vctl, start low throughout")
-    lines.append("Xdll ref 0 p0 p1 p2 p3 vctl vbias lock vdl 0 dll")
-    # The whole lane's operating point does not converge, so the run starts under uic. The loop
-    # capacitor's inner node needs its own .ic, or uic starts the MIM at 0 V and drags vctl down.
-    lines.append(f".ic v(vctl)={vctl:.5g} v(xdll.xcp.xc.1)={vctl:.5g}")
-
-    # rx_lane meets each phase with one buf_4, so the other lanes load the spines with 15 of them;
-    # 540 fF is their outputs' share: 12 fF of wire and 24 fF of eight rx_phsel inputs, 15 times
-    for k in range(4):
-        lines.append(f"Xspine{k} spine{k} p{k} vspine 0 sg13g2_buf_4 m={SPINE_LANES}")
-        lines.append(f"Xwspine{k} spine{k} 0 cparasitic c={36 * SPINE_LANES}f")
-
-    # The 20 ps step is ngspice's largest step as well; 2 ps doubled the CPU time.
-    lines.append(f"""
-.option klu
-.control
-set num_threads=1
-tran 20p {stop:.5g} uic
-let eye = v(rxt) - v(rxc)
-let launch = v(txt) - v(txc)
-let aggressor = v(agt) - v(agc)
-{chr(10).join(f"let i{name} = -i(v{name})" for name in SUPPLIES)}
-wrdata {output} {' '.join(probes)}
-rusage
-.endc""")
+    lines += neighbour("a", "agt", "agc", prbs9(int(stop / UI) + 16, seed=NEIGHBOUR_SEED), 0.0, volts)
+    lines.append("Xseg txt txc agt agc st sc sa sac 0 segment")
+    lines.append("Xpt st sc lt lc vrep 0 rep_pair")
+    lines.append("Xpa sa sac la lac vagg 0 rep_pair")
+    lines.append(control(stop, ["launch", "aggressor"], "launch.dat",
+                         ["let launch = v(txt) - v(txc)", "let aggressor = v(agt) - v(agc)"]))
     return "\n".join(lines)
-
-
-def probe_names(clocks):
-    return ["eye", "launch", "aggressor"] + [f"v(xrx.{net})" for net in clocks] + [f"v(q{k})" for k in range(8)] \
-        + ["v(rclk)", "v(clk200)"] + [f"i{name}" for name in SUPPLIES]
-
-
-# one simulation
-
-def simulate(folder, tag, includes, clocks, phase, trim, stop, vctl, aggressor_shift):
-    probes = probe_names(clocks)
-    volts = spice.vdd()
-    output = f"{tag}.dat"
-    body = deck(includes, probes, phase, trim, stop, vctl, aggressor_shift, volts, output)
-    log = spice.run(f"pirwave lane, {tag} pass, phase {phase} trim {trim}", body, folder, tag)
-    waves = read_wrdata(Path(folder) / output, probes)
-    if waves["time"][-1] < stop * 0.999:
-        raise LaneError(f"{tag} pass stopped at {waves['time'][-1]:.3g} s")
-    names = {"eye": "eye", "launch": "launch", "aggressor": "aggressor", "v(rclk)": "rclk", "v(clk200)": "clk200"}
-    for k, net in enumerate(clocks):
-        names[f"v(xrx.{net})"] = f"ck{k}"
-    for k in range(8):
-        names[f"v(q{k})"] = f"q{k}"
-    for name in SUPPLIES:
-        names[f"i{name}"] = name
-    renamed = {names[key]: value for key, value in waves.items() if key != "time"}
-    renamed["time"] = waves["time"]
-    return renamed, spice.cpu_seconds(log)
-
-
-def sense_edges(waves, start, stop, volts):
-    edges = np.concatenate([rising_edges(waves["time"], waves[f"ck{k}"], volts / 2) for k in range(4)])
-    edges = np.sort(edges[(edges > start) & (edges < stop)])
-    if edges.size < 8:
-        raise LaneError("the SA clocks hardly run")
-    return edges
 
 
 def folded_phase(times):
@@ -246,40 +207,101 @@ def wrap(value):
     return (value + UI / 2) % UI - UI / 2
 
 
-# trim step
-
-def trim_step_run(folder, vctl, volts):
-    """Delay per trim code of one SA clock path (rx_phsel, rx_trim, buffer, SA), reset trim against STEP_TRIM.
-
-    vbias comes from dll_bias at the starting vctl, where the DLL's loop will sit.
-    """
-    lines = ["Vdd vdd 0 {vdd}", "Vctl vctl 0 " + f"{vctl:.5g}", "Xbias vctl vbias vdd 0 dll_bias",
-             f"Vck cks 0 PULSE(0 {volts} 0 {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.5g} {PERIOD:.5g})",
-             "Rck cks ckr 100", "Xck ck ckr vdd 0 sg13g2_buf_4"]
-    for name, trim in (("a", RESET_CODE[1]), ("b", STEP_TRIM)):
-        _, bits = code_nets(0, trim, "vdd")
-        lines += [f"Xps{name} ck 0 0 0 vdd 0 0 0 cs{name} vdd 0 rx_phsel",
-                  f"Xtr{name} cs{name} ct{name} {' '.join(bits)} vbias vdd 0 rx_trim",
-                  f"Xcb{name} sa{name} ct{name} vdd 0 sg13g2_buf_4",
-                  f"Xsa{name} vdd 0 sa{name} q{name} qb{name} vdd 0 rx_sa",
-                  f"Xwc{name} cs{name} 0 cparasitic c=3f", f"Xwk{name} sa{name} 0 cparasitic c=3f"]
-    lines += [".control", "set num_threads=1", "tran 2p 12n", "wrdata trim.dat v(saa) v(sab)", "rusage", ".endc"]
-    log = spice.run("pirwave lane, trim step of one SA clock path", "\n".join(lines), folder, "trim")
-    waves = read_wrdata(Path(folder) / "trim.dat", ["a", "b"])
-    early = crossings(waves["time"], waves["a"], volts / 2, +1)
-    late = crossings(waves["time"], waves["b"], volts / 2, +1)
-    early = early[early > 4e-9]
-    if early.size < 2 or late.size < 2:
-        raise LaneError("the trim path does not pass the clock")
-    index = np.searchsorted(late, early)
-    keep = index < late.size
-    moved = late[index[keep]] - early[keep]
-    if moved.size < 2 or np.ptp(moved) > 10e-12:
-        raise LaneError("the trim path delays do not pair up")
-    return float(np.mean(moved)) / (STEP_TRIM - RESET_CODE[1]), spice.cpu_seconds(log)
+def neighbour_shift(folder, includes, volts):
+    """How much later the neighbours' sources must switch for their launched edges to meet the victim's."""
+    body = launch_deck(includes, LAUNCH_STOP, volts)
+    log = spice.run("pirwave lane, launch pass of the victim TX and a neighbour pair", body, folder, "launch")
+    waves = read_wrdata(Path(folder) / "launch.dat", ["launch", "aggressor"])
+    if waves["time"][-1] < LAUNCH_STOP * 0.999:
+        raise LaneError(f"launch pass stopped at {waves['time'][-1]:.3g} s")
+    shift = wrap(launch_phase(waves, "launch", LAUNCH_SETTLE) - launch_phase(waves, "aggressor", LAUNCH_SETTLE))
+    return shift, spice.cpu_seconds(log)
 
 
 # whole lane
+
+def lane_deck(includes, probes, phase, trim, stop, vctl, shift, volts, output):
+    words = sent_bits(stop).reshape(-1, 8)
+    select, trims = code_nets(phase, trim, "vrx")
+
+    lines = list(includes)
+    lines.append("* supplies: counted apart; vbench, vagg and vspine are not counted")
+    lines += supplies(SUPPLIES + UNCOUNTED)
+    lines += transmit_front(words, volts)
+
+    lines.append("\n* victim: TX, bumps, route, bumps, RX")
+    lines.append("Xtx b0 b1 b2 b3 b4 b5 b6 b7 clk200 ph0 ph1 ph2 ph3 txt txc vtx 0 tx_lane")
+    lines.append("Xbtt txt vtx 0 bump_esd")
+    lines.append("Xbtc txc vtx 0 bump_esd")
+    lines.append("Xrt txt txc agt agc rxt rxc ago agco vrep 0 route")
+    lines.append("Xbrt rxt vrx 0 bump_esd")
+    lines.append("Xbrc rxc vrx 0 bump_esd")
+    lines.append(f"Vrst rsts 0 PWL(0 {volts} 2n {volts} {2e-9 + EDGE:.5g} 0)")
+    lines.append("Rrst rsts rstr 100")
+    lines.append("Xrst rst rstr vbench 0 sg13g2_buf_1")
+    lines.append(f"Xrx rxt rxc p0 p1 p2 p3 vbias {' '.join(select)} {' '.join(trims)} rst "
+                 "q0 q1 q2 q3 q4 q5 q6 q7 rclk vrx 0 rx_lane")
+
+    lines.append("\n* victim's neighbour pair: PRBS9 launched with the victim's edges")
+    lines += neighbour("a", "agt", "agc", prbs9(int(stop / UI) + 16, seed=NEIGHBOUR_SEED), shift, volts)
+    lines.append("Xbat ago vagg 0 bump_esd")
+    lines.append("Xbac agco vagg 0 bump_esd")
+
+    lines.append("\n* clock lane: 1100 from a second TX over its own route, on vck and vrk")
+    lines.append("Xtxk vck vck 0 0 vck vck 0 0 clk200 ph0 ph1 ph2 ph3 ckt ckc vck 0 tx_lane")
+    lines.append("Xbkt ckt vck 0 bump_esd")
+    lines.append("Xbkc ckc vck 0 bump_esd")
+    lines.append("Xrk ckt ckc kat kac rkt rkc rka rkac vrk 0 route")
+    lines.append("Xbrkt rkt vck 0 bump_esd")
+    lines.append("Xbrkc rkc vck 0 bump_esd")
+    lines.append("Xcb rkt rkc ref vcb 0 rx_clkbuf")
+
+    lines.append("\n* clock lane's neighbour pair: a data lane of its own")
+    lines += neighbour("k", "kat", "kac", prbs9(int(stop / UI) + 16, seed=CLOCK_NEIGHBOUR_SEED), shift, volts)
+    lines.append("Xbkat rka vagg 0 bump_esd")
+    lines.append("Xbkac rkac vagg 0 bump_esd")
+
+    lines.append("\n* DLL from its characterised vctl, start low throughout")
+    lines.append("Xdll ref 0 p0 p1 p2 p3 vctl vbias lock vdl 0 dll")
+    # The whole lane's operating point does not converge, so the run starts under uic. The loop
+    # capacitor's inner node needs its own .ic, or uic starts the MIM at 0 V and drags vctl down.
+    lines.append(f".ic v(vctl)={vctl:.5g} v({loop_capacitor()})={vctl:.5g}")
+
+    # rx_lane meets each phase with one buf_4, so the other lanes load the spines with 15 of them;
+    # 540 fF is their outputs' share: 12 fF of wire and 24 fF of eight rx_phsel inputs, 15 times
+    for k in range(4):
+        lines.append(f"Xspine{k} spine{k} p{k} vspine 0 sg13g2_buf_4 m={SPINE_LANES}")
+        lines.append(f"Xwspine{k} spine{k} 0 cparasitic c={36 * SPINE_LANES}f")
+
+    lets = ["let eye = v(rxt) - v(rxc)"] + [f"let i{name} = -i(v{name})" for name in SUPPLIES]
+    lines.append(control(stop, probes, output, lets))
+    return "\n".join(lines)
+
+
+def probe_names(clocks):
+    return ["eye"] + [f"v(xrx.{net})" for net in clocks] + [f"v(q{k})" for k in range(8)] \
+        + ["v(rclk)", "v(vctl)", "v(lock)"] + [f"i{name}" for name in SUPPLIES]
+
+
+def simulate(folder, includes, clocks, phase, trim, stop, vctl, shift):
+    probes = probe_names(clocks)
+    volts = spice.vdd()
+    body = lane_deck(includes, probes, phase, trim, stop, vctl, shift, volts, "full.dat")
+    log = spice.run(f"pirwave lane, full pass, phase {phase} trim {trim}", body, folder, "full")
+    waves = read_wrdata(Path(folder) / "full.dat", probes)
+    if waves["time"][-1] < stop * 0.999:
+        raise LaneError(f"full pass stopped at {waves['time'][-1]:.3g} s")
+    names = {"eye": "eye", "v(rclk)": "rclk", "v(vctl)": "vctl", "v(lock)": "lock"}
+    for k, net in enumerate(clocks):
+        names[f"v(xrx.{net})"] = f"ck{k}"
+    for k in range(8):
+        names[f"v(q{k})"] = f"q{k}"
+    for name in SUPPLIES:
+        names[f"i{name}"] = name
+    renamed = {names[key]: value for key, value in waves.items() if key != "time"}
+    renamed["time"] = waves["time"]
+    return renamed, spice.cpu_seconds(log)
+
 
 def arrival(waves, sent, first, last, centre):
     """Whole UIs from sending bit n to its eye centre at the SA input, by matching the decided eye."""
@@ -324,39 +346,20 @@ def plot_eye(waves, start, stop, width, title, paths):
     plt.close(figure)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", help="run folder for a hand run (signoff gives its own)")
-    options = parser.parse_args()
-
-    if options.folder and not spice.under_signoff():
-        folder = Path(options.folder)
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        folder = spice.run_folder("lane")
+def transistor_lane(folder, phase, trim, vctl, command):
+    """The whole transistor deck on PHASE and TRIM: bits, eye, energy, DLL, and their CPU time."""
     volts = spice.vdd()
     netlist_text = spice.netlist(folder).read_text()
     includes = block_includes(netlist_text)
     clocks = sense_clocks()
-    vctl = initial_vctl(folder / "stage_char")
 
-    # reset code for the sampling point, then the trim step from the SA clock path alone
-    shift_guess = 0.0
-    reset, cpu_reset = simulate(folder, "reset", includes, clocks, *RESET_CODE, SHORT_STOP, vctl, shift_guess)
-    edges_reset = sense_edges(reset, SHORT_SETTLE, SHORT_STOP, volts)
-    _, centre = eye_opening(reset["time"], reset["eye"], UI, SHORT_SETTLE, reset["time"][-1], THRESHOLD)
-    move, spread = clock_offset(edges_reset, centre, UI)
-    aggressor_shift = shift_guess + wrap(launch_phase(reset, "launch", SHORT_SETTLE)
-                                         - launch_phase(reset, "aggressor", SHORT_SETTLE))
+    shift, cpu_launch = neighbour_shift(folder, includes, volts)
 
-    trim_step, cpu_step = trim_step_run(folder, vctl, volts)
-    short_ui = SHORT_STOP / UI
-    phase, trim = pick_code(move, trim_step, UI, *RESET_CODE)
-
-    # full pass
     stop = CHECK_START + CHECK_WORDS * WORD
-    full, cpu_full = simulate(folder, "full", includes, clocks, phase, trim, stop, vctl, aggressor_shift)
+    full, cpu_full = simulate(folder, includes, clocks, phase, trim, stop, vctl, shift)
     time = full["time"]
+
+    # RTL-like sampling and the bit comparison
     clock_edges = rising_edges(time, full["rclk"], volts / 2)
     clock_edges = clock_edges[(clock_edges > CHECK_START) & (clock_edges < time[-1] - 2 * HOLD)]
     outputs = [full[f"q{k}"] for k in range(8)]
@@ -374,10 +377,18 @@ def main():
 
     # eye over the SA input while the checked bits pass it
     _, centre_full = eye_opening(time, full["eye"], UI, CHECK_START / 2, time[-1], THRESHOLD)
-    shift = arrival(full, sent, first, last, centre_full)
-    eye_start = (first + shift) * UI + centre_full - UI / 2
-    eye_stop = min((last + shift) * UI + centre_full + UI / 2, time[-1])
+    arrive = arrival(full, sent, first, last, centre_full)
+    eye_start = (first + arrive) * UI + centre_full - UI / 2
+    eye_stop = min((last + arrive) * UI + centre_full + UI / 2, time[-1])
     width, _ = eye_opening(time, full["eye"], UI, eye_start, eye_stop, THRESHOLD)
+
+    # DLL and SA clocks over the same stretch
+    drift = level_drift(time, full["vctl"], eye_start, eye_stop, PERIOD)
+    window = (time >= eye_start) & (time <= eye_stop)
+    span = float(np.ptp(full["vctl"][window]))
+    lock_low = time_below(time, full["lock"], volts / 2, eye_start, eye_stop)
+    sense = np.concatenate([rising_edges(time, full[f"ck{k}"], volts / 2) for k in range(4)])
+    shortest, longest = clock_spacing(sense[(sense > eye_start) & (sense < eye_stop)])
 
     # energy over whole clk200 cycles inside that stretch
     energy_start = math.ceil(eye_start / WORD) * WORD
@@ -386,47 +397,127 @@ def main():
         raise LaneError("too few whole 200 MHz cycles for the energy")
     energy_stop = energy_start + cycles * WORD
     bits = 8 * cycles
-    part = {name: energy(time, full[name], volts, energy_start, energy_stop) for name in SUPPLIES}
-    # the route's one supply feeds the aggressor's pairs as well as the victim's, with like activity
-    repeaters = part["vrep"] / 2
-    clock = part["vck"] + part["vcb"] + part["vdl"]
-    total = part["vtx"] + repeaters + part["vrx"] + clock / (SPINE_LANES + 1)
+    drawn = {name: energy(time, full[name], volts, energy_start, energy_stop) for name in SUPPLIES}
+    share = lane_energy(drawn, bits, SPINE_LANES + 1)
 
     corner = spice.corner_name()
     plots = [folder / f"eye_{corner}.png"]
     if corner == "tt" and not spice.under_signoff():
         plots.append(ROOT / "doc" / "plots" / "eye_tt.png")
-    title = (f"pirwave lane bench, {corner} corner, schematic lane: v(T) - v(C) at the SA input\n"
-             f"{checked} bits of PRBS7, phase {phase} trim {trim}, all transistor blocks")
+    title = (f"{command}, {corner} corner\nschematic lane, all transistor blocks: v(T) - v(C) at the SA input\n"
+             f"{checked} bits of PRBS7, phase {phase} trim {trim}")
     plot_eye(full, eye_start, eye_stop, width, title, plots)
+
+    (folder / "details.txt").write_text(
+        f"sent index - received index: {offset}\n"
+        f"eye window: {eye_start:.4e} to {eye_stop:.4e} s\nenergy window: {energy_start:.4e} to {energy_stop:.4e} s\n"
+        f"neighbour shift: {shift:.4e} s\nwrong received bits: {' '.join(str(int(j)) for j in wrong)}\n"
+        + "".join(f"energy from {name}: {value:.5e} J\n" for name, value in drawn.items()))
 
     figures = {
         "bits_checked": checked,
         "bit_errors": errors,
         "eye_width_ps": width * 1e12,
-        "phase_code": phase,
-        "trim_code": trim,
-        "trim_step_ps": trim_step * 1e12,
-        "sample_move_ps": move * 1e12,
-        "sample_spread_ps": spread * 1e12,
-        "energy_pj_per_bit": total / bits * 1e12,
-        "energy_tx_pj_per_bit": part["vtx"] / bits * 1e12,
-        "energy_repeaters_pj_per_bit": repeaters / bits * 1e12,
-        "energy_rx_pj_per_bit": part["vrx"] / bits * 1e12,
-        "energy_clock_pj_per_bit": clock / (SPINE_LANES + 1) / bits * 1e12,
+        "energy_pj_per_bit": share["total"] * 1e12,
+        "energy_tx_pj_per_bit": share["tx"] * 1e12,
+        "energy_phase_clocks_pj_per_bit": share["phase_clocks"] * 1e12,
+        "energy_repeaters_pj_per_bit": share["repeaters"] * 1e12,
+        "energy_rx_pj_per_bit": share["rx"] * 1e12,
+        "energy_clock_pj_per_bit": share["clock"] * 1e12,
         "energy_bits": bits,
         "vctl_start_v": vctl,
-        "sim_ui": stop / UI,
-        "sim_ui_short": short_ui,
-        "cpu_s": cpu_reset + cpu_step + cpu_full,
-        "cpu_s_reset": cpu_reset,
-        "cpu_s_step": cpu_step,
-        "cpu_s_full": cpu_full,
+        "vctl_drift_mv": drift * 1e3,
+        "vctl_span_mv": span * 1e3,
+        "lock_low_ui": lock_low / UI,
+        "sa_clock_spacing_min_ps": shortest * 1e12,
+        "sa_clock_spacing_max_ps": longest * 1e12,
+        "neighbour_shift_ps": shift * 1e12,
+        "sim_ui": stop / UI + LAUNCH_STOP / UI,
     }
-    (folder / "details.txt").write_text(
-        f"sent index - received index: {offset}\n"
-        f"eye window: {eye_start:.4e} to {eye_stop:.4e} s\nenergy window: {energy_start:.4e} to {energy_stop:.4e} s\n"
-        f"aggressor shift: {aggressor_shift:.4e} s\nwrong received bits: {' '.join(str(int(j)) for j in wrong)}\n")
+    return figures, {"cpu_s_launch": cpu_launch, "cpu_s_full": cpu_full}
+
+
+# link model and training logic
+
+def model_run(folder):
+    """Characterise the blocks, run the training logic on the model, and take lane 0's codes."""
+    try:
+        from pirwave import characterise, model
+        from tb import runner
+    except ImportError as missing:
+        raise LaneError(f"the link model or the logic bench is not there ({missing})") from None
+
+    tables = characterise.characterise(folder / "model")
+    tables_path = folder / "tables.json"
+    model.save_tables(tables, tables_path)
+    result = runner.train(tables_path, folder / "logic", seed=1)
+    missing = [name for name in ("train_us", "wake_us", "phase", "trim", "failed_lanes") if result.get(name) is None]
+    if missing:
+        said = "; ".join(result.get("messages", [])[:2])
+        raise LaneError(f"the logic run on the model gave no {', '.join(missing)}" + (f" ({said})" if said else ""))
+
+    figures = {
+        "wake_us": float(result["wake_us"]),
+        "train_us": float(result["train_us"]),
+        "phase_code": int(result["phase"][0]),
+        "trim_code": int(result["trim"][0]),
+        "eye_model_ps": float(model.eye_width_ps(tables)),
+        "lanes_failed": len(result["failed_lanes"]),
+        "logic_case_failed": 0 if result["passed"] else 1,
+    }
+    cpu = {f"cpu_s_model_{name}": float(value) for name, value in tables["cpu_s_parts"].items()}
+    cpu["cpu_s_logic"] = float(result["cpu_s"])
+    # the DLL deck's own locked vctl starts the lane nearer lock than the lone stage's
+    locked = tables.get("dll_vctl_v") if tables.get("dll_lock_ns") is not None else None
+    start = float(tables["stage_vctl_v"] if locked is None else locked)
+    return figures, cpu, start
+
+
+def codes(text):
+    try:
+        phase, trim = (int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError("codes are PHASE,TRIM") from None
+    if not (0 <= phase < 4 and 0 <= trim < 32):
+        raise argparse.ArgumentTypeError("phase is 0 to 3 and trim 0 to 31")
+    return phase, trim
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder for a hand run (signoff gives its own)")
+    parser.add_argument("--model-only", action="store_true", help="stop after the model and the logic (bench model)")
+    parser.add_argument("--codes", type=codes, help="hand run of the transistor lane on PHASE,TRIM, without the model")
+    options = parser.parse_args()
+    if options.codes and options.model_only:
+        raise LaneError("--codes runs the transistor lane alone, --model-only the model alone")
+
+    if options.folder and not spice.under_signoff():
+        folder = Path(options.folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+    else:
+        folder = spice.run_folder("model" if options.model_only else "lane")
+
+    figures, cpu = {}, {}
+    if options.codes:
+        phase, trim = options.codes
+        vctl, cpu["cpu_s_stage"] = stage_vctl(folder / "stage_char")
+        command = f"benches/lane.py --codes {phase},{trim}"
+    else:
+        figures, cpu, vctl = model_run(folder)
+        phase, trim = figures["phase_code"], figures["trim_code"]
+        command = "signoff, bench lane" if spice.under_signoff() else "benches/lane.py"
+
+    if not options.model_only:
+        lane, lane_cpu = transistor_lane(folder, phase, trim, vctl, command)
+        if "eye_model_ps" in figures:
+            lane["eye_model_error_pct"] = model_error_pct(figures["eye_model_ps"], lane["eye_width_ps"])
+        figures.update(lane)
+        cpu.update(lane_cpu)
+    figures["phase_code"], figures["trim_code"] = phase, trim
+
+    figures["cpu_s"] = sum(value for name, value in cpu.items() if name != "cpu_s_logic")
+    figures.update(cpu)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -434,6 +525,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError) as failure:
+    except (RuntimeError, ValueError, OSError, KeyError, ImportError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -159,35 +159,75 @@ def energy(time, current, volts, start, stop):
     return float(volts * np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
 
 
-def clock_offset(edges, centre, ui):
-    """How much later the clock EDGES must move to sit on the eye CENTRE (circular mean), and their spread."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size == 0:
-        raise ValueError("no clock edges")
-    angle = 2 * np.pi * (centre - edges) / ui
-    mean = np.angle(np.mean(np.exp(1j * angle)))
-    each = np.angle(np.exp(1j * (angle - mean)))
-    return float(mean * ui / (2 * np.pi)), float(np.ptp(each) * ui / (2 * np.pi))
+def level_drift(time, value, start, stop, period):
+    """Change of VALUE over START..STOP, as the mean over its last PERIOD less the mean over its first.
 
-
-def pick_code(shift, trim_step, ui, phase=1, trim=16, trims=32, phases=4):
-    """The (phase, trim) code that moves the sampling point SHIFT later than (PHASE, TRIM).
-
-    Any whole-UI move is allowed, since the bit comparison finds the latency; of the codes that
-    reach the point, the one with the trim nearest mid-range keeps the most room either way.
+    Averaging over one period keeps a loop's ripple out of the drift.
     """
-    if trim_step <= 0:
-        raise ValueError("the trim step must be positive")
-    best = None
-    for p in range(phases):
-        for whole in range(-phases, phases + 1):
-            t = trim + (shift + whole * ui - (p - phase) * ui) / trim_step
-            code = int(round(t))
-            if not 0 <= code < trims:
-                continue
-            key = (abs(code - (trims - 1) / 2), abs(whole), abs(t - code))
-            if best is None or key < best[0]:
-                best = (key, p, code)
-    if best is None:
-        raise ValueError("no code reaches that point")
-    return best[1], best[2]
+    if period <= 0 or stop - start < 2 * period:
+        raise ValueError("the window must hold two averaging periods")
+    first = _mean(time, value, start, start + period)
+    last = _mean(time, value, stop - period, stop)
+    return last - first
+
+
+def _mean(time, value, start, stop):
+    t, v = _window(time, value, start, stop)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def time_below(time, value, level, start, stop):
+    """Time within START..STOP that VALUE spends below LEVEL, exact for a piecewise-linear trace."""
+    t, v = _window(time, value, start, stop)
+    t0, t1, v0, v1 = t[:-1], t[1:], v[:-1] - level, v[1:] - level
+    below = np.where((v0 < 0) & (v1 < 0), t1 - t0, 0.0)
+    crossing = (v0 < 0) != (v1 < 0)
+    share = np.where(crossing, v0 / np.where(v0 == v1, 1.0, v0 - v1), 0.0)
+    part = np.where(v0 < 0, share, 1.0 - share) * (t1 - t0)
+    return float(np.sum(below) + np.sum(np.where(crossing, part, 0.0)))
+
+
+def clock_spacing(edges):
+    """Smallest and largest spacing of the merged, sorted rising EDGES of the four SA clocks."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size < 5:
+        raise ValueError("too few SA clock edges for their spacing")
+    steps = np.diff(edges)
+    return float(steps.min()), float(steps.max())
+
+
+SUPPLY_PARTS = ("vtx", "vrep", "vrx", "vph", "vck", "vrk", "vcb", "vdl")
+
+
+def lane_energy(parts, bits, lanes=16):
+    """One lane's energy per bit, in J, from the energy each supply drew over BITS bits.
+
+    vrep and vrk feed the victim's (or the clock lane's) repeaters and their neighbour pair's alike,
+    so half of each is the lane's. vph drives the TX clocks of the data lane and of the clock lane
+    alike, so half is the data lane's and the other half is the clock lane's. The clock lane, its
+    TX clocks, the clock buffer and the DLL are shared by LANES lanes.
+    """
+    missing = [name for name in SUPPLY_PARTS if name not in parts]
+    if missing:
+        raise ValueError(f"no energy for {', '.join(missing)}")
+    if bits <= 0 or lanes <= 0:
+        raise ValueError("bits and lanes must be positive")
+    result = {
+        "tx": parts["vtx"],
+        "repeaters": parts["vrep"] / 2,
+        "rx": parts["vrx"],
+        "phase_clocks": parts["vph"] / 2 + parts["vph"] / 2 / lanes,
+        "clock": (parts["vck"] + parts["vrk"] / 2 + parts["vcb"] + parts["vdl"]) / lanes,
+    }
+    result = {name: value / bits for name, value in result.items()}
+    result["total"] = sum(result.values())
+    return result
+
+
+def model_error_pct(model, transistor):
+    """|MODEL - TRANSISTOR| over TRANSISTOR, in per cent."""
+    if not (np.isfinite(model) and np.isfinite(transistor)) or model < 0:
+        raise ValueError("eye widths must be finite and not negative")
+    if transistor <= 0:
+        raise ValueError("the transistor eye is closed, so there is no agreement to state")
+    return float(abs(model - transistor) / transistor * 100)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from pirwave.lane_measure import (align, band_intervals, clock_offset, energy, eye_opening, pick_code,
-                                  sample_words)
+from pirwave.lane_measure import (align, band_intervals, clock_spacing, energy, eye_opening,
+                                  lane_energy, level_drift, model_error_pct, sample_words, time_below)
 from pirwave.prbs import prbs7
 
 UI = 625e-12
@@ -143,19 +143,64 @@ def test_energy_of_a_known_current():
         energy(time, current[:-1], 1.2, 0, 10e-9)
 
 
-def test_clock_offset_sign_and_wrap():
-    edges = np.array([0.1e-9, 0.1e-9 + UI, 0.1e-9 + 2 * UI])
-    shift, spread = clock_offset(edges, 0.2e-9, UI)
-    assert shift == pytest.approx(0.1e-9)
-    assert spread == pytest.approx(0.0, abs=1e-15)
-    shift, _ = clock_offset(edges + 0.6e-9, 0.1e-9, UI)
-    assert shift == pytest.approx(0.025e-9)
-
-
-def test_pick_code_keeps_phase_and_moves_trim():
-    assert pick_code(100e-12, 25e-12, UI) == (1, 20)
-    assert pick_code(-100e-12, 25e-12, UI) == (1, 12)
-    # 330 ps is past trim 31 with a 20 ps step, so the next phase is taken
-    assert pick_code(330e-12, 20e-12, UI) == (2, 1)
+def test_level_drift_ignores_ripple():
+    # 10 mV/ns ramp with 50 mV of ripple at the averaging period
+    time = np.linspace(0, 20e-9, 20001)
+    value = 0.6 + 1e7 * time + 0.025 * np.sin(2 * np.pi * time / 2.5e-9)
+    drift = level_drift(time, value, 5e-9, 15e-9, 2.5e-9)
+    assert drift == pytest.approx(0.075, abs=1e-4)
+    assert level_drift(time, value[::-1], 5e-9, 15e-9, 2.5e-9) == pytest.approx(-0.075, abs=1e-4)
     with pytest.raises(ValueError):
-        pick_code(0.0, 0.0, UI)
+        level_drift(time, value, 5e-9, 8e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        level_drift(time, value, 5e-9, 25e-9, 2.5e-9)
+
+
+def test_time_below_a_level():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([1.0, 1.0, -1.0, -1.0, 1.0])
+    # below zero from 1.5 to 3.5
+    assert time_below(time, value, 0.0, 0.0, 4.0) == pytest.approx(2.0)
+    assert time_below(time, value, 0.0, 2.0, 4.0) == pytest.approx(1.5)
+    assert time_below(time, -value, 0.0, 0.0, 4.0) == pytest.approx(2.0)
+    assert time_below(time, value, 2.0, 0.0, 4.0) == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        time_below(time, np.array([1.0, np.nan, 1.0, 1.0, 1.0]), 0.0, 0.0, 4.0)
+
+
+def test_clock_spacing_finds_the_odd_step():
+    edges = np.concatenate([np.arange(8) * UI, [8 * UI + 50e-12]])
+    shortest, longest = clock_spacing(edges[::-1])
+    assert shortest == pytest.approx(UI)
+    assert longest == pytest.approx(UI + 50e-12)
+    shortest, _ = clock_spacing(np.concatenate([np.arange(8) * UI, [8 * UI - 70e-12]]))
+    assert shortest == pytest.approx(UI - 70e-12)
+    with pytest.raises(ValueError):
+        clock_spacing([0.0, UI])
+
+
+def test_lane_energy_shares():
+    parts = {"vtx": 8.0, "vrep": 16.0, "vrx": 4.0, "vph": 2.0, "vck": 16.0, "vrk": 32.0, "vcb": 8.0, "vdl": 8.0}
+    result = lane_energy(parts, bits=2, lanes=16)
+    assert result["tx"] == pytest.approx(4.0)
+    assert result["repeaters"] == pytest.approx(4.0)
+    assert result["rx"] == pytest.approx(2.0)
+    assert result["phase_clocks"] == pytest.approx((1.0 + 1.0 / 16) / 2)
+    assert result["clock"] == pytest.approx((16 + 16 + 8 + 8) / 16 / 2)
+    assert result["total"] == pytest.approx(4 + 4 + 2 + 17 / 32 + 1.5)
+    with pytest.raises(ValueError):
+        lane_energy({k: v for k, v in parts.items() if k != "vph"}, bits=2)
+    with pytest.raises(ValueError):
+        lane_energy(parts, bits=0)
+
+
+@pytest.mark.parametrize("model, transistor, error", [(500.0, 400.0, 25.0), (400.0, 500.0, 20.0)])
+def test_model_error_over_the_transistor_eye(model, transistor, error):
+    assert model_error_pct(model, transistor) == pytest.approx(error)
+
+
+def test_model_error_needs_an_open_eye():
+    with pytest.raises(ValueError):
+        model_error_pct(400.0, 0.0)
+    with pytest.raises(ValueError):
+        model_error_pct(float("nan"), 400.0)
