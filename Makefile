@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: test lane skew dll deskew channel rx stage logical-effort deck signoff ci clean
+.PHONY: test lane skew dll dll_start dll-offsets deskew channel rx stage logical-effort deck crossed lint signoff ci clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -15,12 +15,42 @@ lane skew dll deskew channel rx:
 stage:
 	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/stage_char.py
 
+dll_start:
+	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/dll_start.py
+
+# lock from start for every detector state at release offsets 0, 0.3, 0.6 and 0.9 of a period
+dll-offsets:
+	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/dll_start.py --sweep
+
 logical-effort:
 	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/logical_effort.py
 
 # a plain deck, e.g. make deck DECK=benches/dlatch.sp CORNER=fast
 deck:
 	scripts/sim $(CORNER) $(DECK)
+
+# leaf-block benches at the crossed corners, by hand only, e.g. make crossed CROSSED=slow_cold
+# The DLL, trim, deskew and lane benches are not part of it.
+CROSSED ?= slow_cold fast_hot_low slow_bcs fast_wcs
+CROSSED_DIR ?= build/crossed
+crossed:
+	@status=0; for corner in $(CROSSED); do \
+	  dir=$(CROSSED_DIR)/$$corner; mkdir -p $$dir; \
+	  echo "== $$corner channel"; PIRWAVE_CORNER=$$corner $(PYTHON) benches/channel.py --folder $$dir/channel || status=1; \
+	  for deck in bump_esd tx dlatch clkdiv2; do \
+	    echo "== $$corner $$deck"; scripts/sim $$corner benches/$$deck.sp $$dir/$$deck || status=1; \
+	  done; \
+	  echo "== $$corner skew"; PIRWAVE_CORNER=$$corner $(PYTHON) benches/skew.py || status=1; \
+	  echo "== $$corner rx_sa"; PIRWAVE_CORNER=$$corner $(PYTHON) benches/rx_sa.py --folder $$dir/rx_sa || status=1; \
+	done; exit $$status
+
+# training logic: Icarus compiles both tops, Yosys reads each with no error, latch or loop
+lint:
+	mkdir -p build/lint
+	iverilog -g2012 -o build/lint/rtl.vvp rtl/*.sv
+	for top in d2d_tx d2d_rx; do \
+	  yosys -q -l build/lint/$$top.log -p "read_slang rtl/*.sv; hierarchy -check -top $$top; proc; opt_clean; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr" || exit 1; \
+	done
 
 signoff:
 	signoff run signoff/pirwave.toml

@@ -21,12 +21,12 @@ Xrxp xp ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ matched to Xrxn
 * NAND SR latch, outn low sets q
 Xs1p q outn vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ NAND pull-up, drives the retime latch and its wire
 Xs2p q qb vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ same as Xs1p
-Xs1n q outn s1 vss sg13_lv_nmos w=1.5u l=0.13u  $ stacked pair at twice the inverter width
-Xs2n s1 qb vss vss sg13_lv_nmos w=1.5u l=0.13u  $ same as Xs1n
+Xs1n q qb s1 vss sg13_lv_nmos w=1.5u l=0.13u  $ stacked pair at twice the inverter width
+Xs2n s1 outn vss vss sg13_lv_nmos w=1.5u l=0.13u  $ outn at the foot: its load then does not follow the latch state
 Xr1p qb outp vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ mirror of Xs1p
 Xr2p qb q vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ mirror of Xs2p
-Xr1n qb outp r1 vss sg13_lv_nmos w=1.5u l=0.13u  $ mirror of Xs1n
-Xr2n r1 q vss vss sg13_lv_nmos w=1.5u l=0.13u  $ mirror of Xs2n
+Xr1n qb q r1 vss sg13_lv_nmos w=1.5u l=0.13u  $ mirror of Xs1n
+Xr2n r1 outp vss vss sg13_lv_nmos w=1.5u l=0.13u  $ mirror of Xs2n
 
 * wire loads
 Xw1 tail vss cparasitic c=1f

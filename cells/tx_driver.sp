@@ -3,7 +3,7 @@
 
 * first stage
 Xn1 mid in vss vss sg13_lv_nmos w=3u l=0.13u ng=2    $ fanout 3 from the mux output inverter
-Xp1 mid in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3    $ 2x the NMOS: balanced edges with fingers near 2 um
+Xp1 mid in vdd vdd sg13_lv_pmos w=7u l=0.13u ng=3    $ 2.3x the NMOS: a faster falling tout makes up for the mux's late rising merge node at slow
 
 * output stage
 Xn2 out mid vss vss sg13_lv_nmos w=12u l=0.13u ng=6  $ sets the 20-80 % edge near 90 ps into 0.45 pF, fanout 4 from the first stage

@@ -16,6 +16,16 @@ CORNERS = {
     "fast": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", vdd=1.26, temp=-40),
 }
 
+# crossed corners, for hand runs only (make crossed); signoff never sees them
+# The diodes follow the transistors' process, as in signoff's own headers.
+CROSSED = {
+    "slow_cold": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ss", vdd=1.14, temp=-40),
+    "fast_hot_low": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ff", vdd=1.14, temp=125),
+    "slow_bcs": dict(mos="mos_ss", res="res_bcs", cap="cap_bcs", hbt="hbt_bcs", dio="dio_ss", vdd=1.14, temp=125),
+    "fast_wcs": dict(mos="mos_ff", res="res_wcs", cap="cap_wcs", hbt="hbt_wcs", dio="dio_ff", vdd=1.26, temp=-40),
+}
+CORNERS.update(CROSSED)
+
 
 class SpiceError(RuntimeError):
     pass

@@ -1,0 +1,265 @@
+Crossed corners
+===============
+
+The three sign-off corners pair slow transistors with the low supply, the hot end and worst-case
+passives, and fast transistors with the high supply, the cold end and best-case passives. The
+specification allows 1.14 to 1.26 V and -40 to 125 C with any process, so a block can also meet the
+crossings of those pairings. A StrongARM near its threshold is slowest with slow transistors in the
+cold, a driver's edges are slowest when the line is heavy and the transistors weak, and the surfing
+skew depends on how the line's RC tracks the repeaters. We run the shortest bench of each leaf block
+by hand at the four crossings below. They are not sign-off corners and CI does not run them.
+
+=============  ===========  ===================================  =======  ===========
+Corner         Transistors  Resistors, capacitors, HBT (diodes)  Supply   Temperature
+=============  ===========  ===================================  =======  ===========
+tt             tt           typ (tt)                             1.20 V   25 C
+slow           ss           wcs (ss)                             1.14 V   125 C
+fast           ff           bcs (ff)                             1.26 V   -40 C
+slow_cold      ss           wcs (ss)                             1.14 V   -40 C
+fast_hot_low   ff           bcs (ff)                             1.14 V   125 C
+slow_bcs       ss           bcs (ss)                             1.14 V   125 C
+fast_wcs       ff           wcs (ff)                             1.26 V   -40 C
+=============  ===========  ===================================  =======  ===========
+
+The first three are the locked corners. The diodes follow the transistors, as in signoff's own
+headers. The crossed corners live in ``pirwave/spice.py`` next to the locked ones, so every hand run
+takes them by name, for example ``make deck DECK=benches/dlatch.sp CORNER=slow_cold`` or
+``PIRWAVE_CORNER=fast_wcs python3 benches/skew.py``.
+
+Running them
+------------
+
+``make crossed`` runs, at each crossing, the channel bench, the bump_esd, tx, dlatch and clkdiv2
+decks, the skew bench and the rx_sa bench, one after the other. ``CROSSED`` picks corners and
+``CROSSED_DIR`` the folder (``build/crossed`` by default, one folder per corner and bench); the skew
+bench keeps its own folder, ``build/bench/CORNER/skew``. Every figure is printed on stdout, and the
+target fails if any bench fails. A full pass takes about an hour of CPU time, most of it in the
+rx_sa bench.
+
+The rx_sa bench (``benches/rx_sa.py``) is the SA on its own, clocked through a ``sg13g2_buf_4`` with
+its q loaded by the retime latch, as in the lane, and both inputs driven through 100 ohm. It gives
+the 10 to 90 % aperture from two unequal input steps (one SA per step time, decisions read 1 ns
+after the SA clock) and, from a second deck with two decisions in a row, the input that overturns
+the previous decision in each direction.
+
+Results
+-------
+
+All figures come from schematic simulations in ngspice. The crossed columns were made by ``make
+crossed``. After the driver change described below, the tx deck and the skew bench were run again at
+every corner (``scripts/sim CORNER`` on the tx deck, ``PIRWAVE_CORNER=CORNER python3
+benches/skew.py``), and the table gives those figures. The tt, slow and fast columns were made by
+the same commands at the locked corners for comparison, except that the segment at tt is ``make
+channel CORNER=tt``, and the skew at tt and slow comes from ``signoff sim signoff/pirwave.toml skew
+--corner tt`` (the range over five mismatch samples) and ``--corner slow --samples 2`` (two). The
+hand runs carry no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure (wanted)
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+   * - segment, loss at 800 MHz in 50 ohm (about 2 dB)
+     - 1.99 dB
+     - 2.60 dB
+     - 1.57 dB
+     - 1.57 dB
+     - 2.60 dB
+     - 2.60 dB
+     - 1.57 dB
+   * - segment, line C with neighbours
+     - 251 fF/mm
+     - 276 fF/mm
+     - 226 fF/mm
+     - 276 fF/mm
+     - 226 fF/mm
+     - 226 fF/mm
+     - 276 fF/mm
+   * - bump_esd, C at 0.6 V (150 fF)
+     - 150.0 fF
+     - 162.6 fF
+     - 137.6 fF
+     - 157.7 fF
+     - 143.2 fF
+     - 143.2 fF
+     - 157.0 fF
+   * - tx_mux4 and tx_driver, launch spread at tout over 72 bits (under 20 ps)
+     - 15.3 ps
+     - 14.5 ps
+     - 13.5 ps
+     - 13.4 ps
+     - 19.4 ps
+     - 16.1 ps
+     - 13.3 ps
+   * - same, before the driver change
+     - 11.4 ps
+     - 23.1 ps (missed)
+     - 9.2 ps
+     - 26.3 ps (missed)
+     - 15.8 ps
+     - 24.6 ps (missed)
+     - 8.2 ps
+   * - tx_driver, slower 20-80 % edge of tout (under 150 ps)
+     - 93.7 ps
+     - 142.3 ps
+     - 61.0 ps
+     - 128.2 ps
+     - 79.7 ps
+     - 119.8 ps
+     - 71.8 ps
+   * - tx lane, bit errors over 72 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - dlatch, clock-to-q rise / fall into the next latch (under 120 ps)
+     - 61 / 67 ps
+     - 93 / 100 ps
+     - 42 / 47 ps (deck step failure)
+     - 88 / 96 ps
+     - 55 / 60 ps
+     - 85 / 91 ps
+     - 46 / 52 ps (deck step failure)
+   * - clkdiv2, divides: q period and duty, clock-to-q of q rising
+     - 5.000 ns, 49.7 %, 260 ps
+     - 5.000 ns, 49.5 %, 368 ps
+     - 5.000 ns, 49.7 %, 188 ps
+     - 5.000 ns, 49.6 %, 351 ps
+     - 5.000 ns, 49.6 %, 239 ps
+     - 5.000 ns, 49.5 %, 360 ps
+     - 5.000 ns, 49.7 %, 192 ps
+   * - route, T-to-C skew launched (at least 60 ps at slow)
+     - 71.9 to 75.3 ps
+     - 89.3 to 89.7 ps
+     - not run
+     - 96.0 ps
+     - 62.3 ps
+     - 78.9 ps
+     - 68.2 ps
+   * - rep_pair, T-to-C skew after four pairs (at most 20 ps)
+     - 5.2 to 6.6 ps
+     - 9.2 to 10.5 ps
+     - not run
+     - 8.1 ps
+     - 5.3 ps
+     - 6.7 ps
+     - 4.3 ps
+   * - rep_pair, segment plus pair, slowest edge (under 120 ps)
+     - 86.9 to 90.0 ps
+     - 128.3 to 128.7 ps (missed, open)
+     - not run
+     - 122.6 ps (missed)
+     - 76.8 ps
+     - 115.5 ps
+     - 67.4 ps
+   * - rx_sa, 10 to 90 % aperture (under 40 ps)
+     - 51.5 ps (missed)
+     - 69.4 ps (missed)
+     - 33.8 ps
+     - 126.4 ps (missed)
+     - 39.9 ps
+     - no figure (step failure)
+     - 33.7 ps
+   * - rx_sa, input that overturns a low / high decision
+     - +0.5 / -0.5 mV
+     - +0.5 / -0.5 mV
+     - -2.5 / +2.5 mV
+     - +0.5 / -0.5 mV
+     - -2.5 / +2.5 mV
+     - +0.5 / -0.5 mV
+     - -2.5 / +2.5 mV
+   * - same, before the SR latch change, inn held by an ideal source
+     - +15.5 / -3.5 mV
+     - +12.5 / -3.5 mV
+     - +21.5 / -0.5 mV
+     - +6.5 / -3.5 mV
+     - +21.5 / -3.5 mV
+     - +12.5 / -3.5 mV
+     - +21.5 / -0.5 mV
+   * - rx_sa, offset sigma (under 10 mV)
+     - not run here
+     - not run here
+     - not run here
+     - not run here
+     - not run here
+     - not run here
+     - not run here
+   * - DLL, rx_trim, deskew, lane
+     - not run here
+     - not run here
+     - not run here
+     - not run here
+     - not run here
+     - not run here
+     - not run here
+
+Findings
+--------
+
+The segment is the channel model alone, so only its passives and temperature move it. Its loss is
+1.57 dB at -40 C and 2.60 dB at 125 C whatever the capacitance corner, because the wire resistance
+follows temperature, and its capacitance is 226 or 276 fF/mm with the best-case or worst-case
+corner. The crossings therefore give no case outside the locked corners. The bump's capacitance
+follows the MIM and diode corners, from 137.6 fF to 162.6 fF. Neither is a block failure, and the
+benches downstream see these loads.
+
+The TX missed its budget at every corner with slow transistors, the locked slow corner included. Its
+launch spread was above 20 ps at slow, slow_cold and slow_bcs, because tout fell 12 to 15 ps later
+than it rose there. The mux's merge node rises through PMOS pull-ups, which lose more drive than the
+NMOS at ss. The first stage of ``tx_driver`` now has a 7 um PMOS (it was 6 um), which brings tout's
+fall forward at every corner and most at slow. The spread is now 13.3 to 19.4 ps over all seven
+corners, against 8.2 to 26.3 ps before. The tightest case is fast_hot_low (19.4 ps), where the
+change overshoots. The two spread rows of the table show the tx deck before and after the change.
+
+The latch, the divider and the route work at every crossing. The dlatch's clock-to-q is 96 ps or
+less at the crossings, and the divider divides with its duty within 0.5 % of half. The surfing pairs
+bring 62 to 96 ps of launched skew down to 4 to 8 ps. The slowest segment-plus-pair edge is 122.6 ps
+at slow_cold, above its 120 ps budget, as it already is at slow (128.3 to 128.7 ps). That miss is
+the open segment delay, not a new one.
+
+Before the change below, the SA leaned towards its previous decision. After a low decision it needed
+6.5 to 21.5 mV of input to decide high, while after a high one a few millivolts sufficed, and at
+fast and fast_wcs a +20 mV step decided low from the start-up state, so no aperture could be
+measured there. The NMOS of each NAND in the SR latch that takes outn (outp) sat above a device
+driven by the latch, so its load on outn followed the latch state. Those devices are now at the foot
+of their stacks, which keeps the ports and leaves the input that overturns a decision within the
+bench's 3 mV steps at every corner. The bench itself first held inn by an ideal source while inp
+came through 100 ohm, which added several millivolts of apparent offset from the pair's kickback.
+Both inputs now come through 100 ohm, and every rx_sa figure in the table comes from the changed
+cell and bench, except the row marked as before.
+
+The aperture still misses its budget with slow transistors: 126.4 ps at slow_cold and 69.4 ps at
+slow. At slow_bcs the 90 % run stopped with "Timestep too small" after the decisions, so it has no
+figure (69.4 ps before the SR latch change). With ss transistors the input pair at 0.57 V of common
+mode is close to its threshold, most of all in the cold. At tt this bench gives 51.5 ps, more than
+the receive deck's 42 ps, because it loads q with the retime latch, drives both inputs through 100
+ohm and reads the decision later. The lane carries PRBS7 without error at slow on the schematic,
+because its SAs see rail-to-rail lines, but it was not run at the crossings, and the setup and hold
+that the model takes from the SA are not valid at the slow corners. This stays open.
+
+Three decks misbehave at some corners although the circuit works. The tx deck's count of 20-80 %
+edges starts while the edge into bit 0 is still rising when the launch delay nears 590 ps (slow and
+slow_cold), so it pairs crossings of different edges. The tx figures in the table come from a copy
+of ``benches/tx.sp`` that starts this count half a UI later and is otherwise the same, so its other
+figures equal the deck's. The dlatch deck's setup bisection stops once with "Timestep too small" at
+fast and fast_wcs, near the latch's metastable point. The clkdiv2 deck's ``q_max_reset`` window
+opens before q has finished falling at the slow-transistor corners (about 0.98 to 1.06 V), while q
+does fall 640 ps after reset and stays low.
+
+Not run here
+------------
+
+The DLL (``dll_stage``, ``dll_pd``, ``dll_cp``, ``dll_lock``, ``dll_bias``), ``rx_trim``,
+``rx_phsel``, ``rx_clkbuf``, the deskew bench and the lane bench were not run at the crossed
+corners. The SA offset sigma was not run either, because it needs mismatch samples and the crossed
+corners are hand runs without them. ``tx_sel2`` and ``tx_mux4`` have no bench of their own and are
+judged through the tx deck.
