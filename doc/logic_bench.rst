@@ -82,8 +82,19 @@ The bench finds the codes that training should choose on the model alone (``tb/r
 Each of the 128 codes is held for 24 words of PRBS7 on a fresh lane model, and it passes when 128
 bits after the first six words match the sequence at one alignment, with at least 16 ones and 16
 zeros. Passing codes are placed at ``phase x N + trim``, and positions wrap at 4 N, because phase 3
-one UI later is phase 0 one period later. The chosen code must pass and lie within one position of
-the centre of a widest run (runs of equal width are a tie that training may break either way).
+one UI later is phase 0 one period later.
+
+A code at the edge of a window passes or fails with the pattern, because the model pushes only
+the edges that meet an aggressor edge or end a given run, and it gives a random bit where it can't
+vouch for one. So the sweep is made with six PRBS7 starts, and a code is sure when it passes with
+every one and possible when it passes with any. A window that training measures lies between the
+sure run and the possible run around it, so its centre lies in a span from (possible start + sure
+end) / 2 to (sure start + possible end) / 2. The chosen code must be possible and lie within one
+position of such a span of a widest run (runs of equal width are a tie that training may break
+either way). The one position covers the centre rounded down in an even-width window. For example,
+with sure trims 10 to 19 and possible trims 8 to 20 of phase 0, the span runs from 13.5 to 15.0, and
+trims 13 to 16 are accepted. The single-code windows of ``one_code_window`` and ``all_phase_codes``
+have no uncertain edge and are checked exactly.
 
 The reset case samples all twelve outputs of both tops (``tx_bits``, ``fwd_bits``, ``tx_mode``,
 ``dll_start``, ``phase``, ``trim``, ``sideband``, ``rx_data``, ``rx_valid``, ``reg_rdata``,
@@ -234,20 +245,22 @@ Every case simulates 11 to 58 us. The bench's Python costs about 3 ms of CPU per
 on average over the simulated time of all cases (4 ms in ``reset_training``, where the link runs
 throughout), most of it in the model's ``send`` and ``receive`` for 16 lanes (two ``clk_tx`` and
 two ``clk_dp`` edges a word cycle) and the rest in the clock loop, signal access and checks.
-Icarus and cocotb's scheduler take a little more again. In the runs below the 17 cases took 174
-and 213 CPU-s in their simulator processes, 89 and 108 CPU-s of it in the bench's own Python, and
-the whole bench with the build and the reference sweeps took 193 and 234 CPU-s, against 300 CPU-s
-planned. Before the lanes took the code in force per bit, which makes every bit search the lane's
+Icarus and cocotb's scheduler take a little more again. In the run below the whole bench with the
+build and the reference sweeps took 210 CPU-s against 300 CPU-s planned, of which the reference
+sweeps over six patterns take about 3 CPU-s in each of the four cases that check centres. Two
+earlier runs with one pattern took 193 and 234 CPU-s (174 and 213 CPU-s in the simulator processes,
+89 and 108 CPU-s of it in the bench's own Python). Before the lanes took the code in force per bit, which makes every bit search the lane's
 recent codes, the Python took 65 to 75 CPU-s and the whole bench 165 to 193 CPU-s. The machine's
 load average was 6 to 7 on 8 cores at the time, which raises every figure.
 
 Results
 -------
 
-Run twice with ``signoff sim signoff/pirwave.toml logic --corner tt``, which runs ``benches/logic.py``
-on ``tests/cases/model_tables_tt.json`` (the tt tables of ``pirwave.characterise``, N = 27), seed
-1, with the code taken in force per bit, no jitter and no supply noise in the model. The two runs
-gave the same figures. The times come from the link model, not from transistors.
+Run with ``signoff sim signoff/pirwave.toml logic --corner tt -j 1``, which runs ``benches/logic.py``
+on ``tests/cases/model_tables_tt.json`` (the tt tables of ``pirwave.characterise`` with the DLL
+phases taken once the loop has settled, N = 27), seed 1, with the code taken in force per bit, the
+settling wait after lock, the centre spans over six patterns, no jitter and no supply noise in the
+model. The times come from the link model, not from transistors.
 
 .. list-table::
    :header-rows: 1
@@ -258,35 +271,37 @@ gave the same figures. The times come from the link model, not from transistors.
      - 17, 0
    * - unknown outputs through and after reset, datapath clocks stopped
      - 0 of 12
-   * - training to ``link_up`` (``reset_training``, from the request after N is written)
-     - 12.90 us (20 us allowed)
+   * - training to ``link_up`` (``wake_retained``, from the request after N is written)
+     - 12.97 us (20 us allowed)
    * - wake request to ``link_up`` (``wake_retained``)
-     - 1.32 us (2 us allowed)
+     - 1.40 us (2 us allowed)
    * - wakes from divider states (0, 1), (1, 0), (1, 1) (``divider_states``)
-     - 1.34, 1.33, 1.34 us
+     - 1.42, 1.41, 1.42 us
    * - ``link_up`` down after a dropped clock cycle, a 1 us gap, a dead clock
      - 30 ns each
    * - back up after a dropped clock cycle and after a 1 us gap
-     - 1.35 us and 2.06 us from the loss
+     - 1.43 us and 2.14 us from the loss
    * - valid words checked across 256 bits per case, wrong words
      - 138 to 329 in the cases that reach data mode, 0 wrong
    * - codes chosen on the tt tables
-     - trim 13 or 14 at any phase, within one position of the centre (13.5) of the model's
-       22-position windows (trims 3 to 24, which repeat every UI)
+     - trim 11 or 12 at phases 0 to 3, within one position of the centre spans (38.0 to 38.5 and
+       every 27 positions on) of the model's 22-position windows
    * - CPU time
-     - 234 and 193 CPU-s for the bench in two runs (load average 6 to 7 on 8 cores)
+     - 210 CPU-s for the bench (load average 7 to 8 on 8 cores)
 
-No case failed in these runs, so the list of misses in ``cases.log`` (in the bench's run folder) is
-empty. With the code taken in force per bit but the credit and serial order still set for the
-model's earlier behaviour (a code applied to every bit of the word returned after it), 6 of the
-17 cases failed (Design notes, "Sweep credit set for a code applied to the whole word"). An
-earlier run, before the serial order in the RX followed the phase that the bits were sampled with,
-failed ``reset_training``, ``one_code_window``, ``eye_on_phase_boundary`` and
-``register_write_in_training`` (Design notes, "Windows cut at every phase change of the sweep").
+No case failed in this run, so the list of misses in ``cases.log`` (in the bench's run folder) is
+empty. In a run just before it, with the centre taken from one PRBS7 start, ``eye_on_phase_boundary``
+failed: lane 7 chose position 54 where that start put the centre at 55.5, while its window measured
+by the logic (22 positions from 44) matched the one that another start gives, centred at 54.5
+(Design notes, "Centre of the self-check taken from one pattern"). Earlier runs, before the serial
+order in the RX followed the phase that the bits were sampled with and before the sweep credit was
+set for the code in force per bit, failed 4 and 6 of the cases (Design notes, "Windows cut at every
+phase change of the sweep" and "Sweep credit set for a code applied to the whole word").
 
-The runner's ``train`` passed on the slow and fast tables of ``pirwave.characterise``
-(``python3 -m tb.runner --tables build/work/model/tables_slow.json`` and the same with
-``tables_fast.json``), with training run again after N was written:
+The runner's ``train`` on the slow tables of ``pirwave.characterise``, with the phases settled
+(``python3 -m tb.runner --tables build/work/model2/tables_slow.json``), and an earlier run on fast
+tables (``build/work/model/tables_fast.json``, phases taken at lock, before the settling wait), with
+training run again after N was written:
 
 .. list-table::
    :header-rows: 1
@@ -300,12 +315,12 @@ The runner's ``train`` passed on the slow and fast tables of ``pirwave.character
      - CPU time
    * - slow
      - 23
-     - 12.87
-     - 1.29
+     - 12.95
+     - 1.37
      - 289, 0
-     - trim 0 or 1 at any phase
-     - 23 CPU-s
-   * - fast
+     - trim 17 or 18 at phase 0, 1 or 2
+     - 26 CPU-s
+   * - fast (earlier run)
      - 27
      - 12.88
      - 1.31
@@ -313,17 +328,23 @@ The runner's ``train`` passed on the slow and fast tables of ``pirwave.character
      - trim 23 or 24 at phase 0, 1 or 2
      - 23 CPU-s
 
+On the slow tables whose phases were taken 12.5 ns after lock (0, 566, 1134 and 1701 ps after P0),
+the same case failed its self-check in the lane bench's model pass: five lanes chose codes 1.5
+positions from the centre found on lane 0. Those phases put the four phase codes about 2 trim steps
+apart in position, so windows were 10 to 13 positions wide with edges that moved with the lane and
+the pattern.
+
 On tables whose DLL never locks, ``train`` returned ``train_us`` 40, ``wake_us`` 20, ``trained`` 0,
 status 4 and the reset codes, in 7.5 CPU-s. These were the tt tables with ``dll_lock_ns`` and
 ``dll_phase_ps`` null (``tests/test_rtl.py``) and the fast tables with the DLL of the charge pump
 fault (``python3 -m tb.runner``).
 
 The logic fault (``tests/faults/logic_credit_latency.patch``, the seed loaded one word cycle late)
-was applied to a copy of the tree, and ``benches/logic.py`` there failed 6 of 17 cases:
-``reset_training``, ``wake_retained``, ``one_code_window``, ``eye_on_phase_boundary``,
-``all_phase_codes`` and ``register_write_in_training``, with codes off their window centres and
-one-code windows missed.
+applies to the present RTL without offset or fuzz. In a copy of the tree with it, ``benches/logic.py``
+failed 6 of 17 cases: ``reset_training``, ``wake_retained``, ``one_code_window``,
+``eye_on_phase_boundary``, ``all_phase_codes`` and ``register_write_in_training``, with the centre
+spans over six patterns and with the centre of one pattern alike.
 
 Not run: other seeds, the model's jitter and supply-noise options, and the whole bench on the slow
-and fast tables (only ``train`` was run on those). The clock-domain crossings are exercised at one
-``clk_local`` period and offset, not proven.
+and fast tables (only ``train`` was run on those, and on fast not since the settling wait). The
+clock-domain crossings are exercised at one ``clk_local`` period and offset, not proven.

@@ -69,9 +69,9 @@ force from the first call that gave it (and the first code since the start), and
 code that was in force when its phase edge entered the phase select (``B + Φ[s]``), because a sample
 launched earlier went through the old phase select and trim. The first word after a change is then
 all old code and the fourth all new. This is closer to the transistors, and it moves the first
-new-code bit about two ``clk_dp`` edges later than the default does. On the tt tables the logic
-bench failed 6 of its 17 cases with it, because the sweep then credits counts to neighbouring codes,
-so the sweep's credit latency must be set again before the bench can take it.
+new-code bit about two ``clk_dp`` edges later than the default does. The logic bench builds its
+lanes this way, and the sweep's credit is set for it (sweep slip 12, credit latency 4 word cycles,
+Wake-up and training logic, "Sweep pipeline and latency"), with which all 17 of its cases pass.
 
 The capture and the P2 latch have more than 350 ps of setup at tt ("Receive lane", results), so the
 model does not check them.
@@ -88,11 +88,14 @@ it, so the bench's ``clk_dp`` and ``clk_dw`` stop too.
 falls, or after the first forwarded-clock edge if the clock starts later. A gap of more than 1.5
 periods in the forwarded clock after ``start`` fell loses the lock for good, because a missed edge
 leaves DN set and runs vctl to a rail; only a new ``start`` pulse brings it back. ``start`` high
-clears ``lock`` at once. The sense amplifiers' phases are right only while the DLL is locked, so a
-lane given its ``ClockModel`` returns random bits otherwise. The fault ``never_lock`` keeps ``lock``
-low for ever, and ``two_periods`` keeps it low while the phases are wrong, because the lock cell
-asserts only when the phases span one period. Tables from a DLL that never locked
-(``dll_lock_ns`` null) behave as ``never_lock``.
+clears ``lock`` at once. The sense amplifiers' phases are right only once the locked loop has
+settled, ``dll_settle_ns`` after the same moment as ``lock``, so a lane given its ``ClockModel``
+returns random bits before that and whenever the DLL is not locked. At slow the lock cell asserts
+about 100 ns before the loop has settled ("DLL, lock indicator and clock buffer"), and the training
+logic waits for it (Wake-up and training logic, "Time budget"). The fault ``never_lock`` keeps
+``lock`` low for ever, and ``two_periods`` keeps it low while the phases are wrong, because the lock
+cell asserts only when the phases span one period. Tables from a DLL that never locked
+(``dll_lock_ns`` and ``dll_settle_ns`` null) behave as ``never_lock``.
 
 Eye
 ---
@@ -112,8 +115,8 @@ Tables
 
 The tables are a JSON file with the keys below, ``corner``, and ``generated_by`` naming the command
 that wrote it. ``load_tables`` refuses a missing key, a value that is not a finite number, a trim
-that does not rise with its code, phases out of order and setup and hold that add up to less than
-zero. ``characterise`` adds ``cpu_s`` (ngspice CPU seconds in all) and ``cpu_s_parts`` (by deck).
+that does not rise with its code, phases out of order, settling before lock and setup and hold that
+add up to less than zero. ``characterise`` adds ``cpu_s`` (ngspice CPU seconds in all) and ``cpu_s_parts`` (by deck).
 
 .. list-table::
    :header-rows: 1
@@ -149,16 +152,22 @@ zero. ``characterise`` adds ``cpu_s`` (ngspice CPU seconds in all) and ``cpu_s_p
      - 0
    * - ``dll_lock_ns``
      - ``start`` falling to ``lock`` rising
-     - DLL deck: ``levels/dll.sp`` from ``rx_clkbuf`` with 16 lanes of spine load
+     - DLL deck: ``levels/dll.sp`` from ``rx_clkbuf``, each spine with 160 fF of wire and the
+       ``buf_4`` spine buffers of 16 lanes
      - 102.0 ns
+   * - ``dll_settle_ns``
+     - ``start`` falling to the phases staying within 2 degrees of their settled places, not
+       before lock
+     - DLL deck
+     - 109.7 ns
    * - ``dll_phase_ps`` (4)
-     - locked P0 to P3 after P0
-     - DLL deck, mean of four periods after lock
-     - 0, 618, 1236, 1854 ps
+     - settled P0 to P3 after P0
+     - DLL deck, mean over the last eight periods once vctl has settled
+     - 0, 623, 1245, 1868 ps
    * - ``dll_p0_ps``
      - forwarded clock at the RX bump (T - C crossing) to P0
      - DLL deck
-     - 972 ps
+     - 1010 ps
    * - ``tx_launch_ps`` (4)
      - ``clk_tx`` edge to the TX output crossing, by bit position
      - route deck: ``tx_lane`` with the bench phases, seven words of PRBS7
@@ -166,19 +175,19 @@ zero. ``characterise`` adds ``cpu_s`` (ngspice CPU seconds in all) and ``cpu_s_p
    * - ``route_ps``
      - TX output to SA input crossing, mean
      - route deck: bumps, ``levels/route.sp``, bumps, SA input loads
-     - 318.0 ps
+     - 318.6 ps
    * - ``rise_fall_ps``
      - rising minus falling arrival
      - route deck, edges after equal runs
-     - -1.3 ps
+     - -1.5 ps
    * - ``isi_ps`` (8)
      - arrival shift after a run of 1 to 8 equal bits
      - route deck, aggressor held
-     - -1.4, 0.9, 1.0, -0.2, 0.5, 0.5, 0.5, 0.5 ps
+     - -1.4, 0.8, 1.0, -0.1, 0.5, 0.5, 0.5, 0.5 ps
    * - ``xtalk_same_ps``, ``xtalk_opposite_ps``
      - push from an aligned aggressor switching the same or the other way
      - route deck, aggressor PRBS9 from its own ``tx_lane`` in the second half
-     - 29.5, -23.1 ps
+     - 30.0, -23.1 ps
    * - ``xtalk_width_ps``, ``xtalk_offset_ps``
      - offset at which the push is gone; offset of the slice's aggressor
      - stated: two edge times; 0
@@ -195,11 +204,11 @@ zero. ``characterise`` adds ``cpu_s`` (ngspice CPU seconds in all) and ``cpu_s_p
    * - ``sa_clk_to_q_ps``
      - SA clock to decision
      - SA deck, both directions, worst
-     - 166 ps
+     - 169 ps
    * - ``retime_setup_ps``
      - data to output of the retiming master latch while it is open
      - SA deck, a ``dlatch`` on one SA's output
-     - 116 ps
+     - 122 ps
 
 Setup and hold follow the usual signs: a negative setup means the decision still takes a data edge
 that comes after the clock edge. The SA deck drives full-swing data through kit inverters into a
@@ -217,16 +226,22 @@ Characterisation
 The DLL deck runs in segments of 100 ns from the release of ``start``. The lock cell asserts within
 16 periods once the phases span one period, so when vctl has not moved by 2 mV over a whole segment
 and ``lock`` is low, the loop will never lock and the run stops there. A lock later than 1 us
-also counts as none.
+also counts as none. After lock the deck runs on in chunks of eight periods until the mean vctl of
+a chunk moves less than 0.4 mV from the chunk before, twice in a row (at most 16 chunks, or the deck
+fails), as the ``dll`` bench does. The phases are the mean over the last chunk, and
+``dll_settle_ns`` is the first P0 edge from which every phase stays within 2 degrees (13.9 ps) of
+its settled place, half the DLL's design target of 4 degrees.
 
 Results
 -------
 
-Each column below is one run of ``python3 -m pirwave.characterise --corner C`` on the schematic
-blocks, and the transistor eye is the lane bench's figure on the schematic lane. The model
-eye uses no jitter and no supply noise. CPU time is ngspice's own, on a machine shared with other
-simulations (load average near 11 on 8 cores), which makes it up to half as long again as on a
-quiet machine.
+The tt and slow columns are one run each of ``python3 -m pirwave.characterise --corner C`` on the
+schematic blocks with the DLL deck that runs on until the loop has settled (for tt the run that
+wrote ``tests/cases/model_tables_tt.json``), on a machine shared with other simulations (load
+average 2 to 8 on 8 cores). The fast column is an earlier run, with the DLL measured 12.5 ns after
+lock and the DLL cells before their rework, and it has not been run again. The transistor eye is
+the lane bench's figure on the schematic lane. The model eye uses no jitter and no supply noise, and
+CPU time is ngspice's own.
 
 .. list-table::
    :header-rows: 1
@@ -234,50 +249,62 @@ quiet machine.
    * - Figure
      - tt
      - slow
-     - fast
+     - fast (earlier run)
    * - model eye at the SA input
-     - 562 ps
-     - 529 ps
+     - 561 ps
+     - 527 ps
      - 587 ps
    * - transistor eye at the SA input (lane bench)
      - 580 ps
      - 554 ps
      - 595 ps
    * - model against transistors
-     - 3.1 %
-     - 4.5 %
+     - 3.3 %
+     - 4.9 %
      - 1.4 %
    * - DLL lock after ``start`` falls
      - 102.0 ns
-     - 80.1 ns
+     - 77.7 ns
      - 89.0 ns
+   * - DLL phases settled after ``start`` falls
+     - 109.7 ns
+     - 179.9 ns
+     - not measured
+   * - settled P1, P2, P3 after P0
+     - 623, 1245, 1868 ps
+     - 625, 1249, 1874 ps
+     - not measured
    * - trim steps per UI (N)
      - 27
      - 23
      - 27
    * - crosstalk push, same way and other way
-     - +29.5, -23.1 ps
-     - +44.4, -36.4 ps
+     - +30.0, -23.1 ps
+     - +45.4, -36.8 ps
      - +17.8, -14.9 ps
    * - CPU time: DLL, stage, trim, route, SA
-     - 99, 20, 90, 99, 19 s
-     - 129, 60, 112, 130, 53 s
+     - 161, 18, 98, 111, 23 s
+     - 182, 17, 64, 84, 16 s
      - 202, 52, 123, 162, 18 s
    * - CPU time in all, against 500 s at tt
-     - 327 s
-     - 484 s
+     - 411 s
+     - 363 s
      - 558 s
 
-The same decks alone on a quieter machine took 86 s (DLL), 19 s (stage), 105 s (trim) and 27 s
-(SA) at tt, and an earlier slow run with a lighter route deck 292 s in all, so the load of the shared machine accounts for a
-good part of these figures.
+Before the DLL deck waited for the loop to settle, it took the phases 12.5 ns after ``lock`` rose.
+On the present cells that gave 0, 566, 1134 and 1701 ps at slow (lock at 72.6 ns, vctl 0.869 V
+against 0.804 V settled), in the lane bench's model pass at slow, and the committed tt tables, from
+the DLL cells before their rework, gave 0, 618, 1236 and 1854 ps. The lock cell asserts once the
+line is within 0.82 to 1.2 periods, which at slow comes about 100 ns before the end of the loop's
+slow tail, so the line was still short and every step short alike. The settled steps at slow lie within
+0.2 degrees of 90 (the ``dll`` bench gives 0.58 to 3.19 degrees over five mismatch samples). The deck now also carries 160 fF of spine wire
+on each phase, as the ``dll`` bench does, which the earlier deck left out. The two changes were not
+run apart.
 
-At slow the model finds two things that the transistor lane's short run does not show. The locked
-phases sit 0, 573, 1147 and 1721 ps after P0, so one trim code serves four sampling points up to
-154 ps off their ideal places, and only 18 of the 32 trims of each phase pass (21 at tt and 29
-at fast). And slot 0, retimed on P3 only 1721 ps after P0, misses the retiming latch for trims 29
-to 31 by 17 to 73 ps. This is the case in which the retime edge would be chosen by the trim's top
-bit.
+With the settled phases at slow, 19 of the 32 trims of each phase pass on the model (trims 0 to 2
+and 10 to 25), and every phase gives the same 16-position window. Slot 0 is retimed on P3 1874 ps
+after P0, and at trim 31 its decision now meets the retiming latch with 72 ps to spare, where the
+earlier phases missed it by 17 to 73 ps at trims 29 to 31.
 
 Fault
 -----

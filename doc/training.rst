@@ -208,7 +208,8 @@ Training from reset
 -------------------
 
 1. Reset holds ``dll_start``. The controller moves the sideband out of idle so that TX sends the
-   forwarded clock, releases ``dll_start`` and waits for ``dll_lock`` (time-out 1000 local cycles).
+   forwarded clock, releases ``dll_start`` and waits for ``dll_lock`` (time-out 1000 local cycles),
+   then 16 local cycles more for the DLL to settle (``DLL_SETTLE``, below).
 2. Sweep all 128 codes on all 16 lanes at once. The code changes every 9 word cycles; one word is
    dropped and eight (128 bits a lane) are checked, and each count is credited to its code after the
    measured latency of the RX pipeline.
@@ -533,26 +534,37 @@ Time budget
 -----------
 
 The controller's own waits are fixed: 8 local cycles in idle before every training or wake (this
-also gives the fresh lock), 16 with the sideband at PRBS before ``dll_start`` falls, 8 after lock
-for the datapath's reset to release, and 16 with the sideband at framing before the alignment.
-Each command costs about 3 cycles for the request synchroniser and 3 for the acknowledge.
+also gives the fresh lock), 16 with the sideband at PRBS before ``dll_start`` falls, 16 after the
+synchronised lock (``DLL_SETTLE`` in ``rtl/d2d_pkg.sv``), and 16 with the sideband at framing before
+the alignment. Each command costs about 3 cycles for the request synchroniser and 3 for the
+acknowledge.
+
+The wait after lock is there for the DLL. At slow the lock cell asserts while the loop is still
+settling, with the worst phase step 17.8 degrees off, and the phases settle about 100 ns later
+("DLL, lock indicator and clock buffer"). On the slow tables of ``pirwave.characterise`` the phases
+are within 2 degrees of their settled places 102 ns after ``lock`` rises (``dll_settle_ns`` 179.9 ns
+against ``dll_lock_ns`` 77.7 ns). The synchroniser adds 10 to 30 ns, so 160 ns after the synchronised
+lock leaves more than 60 ns in hand, and the first swept code and the framing of a wake see settled
+phases. The same wait covers the datapath's reset release, which needed 8 cycles.
 
 =============================================  ===========  ============  ==========  ===========
 part, in cycles of 10 ns                       plan, reset  logic, reset  plan, wake  logic, wake
 =============================================  ===========  ============  ==========  ===========
-idle, clock start, DLL lock, datapath release  110          50            110         50
+idle, clock start, DLL lock and settling       110          58            110         58
 sweep with its latency and hand-over           1152         1163          -           -
 apply the kept codes                           -            -             -           6
 framing, alignment, verify, first data word    110          75            70          76
-total, against 2000 and 200                    1372         1288          180         132
+total, against 2000 and 200                    1372         1296          180         140
 =============================================  ===========  ============  ==========  ===========
 
 The logic's figures come from one cocotb run of both tops on the link model with the typed-in tt
-tables (``tests/cases/model_tables_tt.json``, DLL lock 100 ns), counted in local cycles from the
-release of ``rst_n`` or from the wake write to ``link_up``. The logic bench measures the times
-again in its own cases on the characterised tt tables (12.90 us from the training request and
-1.32 us for wake, ``signoff sim signoff/pirwave.toml logic --corner tt``). The
-wake spends more than the plan's 70 cycles after lock, which the shorter lock wait covers.
+tables (DLL lock 100 ns), counted in local cycles from the release of ``rst_n`` or from the wake
+write to ``link_up``, with the 8 cycles that the settling wait added since then (the count was not
+made again). The logic bench measures the times in its own cases on the characterised tt tables
+(``tests/cases/model_tables_tt.json``, lock 102.0 ns): 12.97 us from the training request and
+1.40 us for wake (``signoff sim signoff/pirwave.toml logic --corner tt``), against 12.90 and
+1.32 us before the settling wait. The wake spends more than the plan's 70 cycles after lock, which
+the shorter lock wait covers.
 
 Cases for the logic bench
 -------------------------

@@ -37,10 +37,21 @@ XTALK_WIDTH_PS = 200.0
 # DLL: release after the clock has run a while; no lock within LOCK_LIMIT counts as none
 DLL_FIRST_EDGE = 1e-9
 DLL_RELEASE = 10e-9
-DLL_SETTLE = 12.5e-9
 DLL_SEGMENT = 100e-9
 STUCK_VOLTS = 2e-3
 LOCK_LIMIT = 1e-6
+# The lock cell asserts once the line is within 0.82 to 1.2 periods, well before the loop's slow
+# tail ends at slow, so the run goes on after lock in chunks of eight periods until the mean vctl
+# moves less than DLL_DRIFT between chunks twice in a row, as in the dll bench. The phases are
+# taken over the last chunk.
+DLL_CHUNK = 8 * PERIOD
+DLL_CHUNKS = 16
+DLL_DRIFT = 0.4e-3
+# phases count as valid once every one stays within this of its settled place: half the 4 degree
+# design target of the DLL
+SETTLE_TOLERANCE = 2.0 / 360.0 * PERIOD
+# every phase spine runs the width of the slice
+SPINE_WIRE_FF = 160
 
 # SA: data edges placed around the second and third clock edges
 SA_CLOCK = (1e-9, 3.5e-9, 6e-9)
@@ -99,6 +110,35 @@ def stuck(time, vctl, segment=DLL_SEGMENT, volts=STUCK_VOLTS):
     if time[-1] - time[0] < segment:
         return False
     return bool(abs(vctl[-1] - np.interp(time[-1] - segment, time, vctl)) < volts)
+
+
+def settle_time(edges, phases, tolerance=SETTLE_TOLERANCE):
+    """Time of the first P0 edge from which every phase stays within TOLERANCE of PHASES.
+
+    EDGES are the rising edges of P0 to P3 over the whole run and PHASES the settled times of P0
+    to P3 after P0. Each P0 edge is compared with the next edge of every other phase.
+    """
+    if len(edges) != 4 or len(phases) != 4:
+        raise CharacteriseError("need edges and settled times of four phases")
+    p0 = np.asarray(edges[0], dtype=float)
+    later = [np.asarray(e, dtype=float) for e in edges[1:]]
+    good = []
+    for e in p0:
+        ok = True
+        for k, pk in enumerate(later, start=1):
+            after = pk[pk > e]
+            if after.size == 0:
+                ok = None
+                break
+            if abs(after[0] - e - phases[k]) > tolerance:
+                ok = False
+        if ok is None:
+            break
+        good.append(ok)
+    if not good or not good[-1]:
+        raise CharacteriseError("the DLL phases are not settled at the end of the run")
+    bad = [n for n, ok in enumerate(good) if not ok]
+    return float(p0[bad[-1] + 1] if bad else p0[0])
 
 
 def phase_offsets(edges):
@@ -366,10 +406,12 @@ def dll_deck(volts, stop):
              f"Vs ss 0 {pwl(start_points)}", "Rs ss bs 100", "Xsb start bs vdd 0 sg13g2_buf_2",
              "Xdll ref start p0 p1 p2 p3 vctl vbias lock vdd 0 dll",
              "Xwl lock 0 cparasitic c=5f"]
-    # every phase meets the 16 lanes' spine buffers. vbias meets the starver gates of 64 trims (two
-    # 3.2 x 0.5 um devices each) as wire load, because the replica bias keeps their kick off vctl.
+    # every phase meets the spine wire and the 16 lanes' spine buffers, each buffer with its 12 fF of
+    # wire and eight rx_phsel inputs. vbias meets the starver gates of 64 trims (two 3.2 x 0.5 um
+    # devices each) as wire load, because the replica bias keeps their kick off vctl.
     for k in range(4):
-        lines += [f"Xsp{k} sp{k} p{k} vspine 0 sg13g2_buf_4 m={LANES}",
+        lines += [f"Xwp{k} p{k} 0 cparasitic c={SPINE_WIRE_FF}f",
+                  f"Xsp{k} sp{k} p{k} vspine 0 sg13g2_buf_4 m={LANES}",
                   f"Xws{k} sp{k} 0 cparasitic c={36 * LANES}f"]
     lines.append("Xwv vbias 0 cparasitic c=2p")
     probes = ["clock", "v(p0)", "v(p1)", "v(p2)", "v(p3)", "v(lock)", "v(vctl)"]
@@ -398,10 +440,28 @@ def dll_deck(volts, stop):
               "  let vlast = v(vctl)[n]",
               "end",
               f"if v(lock)[n] > {half:.4g}",
-              "  delete all",
-              f"  let tend = tlast + {DLL_SETTLE:.4g}",
-              "  stop when time > $&tend",
-              "  resume",
+              "  let t0 = tlast",
+              f"  let t1 = tlast + {DLL_CHUNK:.6g}",
+              "  let vprev = 10",
+              "  let dprev = 10",
+              "  let chunks = 0",
+              f"  while chunks < {DLL_CHUNKS}",
+              "    delete all",
+              "    stop when time > $&t1",
+              "    resume",
+              "    meas tran vavg avg v(vctl) from=$&t0 to=$&t1",
+              "    let drift = vavg - vprev",
+              "    let chunks = chunks + 1",
+              f"    if abs(drift) < {DLL_DRIFT:.4g}",
+              f"      if abs(dprev) < {DLL_DRIFT:.4g}",
+              "        break",
+              "      end",
+              "    end",
+              "    let dprev = drift",
+              "    let vprev = vavg",
+              "    let t0 = t1",
+              f"    let t1 = t1 + {DLL_CHUNK:.6g}",
+              "  end",
               "end",
               "let clock = v(ckt) - v(ckc)",
               f"wrdata dll.dat {' '.join(probes)}",
@@ -428,16 +488,20 @@ def dll_tables(folder):
             raise CharacteriseError(f"the DLL run stopped at {t[-1]:.4g} s without lock")
         p0 = crossings(t, waves["p0"], half, +1)
         p0 = p0[p0 > window]
-        return {"dll_lock_ns": None, "dll_phase_ps": None,
+        return {"dll_lock_ns": None, "dll_settle_ns": None, "dll_phase_ps": None,
                 "dll_p0_ps": latest_before(arrivals, p0) * 1e12 if p0.size else None,
                 "dll_vctl_v": float(waves["vctl"][-1])}, cpu
-    if t[-1] < DLL_RELEASE + found + DLL_SETTLE * 0.99:
-        raise CharacteriseError("the DLL run ended before its phases settled")
-    edges = [crossings(t, waves[f"p{k}"], half, +1) for k in range(4)]
-    edges = [e[e > window] for e in edges]
+    # the deck stops early only when vctl has settled
+    if t[-1] > DLL_RELEASE + found + (DLL_CHUNKS - 0.5) * DLL_CHUNK or t[-1] > stop * 0.999:
+        raise CharacteriseError(f"the DLL phases did not settle within {DLL_CHUNKS} chunks of lock")
+    window = t[-1] - DLL_CHUNK
+    every = [crossings(t, waves[f"p{k}"], half, +1) for k in range(4)]
+    edges = [e[e > window] for e in every]
     phases = phase_offsets(edges)
+    settled = settle_time([e[e > DLL_RELEASE] for e in every], phases)
     p0 = edges[0][:-1]
-    return {"dll_lock_ns": found * 1e9, "dll_phase_ps": [x * 1e12 for x in phases],
+    return {"dll_lock_ns": found * 1e9, "dll_settle_ns": max(found, settled - DLL_RELEASE) * 1e9,
+            "dll_phase_ps": [x * 1e12 for x in phases],
             "dll_p0_ps": latest_before(arrivals, p0) * 1e12,
             "dll_vctl_v": float(np.mean(waves["vctl"][t > window]))}, cpu
 
@@ -708,7 +772,7 @@ def characterise(folder, jobs=1, trim_offsets_ps=(0.0, 0.0, 0.0, 0.0), generated
     return model.check_tables(raw)
 
 
-FIGURES = ("stage_vctl_v", "dll_lock_ns", "dll_p0_ps", "dll_vctl_v", "route_ps", "rise_fall_ps", "edge_band_ps",
+FIGURES = ("stage_vctl_v", "dll_lock_ns", "dll_settle_ns", "dll_p0_ps", "dll_vctl_v", "route_ps", "rise_fall_ps", "edge_band_ps",
            "xtalk_same_ps", "xtalk_opposite_ps", "xtalk_bench_offset_ps", "sa_setup_ps", "sa_hold_ps",
            "sa_clk_to_q_ps", "retime_setup_ps", "retime_clock_ps", "trim_steps_per_ui", "trim_supply_ps_per_mv")
 

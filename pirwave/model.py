@@ -29,7 +29,7 @@ FAULTS = ("stuck0", "stuck1", "silent", "no_window")
 CLOCK_FAULTS = ("never_lock", "two_periods")
 
 # a DLL that never locked has no lock time or phases, and maybe no P0 either
-NEVER_LOCKED = ("dll_lock_ns", "dll_phase_ps", "dll_p0_ps")
+NEVER_LOCKED = ("dll_lock_ns", "dll_settle_ns", "dll_phase_ps", "dll_p0_ps")
 
 # key: (length or None for a scalar, unit); every table must hold all of them
 FIELDS = {
@@ -47,6 +47,7 @@ FIELDS = {
     "dll_p0_ps": (None, "ps"),
     "dll_phase_ps": (4, "ps"),
     "dll_lock_ns": (None, "ns"),
+    "dll_settle_ns": (None, "ns"),
     "trim_ps": (TRIMS, "ps"),
     "trim_offset_ps": (4, "ps"),
     "trim_steps_per_ui": (None, "steps"),
@@ -123,6 +124,8 @@ def check_tables(raw):
     for name in ("route_ps", "dll_lock_ns", "sa_clk_to_q_ps", "retime_clock_ps", "xtalk_width_ps"):
         if tables[name] is not None and tables[name] <= 0:
             raise TableError(f"{name} must be positive")
+    if tables["dll_lock_ns"] is not None and tables["dll_settle_ns"] < tables["dll_lock_ns"]:
+        raise TableError("dll_settle_ns must not come before dll_lock_ns")
     for name in ("edge_band_ps", "trim_supply_ps_per_mv"):
         if tables[name] < 0:
             raise TableError(f"{name} must not be negative")
@@ -427,28 +430,38 @@ class ClockModel:
         index = bisect.bisect_right(self.start_changes, (t_ps, 2)) - 1
         return self.start_changes[index]
 
-    def phases_valid(self, t_ps):
-        """True when the DLL holds its phases one period apart at T_PS."""
+    def _running_since(self, t_ps):
+        """Time from which the loop has run without a break at T_PS, or None when it can't lock."""
         if self.fault or self.tables["dll_lock_ns"] is None:
-            return False
+            return None
         since, level = self._start_level(t_ps)
         if level:
-            return False
+            return None
         last = bisect.bisect_right(self.p0, t_ps) - 1
         if last < 0 or t_ps - self.p0[last] > GAP_PS:
-            return False
+            return None
         run = self.runs[bisect.bisect_right(self.runs, last) - 1]
         begin = since
         if self.p0[run] > since:
             # the clock came back after start fell: fine if it was not running at release,
             # lost for good (a missed edge runs vctl to the rail) if it was
             if run > 0 and self.p0[run - 1] > since:
-                return False
+                return None
             begin = self.p0[run]
-        return t_ps >= begin + 1000.0 * self.tables["dll_lock_ns"]
+        return begin
+
+    def phases_valid(self, t_ps):
+        """True when the DLL holds its settled phases at T_PS.
+
+        At slow the lock cell asserts while the loop still settles, so the phases are taken as
+        valid only dll_settle_ns after the loop started, which is later than lock.
+        """
+        begin = self._running_since(t_ps)
+        return begin is not None and t_ps >= begin + 1000.0 * self.tables["dll_settle_ns"]
 
     def lock(self, t_ps):
-        return 1 if self.phases_valid(t_ps) else 0
+        begin = self._running_since(t_ps)
+        return 1 if begin is not None and t_ps >= begin + 1000.0 * self.tables["dll_lock_ns"] else 0
 
     def p0_edges(self, t0_ps, t1_ps):
         low = bisect.bisect_left(self.p0, t0_ps)
@@ -507,13 +520,13 @@ def eye_width_ps(tables, jitter_ps=0.0, supply_noise_mv=0.0):
 def code_errors(tables, phase, trim, words=48, lane=0, fault=None, seed=1, settle_words=8):
     """PRBS7 bit errors of one lane at one code, with the forwarded clock, DLL and rxorder's bit order.
 
-    Returns (errors, compared). The DLL is released at t = 0 and the check starts a word after
-    lock, so the errors belong to the code alone.
+    Returns (errors, compared). The DLL is released at t = 0 and the check starts a word after the
+    phases have settled, so the errors belong to the code alone.
     """
     tables = tables if isinstance(tables, Tables) else check_tables(tables)
     clock = ClockModel(tables)
     link = LaneModel(tables, lane=lane, seed=seed, fault=fault, clock=clock)
-    lock_words = int(math.ceil(1000.0 * tables["dll_lock_ns"] / WORD_PS)) + 2
+    lock_words = int(math.ceil(1000.0 * tables["dll_settle_ns"] / WORD_PS)) + 2
     total = lock_words + settle_words + words + 4
     sent = prbs7(8 * total, seed=0x33)
     clock.start(0.0, 0)

@@ -36,6 +36,11 @@ package d2d_pkg;
   localparam logic [5:0] STEPS_MAX = 6'd32;
   localparam logic [5:0] STEPS_RESET = 6'd24;
 
+  // Local cycles from the synchronised lock to the first command. At slow the DLL's lock cell
+  // asserts about 100 ns before the loop has settled (worst phase step still 18 degrees off), so
+  // the sweep and the framing wait 160 ns, which also covers the datapath's reset release.
+  localparam int DLL_SETTLE = 16;
+
   // datapath commands
   localparam logic [1:0] OP_APPLY  = 2'd0;
   localparam logic [1:0] OP_SWEEP  = 2'd1;

@@ -72,7 +72,6 @@ module d2d_rx_ctrl
   localparam int IDLE_WAIT     = 8;
   localparam int CLOCK_WAIT    = 16;
   localparam int LOCK_LIMIT    = 1000;
-  localparam int RUN_WAIT      = 8;
   localparam int FRAME_WAIT    = 16;
   localparam int APPLY_LIMIT   = 64;
   localparam int SWEEP_LIMIT   = 1400;
@@ -274,7 +273,7 @@ module d2d_rx_ctrl
         end
 
         C_RUN: begin
-          if (timer >= 11'(RUN_WAIT)) begin
+          if (timer >= 11'(DLL_SETTLE)) begin
             state   <= C_COMMAND;
             op      <= waking ? OP_APPLY : OP_SWEEP;
             request <= ~request;

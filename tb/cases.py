@@ -234,16 +234,21 @@ def check_outputs_match_codes(link, report, codes):
     report.check(list(zip(phases, trims)) == codes, "phase and trim outputs differ from the code registers")
 
 
-def check_codes_centred(report, codes, passing, steps, lanes):
-    """Each lane's code must pass on the model and sit within one step of a widest window's centre."""
-    centres = reference.widest_centre(passing, steps)
-    report.extra["reference_centres"] = centres
+def check_codes_centred(report, codes, sets, steps, lanes):
+    """Each lane's code must pass on the model and sit within one step of a widest window's centre.
+
+    SETS is (sure, possible) from reference.passing_sets, so the centre is a span as wide as the
+    model's own uncertainty at the window's edges.
+    """
+    sure, possible = sets
+    spans = reference.centre_spans(sure, possible, steps)
+    report.extra["reference_centres"] = spans
     for lane in lanes:
         p, t = codes[lane]
         at = reference.position(p, t, steps)
-        report.check((p, t) in passing, f"lane {lane}: code ({p}, {t}) does not pass on the model")
-        report.check(centres is not None and min(reference.distance(at, c, steps) for c in centres) <= 1.0,
-                     f"lane {lane}: code ({p}, {t}) at position {at} is not within 1 of a centre {centres}")
+        report.check((p, t) in possible, f"lane {lane}: code ({p}, {t}) does not pass on the model")
+        report.check(bool(spans) and min(reference.distance_to_span(at, s, steps) for s in spans) <= 1.0,
+                     f"lane {lane}: code ({p}, {t}) at position {at} is not within 1 of a centre span {spans}")
 
 
 async def idle_and_wake(link, report, idle_us=2.0):
@@ -293,7 +298,7 @@ async def reset_training(dut, report, holder):
     check_outputs_match_codes(link, report, codes)
     report.check(mask == 0, f"lanes failed: {mask:#06x}")
     steps = int(link.lanes[0].tables["trim_steps_per_ui"])
-    check_codes_centred(report, codes, reference.passing_codes(link.lanes[0].tables), steps, range(LANES))
+    check_codes_centred(report, codes, reference.passing_sets(link.lanes[0].tables), steps, range(LANES))
     await check_data(link, report)
 
 
@@ -308,7 +313,7 @@ async def wake_retained(dut, report, holder):
         return
     before, _, _ = await lane_report(link, report)
     model_tables = link.lanes[0].tables
-    check_codes_centred(report, before, reference.passing_codes(model_tables),
+    check_codes_centred(report, before, reference.passing_sets(model_tables),
                         int(model_tables["trim_steps_per_ui"]), range(LANES))
     await check_data(link, report, label="train_data")
     wake_us = await idle_and_wake(link, report)
@@ -456,7 +461,7 @@ async def eye_on_phase_boundary(dut, report, holder):
         return
     codes, mask, _ = await lane_report(link, report)
     report.check(mask == 0, f"lanes failed: {mask:#06x}")
-    check_codes_centred(report, codes, passing, steps, [lane])
+    check_codes_centred(report, codes, reference.passing_sets(model_tables, lane=lane, fault=fault), steps, [lane])
     await check_data(link, report)
 
 
@@ -598,7 +603,7 @@ async def register_write_in_training(dut, report, holder):
     report.figures["train_us"] = round(span_us(release, up), 4)
     codes, mask, _ = await lane_report(link, report)
     report.check(mask == 0, f"lanes failed: {mask:#06x}")
-    check_codes_centred(report, codes, reference.passing_codes(link.lanes[0].tables), steps_in_use,
+    check_codes_centred(report, codes, reference.passing_sets(link.lanes[0].tables), steps_in_use,
                         range(LANES))
     steps = await link.read(STEPS)
     events = await link.read(EVENTS)

@@ -284,3 +284,38 @@ def test_characterise_without_the_kit_fails(tmp_path, monkeypatch):
     assert done.stdout == ""
     assert done.stderr.startswith("characterisation failed:") and "Traceback" not in done.stderr
     assert not (tmp_path / "t.json").exists()
+
+
+def test_settle_time_is_the_first_edge_that_stays_near_the_settled_phases():
+    p0 = np.arange(10) * 2500 * PS
+    # P3 short by 60, 30 and 15 ps on the first three edges, then within 2 ps
+    short = np.array([60, 30, 15, 2, 1, 0, 0, 0, 0, 0]) * PS
+    edges = [p0, p0 + 625 * PS, p0 + 1250 * PS, p0 + 1875 * PS - short]
+    phases = [0.0, 625 * PS, 1250 * PS, 1875 * PS]
+    assert ch.settle_time(edges, phases, tolerance=14 * PS) == pytest.approx(p0[3])
+    assert ch.settle_time(edges, phases, tolerance=40 * PS) == pytest.approx(p0[1])
+    # a late outlier moves the settle time past it
+    late = short.copy()
+    late[7] = 20 * PS
+    edges[3] = p0 + 1875 * PS - late
+    assert ch.settle_time(edges, phases, tolerance=14 * PS) == pytest.approx(p0[8])
+
+
+def test_settle_time_fails_when_the_end_is_not_settled():
+    p0 = np.arange(6) * 2500 * PS
+    edges = [p0, p0 + 625 * PS, p0 + 1250 * PS, p0 + 1875 * PS - np.linspace(100, 50, 6) * PS]
+    with pytest.raises(ch.CharacteriseError):
+        ch.settle_time(edges, [0.0, 625 * PS, 1250 * PS, 1875 * PS], tolerance=14 * PS)
+    with pytest.raises(ch.CharacteriseError):
+        ch.settle_time(edges[:3], [0.0, 625 * PS, 1250 * PS], tolerance=14 * PS)
+
+
+def test_dll_deck_runs_on_after_lock_until_vctl_settles():
+    deck = ch.dll_deck(1.2, 1e-6)[0]
+    assert "meas tran vavg avg v(vctl)" in deck
+    assert f"while chunks < {ch.DLL_CHUNKS}" in deck
+    assert "abs(drift) < 0.0004" in deck
+    # the spines carry their wire as well as the lanes' spine buffers
+    for k in range(4):
+        assert re.search(rf"^Xwp{k} p{k} 0 cparasitic c={ch.SPINE_WIRE_FF}f$", deck, re.M)
+        assert re.search(rf"^Xsp{k} sp{k} p{k} vspine 0 sg13g2_buf_4 m=16$", deck, re.M)

@@ -74,7 +74,7 @@ def test_garbled_table_fails(tmp_path):
         model.load_tables(path)
 
 
-@pytest.mark.parametrize("name", ["trim_ps", "sa_setup_ps", "dll_lock_ns", "generated_by"])
+@pytest.mark.parametrize("name", ["trim_ps", "sa_setup_ps", "dll_lock_ns", "dll_settle_ns", "generated_by"])
 def test_table_without_an_entry_fails(tmp_path, name):
     raw = json.loads(TYPED.read_text())
     del raw[name]
@@ -268,6 +268,29 @@ def test_lock_comes_its_characterised_time_after_start_falls():
     assert clock.lock(release + lock_ps + 10.0) == 1
     clock.start(release + lock_ps + 1000.0, 1)
     assert clock.lock(release + lock_ps + 1010.0) == 0
+
+
+def test_phases_are_valid_only_once_the_loop_has_settled():
+    # lock 80 ns and settled phases 180 ns after release, as at slow
+    tables = model.check_tables(dict(typed(), dll_lock_ns=80.0, dll_settle_ns=180.0))
+    release = 20000.0
+    clock = running_clock(tables, release=release, stop_words=80)
+    assert clock.lock(release + 80010.0) == 1
+    assert not clock.phases_valid(release + 179990.0)
+    assert clock.phases_valid(release + 180010.0)
+    lane = model.LaneModel(tables, clock=clock, seed=3)
+    for w in range(80):
+        lane.send(w * model.WORD_PS, 0xA5)
+    # locked but still settling: every bit random; settled: none
+    lane.receive(release + 90000.0 + 3 * model.PERIOD_PS, 1, 16)
+    assert lane.stats["random"] == lane.stats["samples"] == 8
+    lane.receive(release + 190000.0 + 3 * model.PERIOD_PS, 1, 16)
+    assert lane.stats["random"] == 8 and lane.stats["samples"] == 16
+
+
+def test_settling_before_lock_is_refused():
+    with pytest.raises(model.TableError):
+        model.check_tables(dict(typed(), dll_lock_ns=100.0, dll_settle_ns=90.0))
 
 
 def test_no_lock_while_start_is_held():

@@ -110,6 +110,7 @@ def test_training_that_never_locks_gives_the_wait_as_its_time(tmp_path):
 
     tables = json.loads((CASES / "model_tables_tt.json").read_text())
     tables["dll_lock_ns"] = None
+    tables["dll_settle_ns"] = None
     tables["dll_phase_ps"] = None
     path = tmp_path / "never_lock.json"
     path.write_text(json.dumps(tables))
