@@ -6,18 +6,29 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from benches.stage_char import characterise  # noqa: E402
 from pirwave import deskew, spice  # noqa: E402
 from pirwave.waves import crossings, read_wrdata  # noqa: E402
 
 PERIOD = 2.5e-9
+# the second-cycle edge of phase 3 at trim 31 comes at about 7.2 ns at slow
 STOP = 7.4e-9
 GROUPS = 16
 PER_GROUP = 8
 TOP = deskew.TRIMS - 1
 SLOW_NODES = {"a": "in", "c": "a", "e": "c", "g": "e"}
+LEVELS = ROOT / "levels"
+LOOP = ("dll_pd", "dll_cp", "dll_lock", "dll_bias")
+
+# The dll level goes into the deck whole except its pump, on the vctl that the stage characterisation
+# gives for 625 ps: locking the loop would add about 100 ns to a transient of 128 trims, while the held
+# vctl keeps the phases those of the slice's own line, taps, spine drivers and loads.
+KEPT = ("dll_pd", "dll_lock", "dll_bias")
+
+SPINE_WIRE = "160f"
 
 
 def code_of(instance):
@@ -25,55 +36,143 @@ def code_of(instance):
     return instance // deskew.TRIMS, instance % deskew.TRIMS
 
 
-def line(vctl):
-    """The DLL's line with its taps, detector buffers and spine drivers, as in the dll level, on a fixed vctl."""
+class Part:
+    """One instance line of a subcircuit: name, nets, cell and parameters."""
+
+    def __init__(self, tokens):
+        if not tokens[0].lower().startswith("x"):
+            raise ValueError(f"{tokens[0]}: only subcircuit instances are expected in a level")
+        values = [t for t in tokens[1:] if "=" not in t]
+        if len(values) < 2:
+            raise ValueError(f"{tokens[0]}: no nets or no cell")
+        self.name = tokens[0]
+        self.nets = [n.lower() for n in values[:-1]]
+        self.cell = values[-1].lower()
+        self.params = [t for t in tokens[1:] if "=" in t]
+
+    def line(self, rename, suffix=""):
+        nets = " ".join(rename.get(n, n) for n in self.nets)
+        return " ".join([self.name + suffix, nets, self.cell, *self.params])
+
+
+def subckt(path, name):
+    """Ports and instances of .subckt NAME in PATH, continuation lines joined and comments dropped."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].split(";")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    ports, parts, inside = None, [], False
+    for text in lines:
+        tokens = text.split()
+        word = tokens[0].lower()
+        if word == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name:
+            ports, inside = [t.lower() for t in tokens[2:]], True
+        elif inside and word == ".ends":
+            return ports, parts
+        elif inside:
+            parts.append(Part(tokens))
+    raise ValueError(f"no complete subcircuit {name} in {path}")
+
+
+def line(vctl, keep=(), nets=None):
+    """The dll level's line, taps, detector buffers and spine drivers, flat, on a fixed vctl and a real clock.
+
+    The level's loop cells are left out unless named in KEEP. Its ports keep their names, or take
+    those in NETS, and vss is 0.
+    """
+    ports, parts = subckt(LEVELS / "dll.sp", "dll")
+    if not any(part.cell == "dll_stage" for part in parts):
+        raise ValueError("the dll level has no dll_stage")
     text = f"""
 Vdd vdd 0 {{vdd}}
 Vc vctl 0 {vctl}
 Vin src 0 PULSE(0 {{vdd}} 50p 40p 40p {PERIOD / 2 - 40e-12:.4g} {PERIOD:.4g})
-Rin src srcr 100
-Xrb1 refb srcr vdd 0 sg13g2_inv_1
-Xrb2 rin refb vdd 0 sg13g2_inv_4
-Xs0 rin d0 vctl vdd 0 dll_stage
-Xs1 d0 d1 vctl vdd 0 dll_stage
-Xs2 d1 d2 vctl vdd 0 dll_stage
-Xs3 d2 d3 vctl vdd 0 dll_stage
-Xs4 d3 d4 vctl vdd 0 dll_stage
-Xs5 d4 d5 vctl vdd 0 dll_stage
-Xwp4 p4 0 cparasitic c=20f
+Rin src ref 100
 """
-    for k in range(5):
-        text += (f"Xl{k} dl{k} d{k} vdd 0 sg13g2_inv_1\nXm{k} dm{k} dl{k} vdd 0 sg13g2_inv_1\n"
-                 f"Xa{k} s{k} d{k} vdd 0 sg13g2_inv_2\nXb{k} p{k} s{k} vdd 0 sg13g2_inv_8\n"
-                 f"Xw{k} d{k} 0 cparasitic c=3f\n")
+    rename = {"vss": "0", **(nets or {})}
+    for part in parts:
+        if part.cell in LOOP and part.cell not in keep:
+            continue
+        text += part.line(rename) + "\n"
     return text
 
 
-def spines(load=True):
-    """Each group's four phase buffers, as a receive lane meets the spines; with load=False their
-    outputs carry a capacitor in place of the eight phase selects (36 fF, as in the lane bench)."""
-    text = ""
+def lane_spines():
+    """The receive lane's spine buffers and every load on their outputs but the phase selects.
+
+    Returns (parts, spine net of each phase, nets that are lane ports, phase selects on the spines).
+    """
+    ports, parts = subckt(LEVELS / "rx_lane.sp", "rx_lane")
+    phases = [f"p{k}" for k in range(4)]
+    supplies = {"vdd", "vss"}
+    spine = {}
+    buffers = []
+    for part in parts:
+        taps = [n for n in part.nets if n in phases]
+        if not taps:
+            continue
+        others = [n for n in part.nets if n not in phases and n not in supplies]
+        if len(taps) != 1 or len(others) != 1 or taps[0] in spine:
+            raise ValueError(f"{part.name}: not a spine buffer of one phase")
+        spine[taps[0]] = others[0]
+        buffers.append(part)
+    if sorted(spine) != phases:
+        raise ValueError("the receive lane does not buffer all four phases")
+
+    nets = set(spine.values())
+    loads = [part for part in parts if part not in buffers and set(part.nets) & nets]
+    selects = [part for part in loads if part.cell == "rx_phsel"]
+    if any(sorted(part.nets[:4]) != sorted(nets) for part in selects):
+        raise ValueError("a phase select of the lane does not take all four spines")
+    loads = [part for part in loads if part.cell != "rx_phsel"]
+    driven = {n for part in loads for n in part.nets} - nets - supplies
+    wires = [part for part in parts if part.cell == "cparasitic" and part not in loads and set(part.nets) & driven]
+    outside = sorted(driven & set(ports))
+    return buffers + loads + wires, [spine[p] for p in phases], outside, len(selects)
+
+
+def spines():
+    """Spine wire and sixteen groups of the lane's spine buffers with their loads but the phase selects.
+
+    Returns the deck text and each group's four lane spines.
+    """
+    parts, spine, outside, selects = lane_spines()
+    if selects != PER_GROUP:
+        raise ValueError(f"the lane has {selects} phase selects on its spines, the bench {PER_GROUP} a group")
+    unknown = [n for n in outside if n != "rst"]
+    if unknown:
+        raise ValueError(f"the lane's spine loads reach its ports {', '.join(unknown)}")
+    local = {n for part in parts for n in part.nets} - {"vdd", "vss", "rst"} - {f"p{k}" for k in range(4)}
+
+    # the divider is held in reset: its clock input loads the spine alike in either state
+    text = "".join(f"Xwsp{k} p{k} 0 cparasitic c={SPINE_WIRE}\n" for k in range(4)) + "Vhi hi 0 {vdd}\n"
+    groups = []
     for group in range(GROUPS):
-        for k in range(4):
-            text += f"Xpb{group}_{k} pb{group}_{k} p{k} vdd 0 sg13g2_buf_4\n"
-            text += f"Xwp{group}_{k} pb{group}_{k} 0 cparasitic c={12 if load else 36}f\n"
-    return text
+        rename = {n: f"{n}_g{group}" for n in local}
+        rename.update({"vss": "0", "rst": "hi"})
+        text += "".join(part.line(rename, f"_g{group}") + "\n" for part in parts)
+        groups.append([rename[net] for net in spine])
+    return text, groups
 
 
-def paths():
-    """Phase select, trim, clock buffer and SA clock load for every code; two bias replicas share the 128 trims."""
-    text = "Vhi hi 0 {vdd}\n"
-    for side in range(2):
-        text += f"Xbias{side} vctl vbias{side} vdd 0 dll_bias\nXwv{side} vbias{side} 0 cparasitic c=20f\n"
+def paths(groups):
+    """Phase select, trim, clock buffer and SA clock load for every code, on the lane spines of its group;
+    the level's replica and one more share the 128 trims, 64 each as in a slice."""
+    text = "Xbias1 vctl vbias1 vdd 0 dll_bias\n"
+    text += "".join(f"Xwv{side} vbias{side} 0 cparasitic c=100f\n" for side in range(2))
     for n in range(GROUPS * PER_GROUP):
         phase, code = code_of(n)
         group = n // PER_GROUP
-        inputs = " ".join(f"pb{group}_{k}" for k in range(4))
         select = " ".join("hi" if k == phase else "0" for k in range(4))
         bits = " ".join("hi" if code >> i & 1 else "0" for i in range(5))
         # the SA's clock input is its 16 fF gate load in the wire load of ck: the regenerating SA would
         # cost more CPU than the whole path and moves every code alike
-        text += (f"Xps{n} {inputs} {select} cs{n} vdd 0 rx_phsel\n"
+        text += (f"Xps{n} {' '.join(groups[group])} {select} cs{n} vdd 0 rx_phsel\n"
                  f"Xwcs{n} cs{n} 0 cparasitic c=3f\n"
                  f"Xtr{n} cs{n} ct{n} {bits} vbias{group % 2} vdd 0 rx_trim\n"
                  f"Xcb{n} ck{n} ct{n} vdd 0 sg13g2_buf_4\n"
@@ -81,17 +180,12 @@ def paths():
     return text
 
 
-def lock(folder, vctl):
-    """The vctl at which d0 to d4 is one period, as the loop would hold it, by one secant step."""
-    near = [vctl - 0.005, vctl + 0.005]
-    control = "".join(f"alter vc dc = {v}\ntran 10p 9n\nwrdata line_{k}.txt v(d0) v(d4)\n" for k, v in enumerate(near))
-    text = spice.run("deskew line lock", line(near[0]) + spines(load=False) + f".control\n{control}rusage\n.endc\n",
-                     folder, "lock")
-    total = []
-    for k in range(2):
-        waves = read_wrdata(Path(folder) / f"line_{k}.txt", ["d0", "d4"])
-        total.append(follow(waves, ["d0", "d4"], spice.vdd() / 2)[-1])
-    return float(np.interp(PERIOD, total[::-1], near[::-1])), spice.cpu_seconds(text)
+def slice_deck(vctl):
+    """The dll level less its pump, start held low and lock loaded, its spines loaded by sixteen lanes
+    that carry the 128 code paths."""
+    loads, groups = spines()
+    return (line(vctl, KEPT, {"vbias": "vbias0"}) + "Vstart start 0 0\nXwlk lock 0 cparasitic c=5f\n"
+            + loads + paths(groups))
 
 
 def follow(waves, names, level, start=PERIOD):
@@ -113,18 +207,20 @@ def follow(waves, names, level, start=PERIOD):
 
 def probes():
     top = [n for n in range(GROUPS * PER_GROUP) if code_of(n)[1] == TOP]
-    names = [f"d{k}" for k in range(4)] + [f"ck{n}" for n in range(GROUPS * PER_GROUP)] + ["vbias0", "vbias1"]
+    names = [f"d{k}" for k in range(5)] + [f"ck{n}" for n in range(GROUPS * PER_GROUP)] + ["vbias0", "vbias1"]
     for n in top:
         names += [f"cs{n}"] + [f"xtr{n}.{node}" for node in SLOW_NODES]
     return names, top
 
 
 def codes(folder, vctl):
-    """Delay (ps) from d0 to each SA clock for every code, the top code's node swings (s) and the vbias ripple (V)."""
+    """Delay (ps) from d0 to each SA clock for every code, the top code's node swings (s), the mean and ripple
+    of vbias (V) and the line's delay from d0 to d4 (s)."""
     names, top = probes()
     # 128 paths put a clock edge in nearly every time step, so trtol=3 keeps every delay within
-    # 1 ps of trtol=1 at two thirds of its CPU time
-    body = (".option trtol=3\n" + line(vctl) + spines() + paths() + ".control\n"
+    # 1 ps of trtol=1 at two thirds of its CPU time. KLU gives the same delays as the default solver
+    # at 0.6 of its time, and the operating point always needs gmin stepping, so it starts there.
+    body = (".option trtol=3 klu noopiter\n" + slice_deck(vctl) + ".control\n"
             + f"tran 20p {STOP:.4g}\nwrdata codes.txt " + " ".join(f"v({n})" for n in names) + "\nrusage\n.endc\n")
     text = spice.run("deskew codes, all 128 at once", body, folder, "codes")
     waves = read_wrdata(Path(folder) / "codes.txt", names)
@@ -144,15 +240,16 @@ def codes(folder, vctl):
 
     settled = waves["time"] > PERIOD
     ripple = max(float(np.ptp(waves[f"vbias{side}"][settled])) for side in range(2))
-    return table, swings, ripple, spice.cpu_seconds(text)
+    time = waves["time"][settled]
+    bias = float(np.trapezoid(waves["vbias0"][settled], time) / (time[-1] - time[0]))
+    total = follow(waves, [f"d{k}" for k in range(5)], level)[-1]
+    return table, swings, (bias, ripple), total, spice.cpu_seconds(text)
 
 
 def main(folder=None):
     folder = Path(folder) if folder else spice.run_folder("deskew")
     vctl, cpu = characterise(folder)
-    vctl, spent = lock(folder, vctl)
-    cpu += spent
-    table, swings, ripple, spent = codes(folder, vctl)
+    table, swings, (bias, ripple), total, spent = codes(folder, vctl)
     cpu += spent
     np.savetxt(folder / "delays_ps.txt", table, fmt="%.2f", header="rows: phase 0..3, columns: trim 0..31, ps from d0")
 
@@ -161,12 +258,14 @@ def main(folder=None):
     spans = table[:, -1] - table[:, 0]
     name, swing = deskew.slowest(swings)
     print(f"vctl = {vctl:.4f}")
+    print(f"line_error_ps = {(total - PERIOD) * 1e12:.1f}")
     for key, value in found.items():
         print(f"{key} = {value:.1f}")
     print(f"trim_span_min_ps = {spans.min():.1f}")
     print(f"trim_span_max_ps = {spans.max():.1f}")
     print(f"slowest_swing_ps = {swing * 1e12:.1f}")
     print(f"slowest_swing_share = {swing / (PERIOD / 2):.3f}")
+    print(f"vbias = {bias:.4f}")
     print(f"vbias_ripple_mv = {ripple * 1e3:.2f}")
     print(f"codes_cpu_s = {spent:.1f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -47,7 +47,7 @@ bypass nmos across its starver that the next node turns on once it has switched.
 the swing soon after the trip without moving the trip itself. The bypasses of c, e and g carry a
 second nmos, on the complement of the input, of a or of c, which turns off before the node must
 rise again, so the pull-up never fights the bypass. The slowest node finishes its swing (reaches 10 % of vdd) in
-810 ps at slow with code 31, 0.65 of the 1.25 ns half period.
+807 ps at slow with code 31, 0.65 of the 1.25 ns half period.
 
 The starvers take ``vbias``, which ``dll_bias`` holds at the stage's current density, and their
 length is 0.25 um rather than the stage's 0.5 um, because that keeps the span within 700 to 900 ps
@@ -56,8 +56,8 @@ kept), starvers of
 0.5 um gave 887 ps of span at slow and 627 ps at fast, and 0.25 um gave 865 and 770 ps. The stage
 delay that the DLL holds at 625 ps is part MIM, part gate load and part buffer, while the trim's
 step is MIM alone, and the two move differently with the cap corner and the trip of the slow nodes.
-We have not separated the reasons further. The spans in the deskew bench are 726, 826 and 715 ps at
-tt, slow and fast, so tt and fast sit close to the 700 ps floor.
+We have not separated the reasons further. The spans in the deskew bench are 713, 822 and 693 ps at
+tt, slow and fast, so tt sits close to the 700 ps floor and fast is below it.
 
 Bias
 ----
@@ -65,30 +65,52 @@ Bias
 ``dll_bias`` mirrors the current of four stage starvers at ``vctl`` into a diode of the same size, so
 ``vbias`` follows vctl at the stages' current density, and ``vctl`` sees one gate. A 10 x 10 um MOS
 capacitor on ``vbias`` takes the kick of the trims. In the deskew bench runs below, vbias sits
-16 mV below vctl at tt (0.629 V against 0.645 V) and 102 mV below it at slow (0.697 V against
-0.799 V), and the trim was sized with that bias. A replica that tracked vctl at slow would give the
+17 mV below vctl at tt (0.633 V against 0.650 V) and 105 mV below it at slow (0.699 V against
+0.804 V), and the trim was sized with that bias. A replica that tracked vctl at slow would give the
 trim more current there and a shorter span.
 
 Deskew bench
 ------------
 
-``benches/deskew.py`` runs one transient with all 128 codes. The DLL line of the ``dll`` level (the
-shaping stage, four delay stages and the load stage, detector buffers, spine drivers and tap wires)
-runs on a fixed vctl, which the bench finds by a secant step so that d0 to d4 is one period. Sixteen
-groups of four ``sg13g2_buf_4`` meet the spines as sixteen lanes do. Each group drives eight paths of
-one phase, each path being ``rx_phsel``, ``rx_trim`` at its own code, the SA's ``sg13g2_buf_4`` and
-19 fF for the SA's clock gate and wire. Two ``dll_bias`` replicas serve 64 trims each, as one does in
-the slice. The delays are taken from the d0 edge of the second clock cycle, because the floating
-bottom plates of the off unit cells take a cycle to settle (at slow, code 0 still moves by 5 ps to
-the third cycle). The bench sorts the 128 delays and reports the range reached from the reset code
-without a gap over 40 ps, the largest gap, the span of each phase's trim, and the slowest swing of
-the four slow nodes of the code-31 trims.
+``benches/deskew.py`` runs one transient with all 128 codes. The deck is built at run time from the
+slice's own netlists, so a change to the DLL or to the receive lane reaches it without a hand copy.
+From ``levels/dll.sp`` it takes the whole ``dll`` level except the charge pump: the reference
+buffer, the shaping stage, the four delay stages and the load stage, the detector buffers on every
+tap, the spine drivers, the tap wires, the detector, the lock indicator and the bias replica.
+``start`` is held low as in data mode. The pump is left out and ``vctl`` is held at the value that
+the stage characterisation (``benches/stage_char.py``) gives for a 625 ps stage at the corner.
+Locking the loop would add about 100 ns of simulation to a deck of 128 trims, and the held vctl
+already puts the line within a few ps of one period, which the bench prints as ``line_error_ps``
+(the loop itself settles 1 to 7 ps short, see the DLL page).
+
+Each spine carries 160 fF of wire, as in the ``dll`` bench, and sixteen groups of the receive
+lane's spine buffers. A group is taken from the ``rx_lane`` level: the four ``sg13g2_buf_4`` with
+their wire, and every load the lane puts on their outputs apart from the phase selects (the P2
+inverter, the dummy ``sg13g2_inv_4`` on the other spines, the divider held in reset and the
+``sg13g2_inv_2`` beside it on the other spines, with their wires). The bench checks that the lane
+has eight phase selects on its spines, each taking all four, and puts eight code paths of one phase
+in their place. A path is ``rx_phsel``, ``rx_trim`` at its own code, the SA's ``sg13g2_buf_4`` and
+19 fF for the SA's clock gate and wire. The level's ``dll_bias`` and one more replica serve 64 trims
+each, as one does in the slice, each with 100 fF of wire.
+
+The delays are taken from the d0 edge of the second clock cycle, because the floating bottom
+plates of the off unit cells take a cycle to settle (at slow, code 0 still moves by 5 ps to the
+third cycle). The bench sorts the 128 delays and reports the range reached from the reset code
+without a gap over 40 ps, the largest gap, the span of each phase's trim, the slowest swing of the
+four slow nodes of the code-31 trims, the line's distance from one period, and the mean and ripple
+of vbias.
+
+The transient uses ``trtol=3``, which keeps every delay within 1 ps of ``trtol=1``, and the KLU
+solver, which gave the same delays as the default solver to well under 0.01 ps at 0.6 of its CPU
+time. The operating point always needs gmin stepping, so the deck starts there (``noopiter``). The
+transient stops at 7.4 ns, because the second-cycle edge of phase 3 at trim 31 comes at about
+7.2 ns at slow.
 
 Results
 -------
 
-Schematic, ``signoff sim signoff/pirwave.toml deskew --corner C --out build/work/trim/signoff_D -j 1``
-with D = tt3, slow3 and fast.
+Schematic, ``signoff sim signoff/pirwave.toml deskew --corner C --out build/work/deskew2/C -j 1``
+with C = slow, tt and fast, run one after the other in that order.
 
 .. list-table::
    :header-rows: 1
@@ -98,55 +120,87 @@ with D = tt3, slow3 and fast.
      - slow
      - fast
      - Row or budget
-   * - vctl with d0 to d4 at 2.5 ns
-     - 0.645 V
-     - 0.799 V
-     - 0.552 V
+   * - vctl from the stage characterisation
+     - 0.650 V
+     - 0.804 V
+     - 0.558 V
+     -
+   * - line d0 to d4 against 2500 ps (``line_error_ps``)
+     - -1.2 ps
+     - +0.5 ps
+     - -2.3 ps
      -
    * - range_early_ps / range_late_ps
-     - 1020 / 1615
-     - 1057 / 1649
-     - 1029 / 1629
+     - 1003.8 / 1594.0
+     - 1056.2 / 1651.4
+     - 998.5 / 1585.1
      - at least 625 each
    * - max_step_ps, all 128 codes sorted
-     - 32.8
-     - 36.5
-     - 35.7
+     - 31.5
+     - 36.0
+     - 32.4
      - at most 40 at slow
    * - trim span, phase 1 (smallest and largest of the four phases)
-     - 726 (720 to 732)
-     - 826 (822 to 831)
-     - 715 (708 to 724)
+     - 712.6 (706.8 to 718.4)
+     - 821.8 (818.7 to 827.9)
+     - 693.3 (685.1 to 701.7)
      - 700 to 900
    * - smallest and largest single trim step, phase 1
-     - 20.9, 31.0
-     - 24.6, 34.9
-     - 18.0, 30.7
+     - 20.3, 30.2
+     - 24.3, 34.1
+     - 17.9, 30.1
      - monotonic
    * - slowest node swing, code 31, and its share of the half period
-     - 725 ps, 0.58
-     - 810 ps, 0.65
-     - 745 ps, 0.60
+     - 714 ps, 0.57
+     - 807 ps, 0.65
+     - 726 ps, 0.58
      - at most 0.7 at slow
-   * - vbias ripple, 64 trims on each replica
-     - 17.8 mV
-     - 15.2 mV
-     - 21.5 mV
+   * - vbias, mean over the measured cycles
+     - 0.633 V
+     - 0.699 V
+     - 0.558 V
      -
-   * - CPU time, whole bench (of it the 128-code transient)
-     - 488 s (451 s)
-     - 401 s (369 s)
-     - 675 s (624 s)
+   * - vbias ripple, 64 trims on each replica
+     - 17.2 mV
+     - 14.8 mV
+     - 20.6 mV
+     -
+   * - CPU time, whole bench (of it the 128-code deck)
+     - 441 s (420 s)
+     - 397 s (378 s)
+     - 554 s (536 s)
      - 300 planned
 
-The largest single steps fall on the carry into b4 (15 to 16), where half the units of every node
-change over. At slow the step there is 35 ps and the mean step 26.6 ps.
+The three rows are met at every corner. The trim span is not: at fast it is 693 ps on phase 1 and
+685 to 702 ps over the four phases, below the 700 ps that the trim must span at every corner (see
+the design notes, "Trim span below 700 ps at fast"). The largest gaps fall on the carry into b4 (15 to 16), where
+half the units of every node change over: 36.0 ps at slow on phase 0, and 33.8 to 34.5 ps on the
+other phases. Against the earlier hand-copied line (``sg13g2_inv_2`` and ``sg13g2_inv_8`` spine
+drivers, with vctl found by a secant step on the line), the slice's line runs on a vctl 5 mV higher
+at tt and at slow, so the trims get a little more current: the span fell from 726 to 713 ps at tt,
+from 826 to 822 ps at slow and from 715 to 693 ps at fast (vctl 6 mV higher there), and the ranges
+moved by at most 44 ps.
 
-Earlier runs of the same bench with ``trtol=1`` (``signoff_tt`` and ``signoff_slow``) agreed within
-1 % on the span and gave the same largest gap at slow (36.5 ps), at 1.3 to 2 times the CPU time.
-The CPU times were taken while the machine ran 10 to 15 processes on 8 cores, and ngspice's own CPU
-time grows under that load: the slow transient with ``trtol=1`` took 390 s on a lighter load and
-690 s on the heavier one. The bench is above the 300 s that the plan gives it.
+The CPU times are those that the bench prints, which is ngspice's run time from start to end for
+each deck, taken while the machine ran 5 to 6 processes on 8 cores. The 128-code deck spends about
+70 s reading and expanding the netlist, about 55 s on the operating point and the rest in the
+transient. It was made cheaper as below, all at tt on the same deck, the first three runs made side
+by side.
+
+===================================================  ================  ===============  ==========================
+Deck settings                                        transient CPU     whole deck       delays against the first
+===================================================  ================  ===============  ==========================
+``trtol=3``, default solver (the bench before)       638 s             701 s            (reference)
+``trtol=3``, KLU                                     377 s             444 s            within 0.01 ps
+``trtol=7``, KLU (not kept)                          295 s             361 s            up to 3.8 ps, steps 1.3 ps
+``trtol=3``, KLU, ``noopiter`` (the tt run above)    348 s             420 s            within 0.01 ps
+===================================================  ================  ===============  ==========================
+
+The bench remains above the 300 s planned. ``trtol=7`` would save about 80 s more but moves single
+steps by up to 1.3 ps, and a ``signoff sim`` run at slow with the stop at 6.8 ns lost the
+second-cycle edges of phase 3, so neither was kept. The comparison runs at tt were made by hand on
+the bench's deck and are not kept in the repository. The fast corner costs the most because it
+takes the most time steps (780, against 584 at tt and 447 at slow).
 
 SA clock spread
 ---------------
@@ -184,3 +238,8 @@ sample  spread_ps    spread_from_d0_ps    CPU time
 
 The sigma of one path's delay over the five samples is 5 to 23 ps. Five samples do not bound the
 spread of 16 lanes, and no more were run.
+
+These samples were run while the DLL line of the deskew bench was still a hand copy with
+``sg13g2_inv_2`` and ``sg13g2_inv_8`` spine drivers. The line now comes from the ``dll`` level (its
+line, taps, detector buffers, spine drivers and wires, without the loop), and the SA clock bench has
+not been run on it yet.

@@ -132,3 +132,115 @@ def test_slowest_in_either_order(order):
 def test_slowest_of_nothing_fails():
     with pytest.raises(ValueError):
         deskew.slowest({})
+
+
+DLL_LEVEL = """* test level
+.subckt dll ref start p0 p1 vctl vbias lock vdd vss
+Xs0 ref d0 vctl vdd vss dll_stage
+Xs1 d0 d1 vctl
++ vdd vss dll_stage
+Xb0 p0 d0 vdd vss sg13g2_inv_16   $ spine driver
+Xb1 p1 d1 vdd vss sg13g2_inv_16   ; spine driver
+Xw0 d0 vss cparasitic c=3f
+Xcp up dn start vctl vdd vss dll_cp
+Xbi vctl vbias vdd vss dll_bias
+.ends
+"""
+
+LANE_LEVEL = """.subckt rx_lane p0 p1 p2 p3 rst ck vdd vss
+Xpb0 pb0 p0 vdd vss sg13g2_buf_4
+Xpb1 pb1 p1 vdd vss sg13g2_buf_4
+Xpb2 pb2 p2 vdd vss sg13g2_buf_4
+Xpb3 pb3 p3 vdd vss sg13g2_buf_4
+Xwp0 pb0 vss cparasitic c=12f
+Xdq1 dq1 pb1 vdd vss sg13g2_inv_4
+Xwdq1 dq1 vss cparasitic c=6f
+Xdiv pb0 rst c2 vdd vss clkdiv2
+Xwc2 c2 vss cparasitic c=2f
+Xc2o ck c2 vdd vss sg13g2_buf_4
+Xps0 pb0 pb1 pb2 pb3 s0 s1 s2 s3 cs0 vdd vss rx_phsel
+Xpr0 pb3 pb0 pb1 pb2 s0 s1 s2 s3 cr0 vdd vss rx_phsel
+Xwcs0 cs0 vss cparasitic c=3f
+.ends
+"""
+
+
+@pytest.fixture
+def levels(tmp_path, monkeypatch):
+    from benches import deskew as bench
+    (tmp_path / "dll.sp").write_text(DLL_LEVEL)
+    (tmp_path / "rx_lane.sp").write_text(LANE_LEVEL)
+    monkeypatch.setattr(bench, "LEVELS", tmp_path)
+    return bench, tmp_path
+
+
+def test_line_is_the_level_without_its_loop(levels):
+    bench, _ = levels
+    text = bench.line(0.6)
+    assert "Xs1 d0 d1 vctl vdd 0 dll_stage" in text
+    assert "Xb1 p1 d1 vdd 0 sg13g2_inv_16\n" in text
+    assert "Xw0 d0 0 cparasitic c=3f" in text
+    assert "dll_cp" not in text and "dll_bias" not in text
+    kept = bench.line(0.6, keep=("dll_bias",), nets={"vbias": "vbias0"})
+    assert "Xbi vctl vbias0 vdd 0 dll_bias" in kept
+    assert "dll_cp" not in kept
+
+
+def test_lane_spines_known_answer(levels):
+    bench, _ = levels
+    parts, spine, outside, selects = bench.lane_spines()
+    assert spine == ["pb0", "pb1", "pb2", "pb3"]
+    assert sorted(part.name for part in parts) == sorted(
+        ["Xpb0", "Xpb1", "Xpb2", "Xpb3", "Xwp0", "Xdq1", "Xdiv", "Xwdq1", "Xwc2"])
+    assert outside == ["rst"]
+    assert selects == 2
+
+
+def test_lane_without_a_spine_buffer_fails(levels):
+    bench, folder = levels
+    (folder / "rx_lane.sp").write_text(LANE_LEVEL.replace("Xpb3 pb3 p3 vdd vss sg13g2_buf_4\n", ""))
+    with pytest.raises(ValueError):
+        bench.lane_spines()
+
+
+def test_select_off_a_spine_fails(levels):
+    bench, folder = levels
+    (folder / "rx_lane.sp").write_text(LANE_LEVEL.replace("Xpr0 pb3 pb0 pb1 pb2", "Xpr0 pb3 pb0 pb1 pb1"))
+    with pytest.raises(ValueError):
+        bench.lane_spines()
+
+
+def test_spines_refuse_a_lane_of_another_select_count(levels):
+    bench, _ = levels
+    with pytest.raises(ValueError):
+        bench.spines()
+
+
+def test_missing_or_garbled_level_fails(levels):
+    bench, folder = levels
+    (folder / "dll.sp").write_text(DLL_LEVEL.replace(".ends\n", ""))
+    with pytest.raises(ValueError):
+        bench.line(0.6)
+    (folder / "dll.sp").write_text(DLL_LEVEL.replace("Xw0 d0", "Cw0 d0"))
+    with pytest.raises(ValueError):
+        bench.line(0.6)
+    (folder / "dll.sp").unlink()
+    with pytest.raises(OSError):
+        bench.line(0.6)
+
+
+def test_codes_of_instances():
+    from benches import deskew as bench
+    assert bench.code_of(0) == (0, 0)
+    assert bench.code_of(31) == (0, 31)
+    assert bench.code_of(32) == (1, 0)
+    assert bench.code_of(127) == (3, 31)
+
+
+def test_the_slice_levels_build_a_deck():
+    from benches import deskew as bench
+    text, groups = bench.spines()
+    assert len(groups) == bench.GROUPS and all(len(spines) == 4 for spines in groups)
+    deck = bench.slice_deck(0.6)
+    assert deck.count("rx_trim") == 128 and deck.count("rx_phsel") == 128
+    assert "dll_cp" not in deck and deck.count("dll_bias") == 2
