@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from pirwave import rxorder, spice  # noqa: E402
 from pirwave.lane_measure import (SUPPLY_PARTS, align, clock_spacing, energy, eye_opening,  # noqa: E402
-                                  lane_energy, level_drift, model_error_pct, rising_edges, sample_words,
-                                  time_below)
+                                  lane_energy, level_drift, model_error_pct, pair_spacing, rising_edges,
+                                  sample_words, time_below)
 from pirwave.prbs import prbs7, prbs9  # noqa: E402
 from pirwave.waves import crossings, read_wrdata  # noqa: E402
 
@@ -28,11 +28,7 @@ CLOCK_TO_Q = 100e-12
 
 LAUNCH_STOP = 32 * UI
 LAUNCH_SETTLE = 10 * UI
-# The DLL starts from its characterised vctl, but under uic its delay line settles from 0 V and the
-# detector takes that first feedback edge for a real one, pumping vctl down for about 2 ns. The loop
-# takes some 55 ns at tt to relock from there, so bits are checked only after that, as the training
-# logic waits for lock.
-CHECK_START = 88 * UI
+CHECK_START = 24 * UI
 CHECK_WORDS = 17
 SETUP = 50e-12
 HOLD = 30e-12
@@ -44,6 +40,18 @@ PRBS_SEED = 0x33
 # the two neighbour pairs run PRBS9 from different states, so they never switch together
 NEIGHBOUR_SEED = 0x1FF
 CLOCK_NEIGHBOUR_SEED = 0x0A5
+
+# The DLL starts with its delay line empty and the detector not yet armed, as after start. The
+# clock lane's first pulse leads the next one by five UI instead of four, so the first feedback edge
+# arrives a UI ahead of the next reference edge, with time to arm the detector. Its dn pulse is
+# taken up by starting vctl that much higher, found on the DLL alone.
+CLOCK_WORD = (1, 1, 0, 0, 1, 1, 0, 0)
+CLOCK_FIRST_WORD = (0, 0, 0, 1, 1, 0, 0, 0)
+FIRST_PERIOD = 5 * UI
+# the detector's storage nodes: not armed, neither flop set
+DETECTOR_STATE = {"xdll.xpd.aqb": 1.0, "xdll.xpd.arm": 0.0, "xdll.xpd.uqb": 1.0, "xdll.up": 0.0,
+                  "xdll.xpd.dqb": 1.0, "xdll.dn": 0.0}
+SPINE_LOAD = 340e-15
 
 LEVELS = ("tx_lane", "route", "rx_lane", "dll")
 CELLS = ("bump_esd", "rx_clkbuf", "tx_driver")
@@ -77,18 +85,6 @@ def sense_clocks():
     if len(nets) != 4:
         raise LaneError(f"expected four rx_sa in rx_lane, found {len(nets)}")
     return nets
-
-
-def loop_capacitor():
-    """Inner node of the loop capacitor on vctl, as ngspice names it in the lane deck."""
-    cp = [line.split() for line in (ROOT / "levels" / "dll.sp").read_text().splitlines()
-          if line.strip() and line.split()[-1] == "dll_cp"]
-    caps = [line.split() for line in (ROOT / "cells" / "dll_cp.sp").read_text().splitlines()
-            if line.strip() and line.split()[0].lower().startswith("x") and "cap_cmim" in line.split()[1:4]
-            and line.split()[1] == "vctl"]
-    if len(cp) != 1 or len(caps) != 1:
-        raise LaneError("expected one dll_cp in the dll and one cap_cmim on its vctl")
-    return f"xdll.{cp[0][0].lower()}.{caps[0][0].lower()}.1"
 
 
 def stage_vctl(folder):
@@ -218,10 +214,96 @@ def neighbour_shift(folder, includes, volts):
     return shift, spice.cpu_seconds(log)
 
 
+# DLL start
+
+def clock_words(count):
+    """Words of the clock lane: the first pulse a UI early, then 1100 in every UI group."""
+    words = np.tile(np.array(CLOCK_WORD, dtype=np.int8), (count, 1))
+    words[0] = CLOCK_FIRST_WORD
+    return words
+
+
+def clock_pwl(volts, first, stop):
+    """Reference for the DLL alone: rising edges at FIRST, FIRST + FIRST_PERIOD and every period after."""
+    points = [(0.0, 0.0)]
+    rise = first
+    high = 2 * UI
+    while rise < stop:
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, volts), (rise + high - EDGE / 2, volts),
+                   (rise + high + EDGE / 2, 0.0)]
+        rise += FIRST_PERIOD if rise == first else PERIOD
+    return pwl(points)
+
+
+def dll_alone(volts, first, stop, hold=None):
+    """The DLL with its spines and vbias loaded, fed from a kit buffer, start low."""
+    lines = [f".include {ROOT / 'levels' / 'dll.sp'}", "Vvdl vdl 0 {vdd}", "Vvbench vbench 0 {vdd}",
+             f"Vref refs 0 {clock_pwl(volts, first, stop)}", "Rref refs refr 100",
+             "Xref ref refr vbench 0 sg13g2_buf_4",
+             "Xdll ref 0 p0 p1 p2 p3 vctl vbias lock vdl 0 dll"]
+    lines += [f"Xwspine{k} p{k} 0 cparasitic c={SPINE_LOAD * 1e15:.0f}f" for k in range(4)]
+    lines.append("Xwbias vbias 0 cparasitic c=100f")
+    if hold is not None:
+        lines.append(f"Vhold vctl 0 {hold:.6g}")
+    return lines
+
+
+OP_LINE = re.compile(r"^\s*(?:v\()?([a-z0-9_.#]+)\)?\s*=\s*([-+0-9.e]+)\s*$", re.I | re.M)
+
+
+def dll_state(folder, vctl, volts):
+    """Every DLL node at rest with the reference low and vctl held, the detector not armed."""
+    lines = dll_alone(volts, 1e-9, 2e-9, hold=vctl)
+    lines += [".control", "set num_threads=1", "op", "print all", "rusage", ".endc"]
+    log = spice.run("pirwave lane, DLL at rest for its start", "\n".join(lines), folder, "dll_rest")
+    nodes = {name.lower(): float(value) for name, value in OP_LINE.findall(log)
+             if "#" not in name and (name.lower().startswith("xdll.") or name.lower() in
+                                     ("vctl", "vbias", "lock", "p0", "p1", "p2", "p3"))}
+    missing = [name for name in DETECTOR_STATE if name not in nodes]
+    if missing or len(nodes) < 100:
+        raise LaneError(f"the DLL at rest has no {', '.join(missing) or 'node list'}")
+    nodes.update({name: share * volts for name, share in DETECTOR_STATE.items()})
+    nodes["vctl"] = vctl
+    return nodes, spice.cpu_seconds(log)
+
+
+def ic_lines(state):
+    names = sorted(state)
+    return [".ic " + " ".join(f"v({name})={state[name]:.5g}" for name in names[n:n + 8])
+            for n in range(0, len(names), 8)]
+
+
+def first_pulse(folder, vctl, volts, name):
+    """vctl after the DLL alone, started as in the lane, has taken its first dn pulse."""
+    state, cpu_rest = dll_state(folder, vctl, volts)
+    first = 1e-9
+    settled = first + FIRST_PERIOD + 2.0e-9
+    lines = dll_alone(volts, first, settled) + ic_lines(state)
+    lines.append(control(settled + 0.2e-9, ["v(vctl)"], f"{name}.dat"))
+    log = spice.run("pirwave lane, the DLL's first pulse alone", "\n".join(lines), folder, name)
+    waves = read_wrdata(Path(folder) / f"{name}.dat", ["v(vctl)"])
+    after = float(np.interp(settled, waves["time"], waves["v(vctl)"]))
+    return after, cpu_rest + spice.cpu_seconds(log)
+
+
+def start_vctl(folder, locked, volts):
+    """vctl to start the lane from, so that the first dn pulse leaves it at LOCKED."""
+    folder = Path(folder) / "dll_start"
+    low, cpu_low = first_pulse(folder, locked, volts, "pulse_a")
+    guess = locked + 1.2 * (locked - low)
+    high, cpu_high = first_pulse(folder, guess, volts, "pulse_b")
+    if not high > low:
+        raise LaneError("the DLL's first pulse does not follow the start vctl")
+    start = locked + (locked - low) * (guess - locked) / (high - low)
+    check, cpu_check = first_pulse(folder, start, volts, "pulse_c")
+    return start, check, cpu_low + cpu_high + cpu_check
+
+
 # whole lane
 
-def lane_deck(includes, probes, phase, trim, stop, vctl, shift, volts, output):
+def lane_deck(includes, probes, phase, trim, stop, state, shift, volts, output):
     words = sent_bits(stop).reshape(-1, 8)
+    clock = clock_words(words.shape[0])
     select, trims = code_nets(phase, trim, "vrx")
 
     lines = list(includes)
@@ -247,8 +329,12 @@ def lane_deck(includes, probes, phase, trim, stop, vctl, shift, volts, output):
     lines.append("Xbat ago vagg 0 bump_esd")
     lines.append("Xbac agco vagg 0 bump_esd")
 
-    lines.append("\n* clock lane: 1100 from a second TX over its own route, on vck and vrk")
-    lines.append("Xtxk vck vck 0 0 vck vck 0 0 clk200 ph0 ph1 ph2 ph3 ckt ckc vck 0 tx_lane")
+    lines.append("\n* clock lane: 1100 from a second TX over its own route, on vck and vrk, its first pulse a UI early")
+    for k in range(8):
+        lines.append(f"Vk{k} k{k}s 0 {bit_pwl(clock[:, k], WORD, CLOCK_TO_Q, volts)}")
+        lines.append(f"Rk{k} k{k}s k{k} 100")
+        lines.append(f"Xkf{k} kb{k} k{k} vbench 0 sg13g2_buf_2")
+    lines.append("Xtxk kb0 kb1 kb2 kb3 kb4 kb5 kb6 kb7 clk200 ph0 ph1 ph2 ph3 ckt ckc vck 0 tx_lane")
     lines.append("Xbkt ckt vck 0 bump_esd")
     lines.append("Xbkc ckc vck 0 bump_esd")
     lines.append("Xrk ckt ckc kat kac rkt rkc rka rkac vrk 0 route")
@@ -261,11 +347,11 @@ def lane_deck(includes, probes, phase, trim, stop, vctl, shift, volts, output):
     lines.append("Xbkat rka vagg 0 bump_esd")
     lines.append("Xbkac rkac vagg 0 bump_esd")
 
-    lines.append("\n* DLL from its characterised vctl, start low throughout")
+    lines.append("\n* DLL at rest, line empty and detector not armed, start low throughout")
     lines.append("Xdll ref 0 p0 p1 p2 p3 vctl vbias lock vdl 0 dll")
-    # The whole lane's operating point does not converge, so the run starts under uic. The loop
-    # capacitor's inner node needs its own .ic, or uic starts the MIM at 0 V and drags vctl down.
-    lines.append(f".ic v(vctl)={vctl:.5g} v({loop_capacitor()})={vctl:.5g}")
+    # The whole lane's operating point does not converge, so the run starts under uic. Every DLL
+    # node gets its resting value, or the line settles from 0 V and sends the detector an edge.
+    lines += ic_lines(state)
 
     # rx_lane meets each phase with one buf_4, so the other lanes load the spines with 15 of them;
     # 540 fF is their outputs' share: 12 fF of wire and 24 fF of eight rx_phsel inputs, 15 times
@@ -280,13 +366,13 @@ def lane_deck(includes, probes, phase, trim, stop, vctl, shift, volts, output):
 
 def probe_names(clocks):
     return ["eye"] + [f"v(xrx.{net})" for net in clocks] + [f"v(q{k})" for k in range(8)] \
-        + ["v(rclk)", "v(vctl)", "v(lock)"] + [f"i{name}" for name in SUPPLIES]
+        + ["v(rclk)", "v(vctl)", "v(lock)"] + [f"v(p{k})" for k in range(4)] + [f"i{name}" for name in SUPPLIES]
 
 
-def simulate(folder, includes, clocks, phase, trim, stop, vctl, shift):
+def simulate(folder, includes, clocks, phase, trim, stop, state, shift):
     probes = probe_names(clocks)
     volts = spice.vdd()
-    body = lane_deck(includes, probes, phase, trim, stop, vctl, shift, volts, "full.dat")
+    body = lane_deck(includes, probes, phase, trim, stop, state, shift, volts, "full.dat")
     log = spice.run(f"pirwave lane, full pass, phase {phase} trim {trim}", body, folder, "full")
     waves = read_wrdata(Path(folder) / "full.dat", probes)
     if waves["time"][-1] < stop * 0.999:
@@ -296,6 +382,8 @@ def simulate(folder, includes, clocks, phase, trim, stop, vctl, shift):
         names[f"v(xrx.{net})"] = f"ck{k}"
     for k in range(8):
         names[f"v(q{k})"] = f"q{k}"
+    for k in range(4):
+        names[f"v(p{k})"] = f"p{k}"
     for name in SUPPLIES:
         names[f"i{name}"] = name
     renamed = {names[key]: value for key, value in waves.items() if key != "time"}
@@ -354,9 +442,11 @@ def transistor_lane(folder, phase, trim, vctl, command):
     clocks = sense_clocks()
 
     shift, cpu_launch = neighbour_shift(folder, includes, volts)
+    start, after, cpu_start = start_vctl(folder, vctl, volts)
+    state, cpu_rest = dll_state(folder / "dll_start", start, volts)
 
     stop = CHECK_START + CHECK_WORDS * WORD
-    full, cpu_full = simulate(folder, includes, clocks, phase, trim, stop, vctl, shift)
+    full, cpu_full = simulate(folder, includes, clocks, phase, trim, stop, state, shift)
     time = full["time"]
 
     # RTL-like sampling and the bit comparison
@@ -387,8 +477,13 @@ def transistor_lane(folder, phase, trim, vctl, command):
     window = (time >= eye_start) & (time <= eye_stop)
     span = float(np.ptp(full["vctl"][window]))
     lock_low = time_below(time, full["lock"], volts / 2, eye_start, eye_stop)
-    sense = np.concatenate([rising_edges(time, full[f"ck{k}"], volts / 2) for k in range(4)])
-    shortest, longest = clock_spacing(sense[(sense > eye_start) & (sense < eye_stop)])
+    sense = [rising_edges(time, full[f"ck{k}"], volts / 2) for k in range(4)]
+    merged = np.concatenate(sense)
+    shortest, longest = clock_spacing(merged[(merged > eye_start) & (merged < eye_stop)])
+    sense_steps = pair_spacing(sense, eye_start, eye_stop)
+    spines = [rising_edges(time, full[f"p{k}"], volts / 2) for k in range(4)]
+    spine_steps = pair_spacing(spines, eye_start, eye_stop)
+    lock_rises = time[1:][(full["lock"][1:] > volts / 2) & (full["lock"][:-1] <= volts / 2)]
 
     # energy over whole clk200 cycles inside that stretch
     energy_start = math.ceil(eye_start / WORD) * WORD
@@ -425,16 +520,36 @@ def transistor_lane(folder, phase, trim, vctl, command):
         "energy_rx_pj_per_bit": share["rx"] * 1e12,
         "energy_clock_pj_per_bit": share["clock"] * 1e12,
         "energy_bits": bits,
-        "vctl_start_v": vctl,
+        "vctl_locked_v": vctl,
+        "vctl_start_v": start,
+        "vctl_after_first_pulse_v": after,
         "vctl_drift_mv": drift * 1e3,
         "vctl_span_mv": span * 1e3,
         "lock_low_ui": lock_low / UI,
         "sa_clock_spacing_min_ps": shortest * 1e12,
         "sa_clock_spacing_max_ps": longest * 1e12,
+        "sa_clock_step_01_ps": sense_steps[0][0] * 1e12,
+        "sa_clock_step_01_min_ps": sense_steps[0][1] * 1e12,
+        "sa_clock_step_01_max_ps": sense_steps[0][2] * 1e12,
+        "spine_step_01_ps": spine_steps[0][0] * 1e12,
+        "sa_clock_step_12_ps": sense_steps[1][0] * 1e12,
+        "sa_clock_step_12_min_ps": sense_steps[1][1] * 1e12,
+        "sa_clock_step_12_max_ps": sense_steps[1][2] * 1e12,
+        "spine_step_12_ps": spine_steps[1][0] * 1e12,
+        "sa_clock_step_23_ps": sense_steps[2][0] * 1e12,
+        "sa_clock_step_23_min_ps": sense_steps[2][1] * 1e12,
+        "sa_clock_step_23_max_ps": sense_steps[2][2] * 1e12,
+        "spine_step_23_ps": spine_steps[2][0] * 1e12,
+        "sa_clock_step_30_ps": sense_steps[3][0] * 1e12,
+        "sa_clock_step_30_min_ps": sense_steps[3][1] * 1e12,
+        "sa_clock_step_30_max_ps": sense_steps[3][2] * 1e12,
+        "spine_step_30_ps": spine_steps[3][0] * 1e12,
         "neighbour_shift_ps": shift * 1e12,
         "sim_ui": stop / UI + LAUNCH_STOP / UI,
     }
-    return figures, {"cpu_s_launch": cpu_launch, "cpu_s_full": cpu_full}
+    if lock_rises.size:
+        figures["lock_rise_ui"] = lock_rises[0] / UI
+    return figures, {"cpu_s_launch": cpu_launch, "cpu_s_dll_start": cpu_start + cpu_rest, "cpu_s_full": cpu_full}
 
 
 # link model and training logic
@@ -467,10 +582,9 @@ def model_run(folder):
     }
     cpu = {f"cpu_s_model_{name}": float(value) for name, value in tables["cpu_s_parts"].items()}
     cpu["cpu_s_logic"] = float(result["cpu_s"])
-    # the DLL deck's own locked vctl starts the lane nearer lock than the lone stage's
-    locked = tables.get("dll_vctl_v") if tables.get("dll_lock_ns") is not None else None
-    start = float(tables["stage_vctl_v"] if locked is None else locked)
-    return figures, cpu, start
+    # The stages' own 625 ps point, not the model DLL deck's vctl at lock, which at slow is taken
+    # while that loop still settles.
+    return figures, cpu, float(tables["stage_vctl_v"])
 
 
 def codes(text):

@@ -196,6 +196,31 @@ def clock_spacing(edges):
     return float(steps.min()), float(steps.max())
 
 
+def pair_spacing(edges, start, stop):
+    """Spacing from each clock's rising edges to the next clock's, for a ring of clocks.
+
+    EDGES holds one array of rising edges per clock, in ring order. For every edge of clock k within
+    START..STOP the step to the first later edge of clock k + 1 (the last clock wraps to the first)
+    is taken. Returns one (mean, smallest, largest) per pair, in seconds.
+    """
+    if len(edges) < 2:
+        raise ValueError("a ring needs two clocks or more")
+    result = []
+    for k, own in enumerate(edges):
+        own = np.sort(np.asarray(own, dtype=float))
+        following = np.sort(np.asarray(edges[(k + 1) % len(edges)], dtype=float))
+        if not (np.all(np.isfinite(own)) and np.all(np.isfinite(following))):
+            raise ValueError("garbled clock edges")
+        own = own[(own >= start) & (own <= stop)]
+        index = np.searchsorted(following, own, side="right")
+        keep = index < following.size
+        steps = following[index[keep]] - own[keep]
+        if steps.size < 2:
+            raise ValueError(f"too few edges of clocks {k} and {(k + 1) % len(edges)} for their spacing")
+        result.append((float(steps.mean()), float(steps.min()), float(steps.max())))
+    return result
+
+
 SUPPLY_PARTS = ("vtx", "vrep", "vrx", "vph", "vck", "vrk", "vcb", "vdl")
 
 

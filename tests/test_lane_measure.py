@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pirwave.lane_measure import (align, band_intervals, clock_spacing, energy, eye_opening,
+from pirwave.lane_measure import (align, band_intervals, clock_spacing, energy, eye_opening, pair_spacing,
                                   lane_energy, level_drift, model_error_pct, sample_words, time_below)
 from pirwave.prbs import prbs7
 
@@ -204,3 +204,36 @@ def test_model_error_needs_an_open_eye():
         model_error_pct(400.0, 0.0)
     with pytest.raises(ValueError):
         model_error_pct(float("nan"), 400.0)
+
+
+def test_pair_spacing_of_a_known_ring():
+    period = 4 * UI
+    base = np.arange(10) * period
+    offsets = [0.0, 600e-12, 1250e-12, 1900e-12]
+    edges = [base + offset for offset in offsets]
+    steps = pair_spacing(edges, 0.0, 9 * period)
+    means = [mean for mean, _, _ in steps]
+    assert means == pytest.approx([600e-12, 650e-12, 650e-12, 600e-12], abs=1e-15)
+
+
+def test_pair_spacing_keeps_the_ring_order_and_the_spread():
+    period = 4 * UI
+    base = np.arange(12) * period
+    jitter = np.where(np.arange(12) % 2 == 0, 40e-12, -40e-12)
+    edges = [base, base + UI + jitter, base + 2 * UI, base + 3 * UI]
+    steps = pair_spacing(edges, 0.0, 11 * period)
+    assert steps[0][1] == pytest.approx(UI - 40e-12) and steps[0][2] == pytest.approx(UI + 40e-12)
+    assert steps[1][1] == pytest.approx(UI - 40e-12) and steps[1][2] == pytest.approx(UI + 40e-12)
+    assert steps[2][2] - steps[2][1] == pytest.approx(0.0, abs=1e-15)
+    # the same clocks named in the other order run the ring backwards: three UI a step
+    backwards = pair_spacing(edges[::-1], 0.0, 11 * period)
+    assert backwards[0][0] == pytest.approx(3 * UI, abs=1e-12)
+
+
+def test_pair_spacing_needs_edges():
+    with pytest.raises(ValueError):
+        pair_spacing([[0.0, 1e-9]], 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        pair_spacing([[0.0], [UI]], 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        pair_spacing([[0.0, np.nan, 2e-9], [UI, 2e-9, 3e-9]], 0.0, 3e-9)
