@@ -3,14 +3,22 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: test lane skew dll dll_start dll-offsets deskew channel rx stage logical-effort deck crossed lint signoff ci clean
+.PHONY: test lane model logic skew dll dll_start dll-offsets deskew sa_clocks rx_sa channel rx stage logical-effort deck crossed lint signoff ci clean
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # command benches, e.g. make skew CORNER=slow
-lane skew dll deskew channel rx:
+lane skew dll deskew sa_clocks rx_sa channel rx:
 	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/$@.py
+
+# characterisation, link model and the training logic on it, without the transistor lane
+model:
+	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/lane.py --model-only
+
+# cocotb cases of the training logic on the model's typical tables (no corner)
+logic:
+	$(PYTHON) benches/logic.py
 
 stage:
 	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/stage_char.py

@@ -42,6 +42,17 @@ the 10 to 90 % aperture from two unequal input steps (one SA per step time, deci
 after the SA clock) and, from a second deck with two decisions in a row, the input that overturns
 the previous decision in each direction.
 
+The receive clocking is not part of ``make crossed``. Its benches are run by hand at each crossing,
+for example ``PIRWAVE_CORNER=slow_cold python3 benches/dll.py``, and each writes its header under the
+crossing's name with its models, supply and temperature. The stage characterisation is
+``benches/stage_char.py``, the loaded DLL ``benches/dll.py`` (nominal devices), the start-up
+``benches/dll_start.py`` and the deskew ``benches/deskew.py``. The duty cycle of ``rx_clkbuf`` has no
+bench of its own, so it comes from a short deck run by hand and not kept in the repository. T and C
+come from 400 MHz sources with 40 ps edges through 100 ohm, an ``sg13g2_buf_2`` and an ``sg13g2_buf_8``
+each, into 150 fF, as in the DLL benches, and ``ck`` drives the DLL's reference input (an
+``sg13g2_inv_1`` into an ``sg13g2_inv_4``). The duty cycle is the high share at vdd/2 averaged over
+three periods after the first two, in 12.5 ns of transient (about 2 CPU-s).
+
 Results
 -------
 
@@ -53,6 +64,11 @@ the same commands at the locked corners for comparison, except that the segment 
 channel CORNER=tt``, and the skew at tt and slow comes from ``signoff sim signoff/pirwave.toml skew
 --corner tt`` (the range over five mismatch samples) and ``--corner slow --samples 2`` (two). The
 hand runs carry no mismatch.
+
+The receive clocking rows (``dll_stage`` to ``rx_clkbuf`` and the deskew) were made by the hand runs
+described above at every corner of the table, the locked ones included, except that the ``dll_start``
+figures at slow and fast are those of the DLL document (``signoff sim signoff/pirwave.toml dll_start
+--corner slow`` and ``--corner fast``) and the deskew was run at the crossings only.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +209,103 @@ hand runs carry no mismatch.
      - not run here
      - not run here
      - not run here
-   * - DLL, rx_trim, deskew, lane
+   * - dll_stage, vctl for 625 ps (found inside the 0.5 to 0.95 V search)
+     - 0.650 V
+     - 0.804 V
+     - 0.558 V
+     - 0.748 V
+     - 0.557 V
+     - 0.755 V
+     - 0.578 V
+   * - dll_stage, four stages at vctl = vdd, the start (under 2.5 ns)
+     - 1.16 ns
+     - 1.82 ns
+     - 0.78 ns
+     - 1.54 ns
+     - 1.12 ns
+     - 1.67 ns
+     - 0.84 ns
+   * - dll, phase step error and largest distance of Pk from k x 90 (8 degrees, 4 targeted)
+     - 0.65 / 0.65 deg
+     - 0.13 / 0.13 deg
+     - 0.31 / 0.31 deg
+     - 2.26 / 2.26 deg
+     - 0.81 / 0.81 deg
+     - 0.41 / 0.41 deg
+     - 0.98 / 0.98 deg
+   * - dll, tap steps d0 to d4
+     - 624, 623, 623, 623 ps
+     - 625, 624, 625, 624 ps
+     - 626, 623, 625, 625 ps
+     - 620, 619, 620, 621 ps
+     - 624, 623, 623, 620 ps
+     - 626, 626, 626, 625 ps
+     - 623, 623, 624, 623 ps
+   * - dll, line against one period, settled vctl
+     - -6.6 ps, 0.650 V
+     - -1.7 ps, 0.804 V
+     - -1.2 ps, 0.558 V
+     - -19.7 ps, 0.751 V
+     - -10.2 ps, 0.558 V
+     - +2.7 ps, 0.754 V
+     - -7.6 ps, 0.578 V
+   * - dll, spine delay from its tap
+     - 132 ps
+     - 187 ps
+     - 94 ps
+     - 179 ps
+     - 119 ps
+     - 179 ps
+     - 98 ps
+   * - dll_start, worst lock time of the four cases (under 1 us), lock_ok
+     - 104.0 ns, 1
+     - 96.0 ns, 1
+     - 88.5 ns, 1
+     - no figure (operating point failed); 138.5 ns, 1 with rshunt
+     - 83.9 ns, 1
+     - 78.5 ns, 1
+     - 126.0 ns, 1
+   * - dll_start, worst phase step at lock, relock after a lost edge
+     - 4.07 deg, 49.0 ns
+     - 17.82 deg, 47.2 ns
+     - 0.22 deg, 51.0 ns
+     - 18.00 deg, 47.2 ns (with rshunt)
+     - 1.71 deg, 51.4 ns
+     - 6.26 deg, 47.2 ns
+     - 3.78 deg, 48.5 ns
+   * - rx_clkbuf, duty cycle into the DLL reference (50 +- 3 %)
+     - 49.2 %
+     - 48.7 %
+     - 49.6 %
+     - 44.6 % (missed)
+     - 49.6 %
+     - 48.7 %
+     - 49.6 %
+   * - deskew, early / late range from the reset code (at least 625 ps each)
+     - not run here
+     - not run here
+     - not run here
+     - 1107 / 1696 ps
+     - 301 / 274 ps (missed)
+     - 999 / 1595 ps
+     - 1031 / 1616 ps
+   * - deskew, largest step over the 128 codes (at most 40 ps)
+     - not run here
+     - not run here
+     - not run here
+     - 39.3 ps
+     - 55.3 ps (missed)
+     - 31.2 ps
+     - 34.4 ps
+   * - rx_trim, span of phase 1 (700 to 900 ps) and slowest node swing against a half period (at most 0.7)
+     - not run here
+     - not run here
+     - not run here
+     - 917 ps (missed), 0.660
+     - 575 ps (missed), 0.531
+     - 710 ps, 0.597
+     - 759 ps, 0.594
+   * - lane
      - not run here
      - not run here
      - not run here
@@ -255,11 +367,57 @@ fast and fast_wcs, near the latch's metastable point. The clkdiv2 deck's ``q_max
 opens before q has finished falling at the slow-transistor corners (about 0.98 to 1.06 V), while q
 does fall 640 ps after reset and stays low.
 
+The DLL locks at every crossing. The vctl for a 625 ps stage is 0.557 V at fast_hot_low to 0.755 V at
+slow_bcs, within the 0.558 to 0.804 V of the locked corners (0.557 V is 1 mV below fast), and the four stages at vctl = vdd take
+0.84 to 1.67 ns, so the line starts shorter than one period everywhere, as start-up needs. The cold
+speeds the ss stage up, so slow_cold needs less vctl than slow. In the loaded loop the worst phase
+step is 2.26 degrees, at slow_cold, inside both the 8 degree row and the 4 degree design target.
+There the line settles 19.7 ps short of one period (1.7 ps at slow), and the whole shortfall lands
+on the step from P3 back to P0 (640 ps against 620 ps for the others). Every start-up case gives
+``lock_ok`` = 1, with lock 78.5 to 126.0 ns after release at the crossings that ran as they stand.
+The detector's three initial states lock in the same time at each corner, because ``start`` clears
+them. At slow_bcs and slow_cold ``lock`` rises with the worst step still 6.3 and 18.0 degrees off, as
+at slow (17.8 degrees). Whether the training logic's 160 ns wait after lock covers the settling at
+slow_cold was not checked.
+
+At slow_cold the first case of ``dll_start`` (detector clear) stopped before its transient, because
+ngspice found no operating point. Dynamic and true gmin stepping and source stepping all failed and
+every node came out NaN, and the same held with gmin at 1e-10, with raised iteration limits and
+with the running detector state forced by ``.ic``. The loaded ``dll`` case, which forces vctl and the
+detector by ``.ic``, and the stage chain both converged at slow_cold. With ``.option rshunt=1e12``
+(1 Tohm from every node to ground) added to the header, the operating point converged by dynamic gmin
+stepping and the bench ran all four cases: lock at 138.5 ns (137.1 ns after restart), ``lock_ok`` = 1
+and relock 47.2 ns after a lost edge (547 CPU-s). That run only shows that the loop works there, and
+the bench as it stands has no figure at slow_cold.
+
+``rx_clkbuf`` misses its duty budget at slow_cold, with 44.6 % against 48.7 to 49.6 % at every other
+corner. The pair's output is already at 46.9 % high, the small first inverter (1.5 / 0.8 um) takes
+off 2.1 points more and the second 0.3. With ss transistors at -40 C and 1.14 V the pair's self-bias
+swings 0.39 to 0.78 V (0.28 to 0.95 V at tt), so its output edges are slow and unequal, and the PMOS of
+the first inverter is the weaker side. The loaded ``dll`` case still settled at slow_cold with this buffer in
+front, but every phase carries the short high time on to the lock samples, the phase selects and the
+SA clocks.
+
+The deskew misses at fast_hot_low (ff, bcs, 1.14 V, 125 C). The 31 trim steps of one phase span only
+575 ps there, against 710 to 917 ps at the other crossings, so the trim of each phase ends 48 to
+55 ps short of the next phase's code 0. The largest step is therefore 55.3 ps, and the range without
+a step over 40 ps ends 301 ps early and 274 ps late of the reset code. The trim's starvers follow
+``vbias``, the replica of the DLL's ``vctl``, which is 0.557 V there as at fast, but with ff
+transistors in the heat at the low supply the trim's span shrinks more than the DLL stage's delay.
+At slow_cold the largest step is 39.3 ps, just inside the 40 ps limit, with a span of 917 ps, so
+the trim's span moves from 575 to 917 ps over the crossings, outside its 700 to 900 ps budget at
+both ends, and leaves little room on either side.
+The slowest starved node finishes its swing within 0.53 to 0.66 of a half period at every crossing.
+The deskew was run with the present ``benches/deskew.py`` (all 128 codes in one transient on the
+DLL's own line, held at the characterised vctl), in 365 to 543 CPU-s a run.
+
 Not run here
 ------------
 
-The DLL (``dll_stage``, ``dll_pd``, ``dll_cp``, ``dll_lock``, ``dll_bias``), ``rx_trim``,
-``rx_phsel``, ``rx_clkbuf``, the deskew bench and the lane bench were not run at the crossed
-corners. The SA offset sigma was not run either, because it needs mismatch samples and the crossed
+The lane bench was not run at the crossed corners. The SA clock paths (``benches/sa_clocks.py``)
+were not run there either, because outside signoff that bench always takes the kit's mismatch models
+with a seed and so has no run with nominal devices. ``rx_phsel`` and ``rx_trim`` are judged only
+through the DLL's loads and the deskew bench, and the DLL's sampled rows only at the locked corners.
+The SA offset sigma was not run either, because it needs mismatch samples and the crossed
 corners are hand runs without them. ``tx_sel2`` and ``tx_mux4`` have no bench of their own and are
 judged through the tx deck.

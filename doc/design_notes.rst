@@ -329,6 +329,677 @@ The ``.tran`` step caps the internal step
    :Symptom: With the real DLL in the lane, the SA clocks stuck high, vctl sat at 0.02 V and P1 to P3
       never toggled.
    :Cause: The run used ``uic`` to skip the operating point. Under ``uic`` a capacitor starts from its
-      own IC parameter (0 V), so ``.ic v(vctl)`` never reached the loop capacitor.
-   :Fix: ``uic`` is not used, so the operating point applies the ``.ic``. This costs about 150 s a
-      pass.
+      own IC parameter (0 V), so ``.ic v(vctl)`` never reached the loop capacitor's inner node.
+   :Fix: The lane keeps ``uic``, because the whole lane's operating point does not converge (see
+      "Operating point of the whole transistor lane"), and sets ``.ic`` on vctl and on the loop
+      capacitor's inner node.
+
+Training logic
+--------------
+
+Wake stopped at the verify with every lane failed
+   :Symptom: Training from reset passed, but the first wake on the link model ended with status 8,
+      the lane-failed mask at 0xFFFF and every slip at 0.
+   :Cause: Idle resets the datapath, which brings its acknowledge toggle back to 0, while the
+      controller's request toggle kept its value from training. The restarted datapath saw a
+      request at once and ran the last command again before the controller had asked for one.
+   :Fix: The controller clears its request toggle whenever it enters idle.
+
+A second write during training was lost
+   :Symptom: Two register writes during training set event 4, and the second (N = 40) was neither
+      taken nor flagged as out of range.
+   :Cause: The controller held one write at a time.
+   :Fix: Writes go through a queue of four, and only a write to a full queue is lost.
+
+Windows cut at every phase change of the sweep
+   :Symptom: On the link model every lane found windows of 12 positions that ended at trim 23,
+      so the chosen codes sat 5 positions off the centres of the model's own windows, and a
+      one-code window at phase 2, trim 1 was not found.
+   :Cause: The serial order used the phase code of the moment, but the bits it ordered were
+      sampled two ``clk_dp`` edges earlier. After each change of phase (every canonical code
+      followed by the code of the phase before, and back) the last 12 checked bits of the code
+      came out scrambled, so only the codes with a trim from 8 to 23 could pass.
+   :Fix: The order takes the phase code delayed by two ``clk_dp`` edges. All 17 cases of the logic
+      bench then passed.
+
+busy fell between recovery wakes
+   :Symptom: With the forwarded clock stopped in data mode, busy fell for one cycle between the
+      recovery tries, and the status then still read 10 (recovering).
+   :Cause: Each failed try passed through idle for one cycle before the next.
+   :Fix: busy stays high in idle while recovery tries are left.
+
+Logic bench
+-----------
+
+The sweep credit leans on the model's early code change (open)
+   :Symptom: With the code handed to the link model one ``clk_dp`` edge (5 ns) later than the
+      interface in "Wake-up and training logic" has it, the sweep found windows of 15 to 21 positions
+      instead of 21 or 22 and chose codes up to 3 positions off the model's centres. Two edges later
+      it found 12 to 14 positions and codes 5 off. This was a hand run of training from reset on the
+      typed-in tt tables with the delay patched into the bench, not one of the bench's cases.
+   :Cause: ``LaneModel.receive`` applies the code it is given to every bit of the word, including
+      bits sampled up to about 3.5 ns before the code changed. The transistor lane can only use a new
+      code for samples whose clock edge was launched after the code reached the phase select and
+      trim, so its first new-code bit comes about 8 bits later than on the bench, while the sweep's
+      credit latency leaves 4 bits on the late side.
+   :Fix: Open. The model would take the code in force at each sampling instant (it is called at
+      every ``clk_dp`` edge, so it can keep the history), and the credit latency would then be set
+      again with a margin that covers the spread.
+
+Link model characterisation
+---------------------------
+
+Supply-step path shorted to the bench clock
+   :Symptom: In the trim deck the code-16 path on the raised supply took 2406 ps against 975 ps on
+      the nominal supply, and its supply sensitivity came out negative.
+   :Cause: The deck's clock source node was named ``cks``, which is also the SA clock of the
+      supply-step path (``ck`` plus its name ``s``), so the source drove that path's output.
+   :Fix: The source nodes are named ``srcs`` and ``srcr``. A test checks that no source node is a
+      path's SA clock and that every element name in each deck is unique.
+
+Two instances of one name in the SA deck
+   :Symptom: ngspice stopped with "device already exists" on the first SA deck.
+   :Cause: The clock buffer of SA ``i`` and the complement line's driver were both named ``Xcb``
+      plus ``i``.
+   :Fix: The clock buffers are ``Xkb`` plus ``i``.
+
+Aggressor 110 ps off the victim in the route deck
+   :Symptom: With the aggressor driven through kit inverters and ``tx_driver`` on the victim's UI
+      grid, its edges at the TX output came 110 ps before the victim's at tt and 77 ps at slow. The
+      measured pushes were +13 and -14 ps at tt against +29 and -25 ps with the edges aligned, and
+      the model eye at slow came out 493 ps against 554 ps on the transistor lane.
+   :Cause: The victim leaves its TX lane about 390 ps after ``clk200``, through the bench phase
+      buffer, ``tx_mux4`` and ``tx_driver``, and that delay grows at slow faster than that of two
+      inverters and a driver.
+   :Fix: The aggressor has its own ``tx_lane`` on the same phases, as a neighbouring lane does. Its
+      edges now sit within 1 ps of the victim's at tt. The pushes are still referred to an aligned
+      aggressor by the triangle of the model, and the deck refuses an offset past 100 ps.
+
+DLL deck over its share of the CPU budget
+   :Symptom: The DLL lock run took 232 CPU-s at tt, and the whole characterisation about 490 CPU-s
+      against 500.
+   :Cause: 64 ``rx_trim`` cells loaded ``vbias`` (a third of the deck's devices), the phases were
+      settled for 25 ns after lock, and the default sparse solver was used.
+   :Fix: ``vbias`` carries the trims' starver gates as 2 pF of wire load (the replica bias keeps their
+      kick off vctl), 12.5 ns of settling, and KLU. The same deck then took 86 CPU-s on a quiet
+      machine, with the same lock time (99.5 ns) and phases within 10 ps.
+
+A DLL that never locks ran to the lock limit
+   :Symptom: With the charge pump's up and dn pins swapped (the model's circuit fault), the DLL deck
+      would have simulated the whole 1 us lock limit, over 1000 CPU-s at tt.
+   :Cause: The run stopped only on lock or at the limit.
+   :Fix: The run goes in 100 ns segments and stops when vctl has not moved by 2 mV over a whole
+      segment without lock, because the lock cell asserts within 16 periods once the phases span one
+      period. The faulty DLL now stops 200 ns after release, at 134 to 190 CPU-s over the three
+      corners, with vctl held between 1.04 and 1.22 V.
+
+CPU time depends on the machine's load
+   :Symptom: The same DLL deck took 86 CPU-s once and 145 CPU-s on the next run, and the trim deck
+      104 and 145 CPU-s.
+   :Cause: Other simulations were running on the shared cores (load average near 11 on 8 cores), and
+      ngspice's CPU time grows with the contention.
+   :Fix: None in the decks. Budgets are compared with runs on a quiet machine where one was made,
+      and each figure says which.
+
+A new code applied to bits sampled before it (open)
+   :Symptom: The logic bench's sweep found windows of 15 to 21 positions with the code handed to the
+      model one ``clk_dp`` edge later (the open note under "Logic bench").
+   :Cause: ``LaneModel.receive`` uses the code of the call for every bit of the word, though those
+      bits were sampled up to 10 ns earlier.
+   :Fix: Open. ``LaneModel(..., code_in_force=True)`` takes each bit with the code in force when its
+      phase edge entered the phase select, the first word after a change all old code and the fourth
+      all new (tests in ``tests/test_model.py``). With it, ``benches/logic.py`` on the tt tables
+      failed 6 of 17 cases (codes up to 2 positions off the centres, and the one-code window missed),
+      so the default stays the call's code until the sweep's credit latency is set again.
+
+Retiming latch missed at slow by the top trims (open)
+   :Symptom: On the slow tables the model fails trims 29 to 31 at every phase code, and only 18 of
+      the 32 trims of a phase pass (21 at tt, 29 at fast).
+   :Cause: The locked phases sit 0, 573, 1147 and 1721 ps after P0 at slow. Slot 0 is retimed on
+      P3, only 1721 ps after its own P0, and its decision at trim 29 to 31 comes 17 to 73 ps too late
+      for the latch (trim 1893 to 1948 ps, clock-to-q 236 ps, latch setup 165 ps, retime clock
+      555 ps). The same spread puts the four slots' sampling points up to 154 ps apart on one code.
+   :Fix: Open. Even phases at slow, or the retime edge chosen by the trim's top bit, would cover
+      it. The model follows ``rxorder`` if it gains that rule.
+
+Crossed corners
+---------------
+
+Figures in this section come from hand runs of the block benches at the corners named, listed with
+their commands in "Crossed corners".
+
+TX launch spread above 20 ps at the slow-transistor corners
+   :Symptom: The tx deck's launch spread at tout was 23.1 ps at slow, 26.3 ps at slow_cold and
+      24.6 ps at slow_bcs, against 20 ps wanted (11.4 ps at tt, 9.2 ps at fast).
+   :Cause: tout fell 12 to 15 ps later than it rose at slow, and 5 ps later at tt. Probed in the
+      deck, the stages from the mux's merge node to tout were balanced within 4 ps, but the merge
+      node rose 14 ps later than it fell. It rises through the PMOS pull-up stacks and the PMOS of
+      the pass gate, which lose more drive than the NMOS at ss and 125 C.
+   :Fix: Widening the mux's half-node pull-up stacks from 4 to 5 um made it worse (19.5 ps at tt,
+      25.1 ps at slow), because the larger stacks also slowed the falling merge node. The driver's
+      first-stage PMOS went from 6 to 7 um instead, which brings tout's fall forward at every corner
+      and most at slow. The spread is now 15.3 ps (tt), 14.5 ps (slow), 13.5 ps (fast), 13.4 ps
+      (slow_cold), 19.4 ps (fast_hot_low), 16.1 ps (slow_bcs) and 13.3 ps (fast_wcs), with no bit
+      errors and 20-80 % edges of at most 142 ps.
+
+tx deck 20-80 % rise lost at slow
+   :Symptom: At slow and slow_cold the tx deck reported 14 failed measures and a mean rise of
+      -2849 ps.
+   :Cause: With a launch delay near 590 ps, the rising edge into bit 0 straddles the start of the
+      20-80 % count, one UI after b0 starts, so the 20 % and 80 % crossings of different edges were
+      paired.
+   :Fix: Open in the deck. Starting the 20-80 % count half a UI later (a copy of the deck) gives a
+      rise of 142.1 ps at slow and 128.1 ps at slow_cold, and the same figures as the deck at tt.
+
+dlatch deck step failure at the fast-transistor cold corners
+   :Symptom: At fast and fast_wcs one run of the setup bisection stops with "Timestep too small"
+      near 2.89 ns, so the deck run counts as failed although it prints every figure.
+   :Cause: The d edge lands within a picosecond or so of the closing edge, where the latch sits
+      near its metastable point at -40 C.
+   :Fix: Open in the deck. The clock-to-q figures of both runs (42 to 52 ps) come from the first
+      transient, before the bisection.
+
+SA decision depends on the previous one
+   :Symptom: With the rx_sa bench's two decisions in a row, the SA needed +15.5 mV (tt), +12.5 mV
+      (slow, slow_bcs), +6.5 mV (slow_cold) or +21.5 mV (fast, fast_hot_low, fast_wcs) to decide
+      high after a low decision, and -3.5 mV (-0.5 mV at fast and fast_wcs) to decide low after a
+      high one. At fast and fast_wcs a +20 mV step from the start-up state decided low, so the
+      aperture could not be measured there.
+   :Cause: The NAND SR latch loaded outn and outp by amounts that followed its state. After a low
+      decision (q low, qb high), the NMOS of the q gate on outn sat above a stack device that was
+      on, while the one on outp had its source floating, so outn carried more charge and fell
+      later. The same run with q and qb loaded alike gave +15.0 / -3.0 mV at tt, so the retime
+      latch on q is not the cause. A few millivolts of the lean's centre came from the bench
+      itself (see the next entry).
+   :Fix: In each NAND the outn (outp) device is now at the foot of the stack and the cross-coupled
+      input next to the output, so the load on outn and outp no longer follows the latch state. The
+      input that overturns a decision is now within +-2.5 mV either way at every corner
+      (tt, slow, fast and the four crossings).
+
+SA bench with one stiff input
+   :Symptom: With the SR latch fixed, the SA still read as +4.5 mV offset at tt and about +10 mV at
+      fast.
+   :Cause: inn was held by an ideal source while inp came through 100 ohm, and the pair's kickback
+      at the clock edge moved inp alone.
+   :Fix: inn takes the common mode through its own 100 ohm, as inp does. The offset is then
+      within the bench's 3 mV steps.
+
+SA aperture at slow and cold (open)
+   :Symptom: The rx_sa bench gives a 10 to 90 % aperture of 126.4 ps at slow_cold, beginning
+      65 ps after the SA clock, and 69.4 ps at slow, against 40 ps wanted
+      (51.5 ps at tt, 33.8 ps at fast, 39.9 ps at fast_hot_low, 33.7 ps at fast_wcs; SR latch
+      fixed, both inputs through 100 ohm).
+   :Cause: With ss transistors, and most of all in the cold, the input pair at a common mode of
+      vdd / 2 (0.57 V) is close to its threshold, so the SA integrates for a long time before the
+      latch takes over.
+   :Fix: Open. The lane's SA sees rail-to-rail lines, so the bit centres are far from this case,
+      but the setup and hold that the model takes from the SA are not valid at the slow corners.
+
+
+Lane bench on the model's codes
+-------------------------------
+
+DLL relock after the lane's start
+   :Symptom: The first lane run with the repaired bench (tt, phase 1 trim 17, bits checked from
+      24 UI) had 8 errors in 132 bits, all among the first 22 received bits. Over the checked bits
+      the SA clock edges lay 251 to 710 ps apart, ``lock`` was low for 62 UI and vctl drifted by
+      26 mV.
+   :Cause: Under ``uic`` the DLL's delay line settles from 0 V, and the detector takes that first
+      feedback edge for a real one. dn stays set for about 1.7 ns until the next reference edge,
+      so vctl falls from its characterised 0.648 V to 0.562 V (34 mV of it at the first time point),
+      and the loop needs about 55 ns to relock (``lock`` rose at 53 ns).
+   :Fix: The bench checks bits from 88 UI (55 ns), after the relock, as training waits for lock.
+      At tt the same codes then gave 0 errors in 132 bits, a vctl drift of 0.45 mV and ``lock`` low
+      for the first 2.3 UI of the checked stretch. The 64 UI of extra settling cost about 530 CPU-s
+      a corner. A DLL start in the deck without the spurious feedback edge would give them back.
+
+SA clock spacing in the lane (open)
+   :Symptom: With one code on all four SAs, neighbouring SA clock edges over the checked bits lie
+      596 to 695 ps apart at tt and 515 to 689 ps apart at slow (``signoff sim`` of bench ``lane``),
+      against 625 ps. The bits pass at both corners.
+   :Cause: Not found here. At tt the spread is larger than the locked phase steps of the model's
+      DLL deck (618 to 646 ps), so the phase spines and the SA clock paths are suspects. At slow that
+      deck locks unevenly itself (0, 576, 1153 and 1731 ps after P0).
+   :Fix: Open. The lane bench prints ``sa_clock_spacing_min_ps`` and ``sa_clock_spacing_max_ps`` at
+      every corner.
+
+CPU time of the lane bench (open)
+   :Symptom: Bench ``lane`` took 1823 ngspice CPU-s at tt (characterisation 304, launch pass 22,
+      whole lane 1497), 1632 CPU-s at slow (350, 33 and 1249) and 2384 CPU-s at fast (381, 22 and
+      1982), against 1,800 planned, with the machine shared by other runs. The logic run on the
+      model adds about 20 CPU-s of Icarus.
+   :Cause: The whole lane is 224 UI long, 88 UI of settling and 17 words checked, at 5.6 to 8.8
+      CPU-s a UI.
+   :Fix: Open. The settling is the part to cut (see "DLL relock after the lane's start").
+
+
+Logic bench on the code in force
+--------------------------------
+
+Sweep credit set for a code applied to the whole word
+   :Symptom: With the logic bench's lanes taking each bit with the code in force when its phase
+      edge entered the phase select (``code_in_force=True``), ``benches/logic.py`` on the tt
+      tables failed 6 of 17 cases, with codes up to 2 positions off the model's centres and the
+      one-code window missed (the open note "A new code applied to bits sampled before it").
+   :Cause: The credit latency, the sweep slip and the delay of the serial order's phase code were
+      set for a model that applied a new code to every bit of the next word, about 8 bits earlier
+      than a phase select can. With the order still following the phase code of two ``clk_dp``
+      edges back, the last old-code word of each code was ordered by the new phase, which cost
+      8 bits at every change of phase where a code has 9 to spare. The bench also handed the model
+      the code that stood before each ``clk_dp`` rising edge, so the model saw each change one edge
+      (5 ns) after the RTL made it.
+   :Fix: The bench hands the model the code that stands after each ``clk_dp`` rising edge, the
+      serial order follows the phase code of three edges back, and the sweep slip is 12 instead of
+      4, with the latency still 4 word cycles. The first new-code bit is bit 33 of the history and
+      the checked bits are 44 to 171, 4 bits inside the code's own bits on either side. Slips 8,
+      10, 11, 13, 14 and 15 and latency 5 with slip 0 passed the training, one-code window,
+      phase-boundary and phase-code cases, while slip 7 and latency 5 with slip 1 failed them. All
+      17 cases passed (``signoff sim signoff/pirwave.toml logic --corner tt``, 234 CPU-s).
+
+The sweep credit leans on the model's early code change (closed)
+   :Fix: The open note under "Logic bench" is closed by "Sweep credit set for a code applied to
+      the whole word". The bench no longer depends on the model's early change of code.
+
+A new code applied to bits sampled before it (closed)
+   :Fix: The open note under "Link model characterisation" is closed on the logic bench, which
+      now builds its lanes with ``code_in_force=True`` and the clock model, with the sweep credit
+      set again for that timing ("Sweep credit set for a code applied to the whole word"). The
+      model's default is unchanged.
+
+Split trim and SA clock paths
+-----------------------------
+
+Deskew deck at slow loses an edge (fixed)
+   :Symptom: ``benches/deskew.py`` at slow stopped with "an edge was lost", and with a Python
+      traceback.
+   :Cause: The first ``rx_trim`` put all 31 units of each edge on one starved node. At slow with
+      code 31 that node needed more than the 1.25 ns half period to fall, so the opposite edge
+      arrived first and the clock pulse was swallowed.
+   :Fix: Four starved inverters in series, two slow nodes an edge with at most 16 units each, and a
+      bypass across each starver that the next node turns on after it has switched. The slowest node
+      now reaches 10 % of vdd 810 ps after its edge at slow with code 31 (0.65 of the half period).
+      The bench prints one plain line on a failure.
+
+Split trim with small next-stage pull-ups
+   :Symptom: In a trial deck of five trims at slow (vctl 0.801 V) the first split trim gave a span of
+      1348 ps and steps of 42 ps, and node a fell to 0.4 V before node c moved.
+   :Cause: The 4 um pull-up of each next node could not beat the starved current until its gate was
+      deep below vdd, so every slow node swung most of the way before it tripped.
+   :Fix: 8 um pull-ups and wider starvers; the span is then set by the starvers (next entry).
+
+Bypass gated by the input cut a slow node short
+   :Symptom: With the bypass stacks of c, e and g gated by the input instead of by a local node, node
+      e stopped at 0.9 V in the trial deck at slow and the edge was lost.
+   :Cause: The second slow node of an edge starts falling only after the first has tripped, which is
+      late in the input's half period at code 31, so the input gate closed its pull-down mid-swing.
+   :Fix: Each bypass stack is gated by the node two places before it (the input, the complement of
+      a, the complement of c), which changes right after the edge that must end the bypass.
+
+Span of the split trim from slow to fast
+   :Symptom: With 0.5 um starvers (as the stage) the trim span was 887 ps at slow and 627 ps at
+      fast in the trial deck, a ratio of 1.41 against the 1.29 that 700 to 900 ps allows.
+   :Cause: Not fully separated. The MIM cells move by 10 % either way with the cap corner while the
+      stage delay that sets vctl is only partly MIM, and the trip of a slow node moves differently
+      from the stage's.
+   :Fix: Tried in the trial deck at slow and fast. Starvers of 1 um gave 775 and 451 ps (1.72). A
+      p-strong sense inverter after each slow node gave 1212 and 737 ps (1.64). Pull-ups of four
+      times the starver width gave 1024 and 778 ps (1.32), with 765 ps already at code 0. Starvers
+      of 0.35 um gave 778 and 590 ps (1.32), and starvers of 0.25 um gave 865 and 770 ps (1.12).
+      The trim uses 0.25 um starvers of 3.6 um. The deskew bench gives spans of 726, 826 and 715 ps
+      at tt, slow and fast, so tt and fast sit close to the 700 ps floor.
+
+Step of 43 ps at the b4 carry
+   :Symptom: In the first 128-code run at slow the step from code 15 to 16 was 43 ps on every phase,
+      against 26 ps elsewhere.
+   :Cause: The b4 switches had two fingers, whose shared drain left less junction on an off b4 group
+      than on off groups of single-finger switches, so an off b4 group loaded its node less.
+   :Fix: Single-finger b4 switches. The step there fell to 31 ps in the trial deck and 35 ps in the
+      deskew bench at slow.
+
+Floating bottom plates settle over more than one cycle
+   :Symptom: At slow, code 0 read 1283, 1158 and 1163 ps on the first three clock cycles of the
+      deskew bench.
+   :Cause: The bottom plates of off unit cells pump towards their steady level through the switch
+      junctions and leakage.
+   :Fix: None. The bench measures the second cycle, where the error is at most 5 ps at code 0 and
+      3 ps at code 31; a third cycle would cost another 40 % of CPU time.
+
+vbias below vctl at slow (open)
+   :Symptom: In the deskew bench at slow vbias averaged 0.697 V with vctl at 0.799 V (0.629 V against
+      0.645 V at tt).
+   :Cause: Not analysed. The mirror devices of ``dll_bias`` run at unequal drain voltages, which at
+      slow leaves the diode short of the starvers' current.
+   :Status: Open. The trim was sized with this bias, so a change in ``dll_bias`` moves the trim span.
+
+Deskew bench CPU time (open)
+   :Symptom: The one-transient deskew bench took 401 s at slow, 488 s at tt and 675 s at fast
+      (``signoff sim``, ``trtol=3``), against 300 s planned. With ``trtol=1`` the 128-code
+      transient alone took 690 s at slow and 1008 s at tt with 10 to 15 processes on 8 cores, and
+      390 s at slow on a lighter load.
+   :Cause: About 15,000 transistors in one transient, with a clock edge of one of the 128 paths in
+      nearly every time step.
+   :Status: ``trtol=3`` in place of 1 saved a third to a half with the figures within 1 %. KLU was
+      slower than the default solver on a 32-path trial (117 s against 95 s). One phase select
+      shared by several trims was not tried, because each trim must see the load of its own select.
+
+Aperture sweep missed the flip at slow
+   :Symptom: ``benches/rx.py`` at slow stopped with "aperture_10: the decision does not flip over the
+      step offsets"; every one of the 51 SAs decided high.
+   :Cause: The step offsets are placed around the clock plus a fixed 250 ps for the two clock
+      buffers, their delay at tt, and at slow the buffers are slower than the last offset.
+   :Fix: When every SA decides alike, the offsets move by their whole width towards the flip and
+      the deck runs again, up to four times. At slow the flip was found on the second run.
+
+SA clock bench nets shared with the DLL line
+   :Symptom: The first ``sa_clocks`` decks stopped with "device already exists" and then with "no
+      source edge" on path 0.
+   :Cause: The bench reuses the DLL line of the deskew bench, whose vctl source is ``Vc`` and whose
+      spine drivers use nets ``s0`` to ``s3``. The bench's complement data source was also ``Vc``,
+      and its phase selects drove ``s0`` to ``s3``, which held the spines still.
+   :Fix: The data sources are ``Vdt`` and ``Vdc`` and the selects are ``sel0`` to ``sel3``.
+
+
+DLL phase accuracy and start-up benches
+---------------------------------------
+
+DLL phase error at slow: cause
+   :Symptom: The ``dll`` bench at slow gave 10.1 to 14.4 degrees over five mismatch samples, with the
+      P3 to P0 step short (555 ps against 644, 644 and 658 ps in its loaded case).
+   :Cause: Not the P0 tap. The loaded case was rebuilt to settle from its own start and to print the
+      taps d0 to d4 beside the spines. With the previous ``levels/dll.sp`` and cells at slow (nominal
+      devices, by hand) the four tap steps were 643 to 646 ps, equal within 3 ps, and the line was 80 ps
+      longer than one period, which put the whole error on the P3 to P0 step (8.4 degrees). The detector
+      and pump locked 80 ps off. The pump's dump node sat at 0.63 V from its resistor divider while the
+      locked ``vctl`` is 0.79 V at slow, so every steering of a current source shared charge into
+      ``vctl``. At tt the two were 0.66 and 0.65 V, so tt showed little error. The old bench also
+      started its loaded case from the light-load lock's ``vctl`` and ran 40 ns, while the loop's time
+      constant at slow is about 13 cycles, and in its start state the detector's flop outputs were left
+      to the operating point.
+   :Fix: See the attempts below.
+
+DLL phase error: attempts
+   :Attempt 1: Taps made alike: a dummy ``dll_stage`` in front of d0, a pair of ``sg13g2_inv_1`` on every
+      tap (those on d0 and d4 feed the detector), a dummy spine driver on d4, a dummy load on the
+      detector's ``ref`` and dummy delay inverters on P2 and P3 in ``dll_lock``. Taps equal within 2 ps,
+      line 84 ps long, 9.13 degrees (``benches/dll.py`` loaded case, slow, nominal devices, by hand).
+   :Attempt 2: The dump node follows ``vctl`` through a five-transistor unity-gain amplifier in place of
+      the divider, and the up source and its diode went from 6 to 12 um so the source stays saturated at
+      slow. 3.12 degrees, line 28 ps long (same run).
+   :Attempt 3: The amplifier resized for headroom at slow (its input pair had 0.12 V across it), up source
+      10 um. Dump within 5 mV of ``vctl`` at slow. 2.33 degrees, line 20 ps long (same run); with
+      mismatch 1.63 and 2.54 degrees (``signoff sim signoff/pirwave.toml dll --corner slow --samples 2``).
+   :Attempt 4: A deck of ``dll_pd`` and ``dll_cp`` alone with ``vctl`` held showed a 19 ps offset at slow:
+      the up switch's driver was a minimum inverter, so the up source shared its current with the dump
+      node for about 120 ps at each pulse start against 65 ps on the down side. The up driver was sized
+      like the detector's output inverter, and the pmos of the slow inverter that opens the up dump switch was widened; the offset became -3 ps
+      at slow, -8 ps at tt and -2 ps at fast. Nominal 0.24 degrees at slow, 1.02 at tt; with mismatch 1.03
+      and 2.59 degrees, now set by the spines, whose delay from the tap spread by up to 22 ps.
+   :Attempt 5: Spine drivers from ``inv_2`` and ``inv_8`` to ``inv_4`` and ``inv_16``: spine delay 264 to
+      187 ps at slow. With mismatch 0.67 to 3.11 degrees over five samples (``signoff sim
+      signoff/pirwave.toml dll --corner slow --samples 5``), the worst sample set by a 31 ps line
+      offset of its detector and pump.
+   :Result: Met. With the loaded case's start and settling fixed (next note), 0.58 to 3.19 degrees at
+      slow over five samples, cumulative error at most 3.19 degrees (``signoff sim
+      signoff/pirwave.toml dll --corner slow --samples 5``), 0.65 degrees at tt and 0.31 at fast
+      (``--samples 0``).
+
+Loaded case mispaired at its start
+   :Symptom: In the first chunk of the loaded case ``vctl`` fell by 20 to 35 mV, and the loop then took
+      100 to 160 ns to settle, which cost 260 to 320 CPU-s a sample.
+   :Cause: The loop starts near lock with an empty line and the detector not yet armed, so the first
+      feedback edge arrives about one period after the first reference edge. Arming takes about 250 ps
+      at slow before ``up`` can be set, so with the first feedback edge less than that ahead of the
+      second reference edge ``up`` waited for the third, and ``dn`` stayed set for a whole period.
+   :Fix: The bench stretches the first reference period by 400 ps and starts from the ``vctl`` for a
+      612 ps stage, so the first pairing is right and its dn pulse brings the line back near one period.
+      The start state also clears both detector flops, whose outputs are dynamic while ``ref`` and
+      ``fb`` are low. The ``.ic`` on the detector outputs named nets inside ``dll_pd`` that are ports and
+      had no effect; they now name ``xdll.up`` and ``xdll.dn``.
+
+Unequal spine loads in the receive lane
+   :Symptom: In the lane at slow the SA clock edges were 581, 634, 658 and 629 ps apart.
+   :Cause: Part of it was the DLL's static offset above. In ``rx_lane`` the P0 buffer also drove the
+      clock input of ``clkdiv2`` and the P2 buffer an ``sg13g2_inv_4``, so the four spine buffers carried
+      different loads.
+   :Fix: Each of the other spine buffers carries a dummy ``sg13g2_inv_2`` (as the divider's input) and a
+      dummy ``sg13g2_inv_4``. The lane was not run again here.
+
+Lock set before the loop has settled at slow (open)
+   :Symptom: In ``dll_start`` at slow ``lock`` rises 96 ns after release with the worst phase step still
+      17.8 degrees from 90 (0.22 degrees at fast).
+   :Cause: The indicator's window of 0.82 to 1.2 periods is reached well before the end of the loop's
+      slow tail, whose time constant is about 13 cycles at slow.
+   :Status: Open. The phases settle about 100 ns after ``lock``. The training logic's lock wait or its
+      first codes must allow for it, or the indicator must count longer.
+
+
+Link model on the settled DLL
+-----------------------------
+
+DLL phases of the model taken before the loop settled
+   :Symptom: At slow the model's DLL deck gave locked phases 0, 566, 1134 and 1701 ps after P0 (lane
+      bench, model pass at slow; 0, 576, 1153 and 1731 ps in an earlier run), every step about
+      58 ps short, while the ``dll`` bench gives 0.58 to 3.19 degrees at slow over five samples.
+   :Cause: The deck took the phases 12.5 ns after ``lock`` rose. At slow the lock cell asserts once
+      the line is within 0.82 to 1.2 periods, about 100 ns before the loop's slow tail ends, so vctl
+      was 0.869 V against 0.804 V settled and the line was short. The cells were the present ones,
+      because the deck takes ``cells/`` or the netlist that signoff gives. The deck's spines also
+      lacked the 160 fF of spine wire that the ``dll`` bench carries.
+   :Fix: After lock the deck runs on in chunks of eight periods until the mean vctl moves less than
+      0.4 mV twice in a row, takes the phases over the last chunk, and gives ``dll_settle_ns``, the
+      first P0 edge from which every phase stays within 2 degrees of its settled place. Each spine
+      carries its wire. ``python3 -m pirwave.characterise --corner slow`` then gave 0, 625, 1249 and
+      1874 ps, lock at 77.7 ns and settling at 179.9 ns (363 CPU-s), and at tt 0, 623, 1245 and
+      1868 ps, lock at 102.0 ns and settling at 109.7 ns (411 CPU-s). The model's ``ClockModel``
+      raises ``lock`` at ``dll_lock_ns`` and takes the phases as valid only from ``dll_settle_ns``.
+
+Retime latch missed at slow by the top trims (closed)
+   :Fix: The open note under "Link model characterisation" came from the phases taken before the loop
+      settled. With P3 at 1874 ps after P0, slot 0 at trim 31 meets the retiming latch with 72 ps to
+      spare on the slow tables of "DLL phases of the model taken before the loop settled".
+
+Lock set before the loop has settled at slow (closed)
+   :Fix: The open note under "DLL phase accuracy and start-up benches" is closed in the training
+      logic. The controller waits 16 local cycles (160 ns, ``DLL_SETTLE``) after the synchronised lock
+      before the sweep or the wake's framing, and the model's lanes give random bits until
+      ``dll_settle_ns``. On the slow tables the phases settle 102 ns after lock, and the runner's
+      ``train`` passed with them (``train_us`` 12.95, ``wake_us`` 1.37). Training and wake take
+      8 cycles more than before (1296 and 140 of 2000 and 200).
+
+Centre of the self-check taken from one pattern
+   :Symptom: In the lane bench's model pass at slow, ``wake_retained`` failed its self-check: five
+      lanes chose codes 1.5 positions from the centre found on the model (for example code (1, 1) at
+      position 24 against 25.5), with the link up and no word wrong. On the new tt tables
+      ``eye_on_phase_boundary`` failed the same way (position 54 against 55.5).
+   :Cause: Not the RTL and not the runner. The runner writes N after the first training and asks
+      again, so the second sweep runs with N = 23 from its start. The logic's windows were 12 and 13
+      positions wide where the reference found 10, because a code at a window's edge passes or fails
+      with the pattern and the lane: the model gives a random bit where it can't vouch for one, and
+      (0, 19) on lane 5 had 0 to 3 such decisions in 272. The reference found every lane's centre on
+      lane 0 with one PRBS7 start. The phases taken before the loop settled made it worse, because
+      they put the phase codes about 2 trim steps apart in position and left windows of 10 to 13
+      positions.
+   :Fix: The reference sweeps the codes with six PRBS7 starts and gives a span of centres between
+      the window of the codes that always pass and that of the codes that ever pass, and the chosen
+      code must lie within one position of that span. The single-code cases are checked exactly as
+      before. The logic bench passed all 17 cases, and the credit fault still failed 6.
+
+Deskew bench on a hand copy of the DLL line
+   :Symptom: After the DLL got its dummy stage, detector buffers on every tap, ``sg13g2_inv_4`` and
+      ``sg13g2_inv_16`` spine drivers and tap wires, and the receive lane got equal dummy loads on its
+      spine buffers, the deskew bench still ran on its own copy of the old line with ``sg13g2_inv_2``
+      and ``sg13g2_inv_8`` drivers.
+   :Cause: The bench wrote the line and the spine buffers out by hand.
+   :Fix: The bench reads the ``dll`` level (all but the pump, on the vctl of the stage
+      characterisation) and the lane's spine buffers with their loads from the levels at run time,
+      and fails if the lane no longer has eight phase selects on its spines. The held vctl puts the
+      line within 2.3 ps of one period at every corner. All three deskew rows are met at slow, tt and
+      fast (``signoff sim signoff/pirwave.toml deskew --corner C --out build/work/deskew2/C -j 1``).
+
+Trim span below 700 ps at fast (open)
+   :Symptom: On the slice's own DLL line the trim spans 693 ps at fast on phase 1 (685 to 702 ps
+      over the four phases), against 700 to 900 ps at every corner. It was 715 ps on the hand-copied
+      line. The deskew rows still pass at fast (998.5 / 1585.1 ps, largest gap 32.4 ps).
+   :Cause: The stage characterisation now loads its taps like the level, and gives vctl 6 mV higher
+      at fast (0.558 V against 0.552 V). ``dll_bias`` passes that on to vbias, so the trims' starvers
+      carry a few percent more current and every step is shorter. The trim had only 15 ps of margin
+      at fast.
+   :Status: Open, and ``rx_trim`` is not changed. It needs about 3 % more span at fast without going
+      over 900 ps at slow (now 822 ps), for example unit cells or starver lengths a few percent
+      larger. That would put slow near 850 ps and its largest step near 37 ps, under the 40 ps of
+      ``deskew_step``. The deskew bench at all three corners must then be run again.
+
+Deskew bench CPU time, on the slice's line (open)
+   :Symptom: The bench now takes 397 s at slow, 441 s at tt and 554 s at fast, against 300 s
+      planned, with 5 to 6 processes on 8 cores.
+   :Cause: The deck reads the level whole, so the lock indicator, the detector and 16 dividers join
+      the 128 paths, and about 70 s of each run goes to reading and expanding the netlist and 55 s to
+      the operating point.
+   :Status: KLU now gives the same delays (within 0.01 ps) at 0.6 of the default solver's time on the
+      128-code deck at tt (377 s against 638 s of transient CPU), unlike the 32-path trial before,
+      and ``noopiter`` saves about 18 s of operating point. ``trtol=7`` would save about 80 s more
+      but moves single steps by up to 1.3 ps, and a stop at 6.8 ns loses the second-cycle edges of
+      phase 3 at slow, so neither is used.
+
+Lane bench with the DLL at rest
+-------------------------------
+
+DLL start in the lane without a settling edge
+   :Symptom: The lane bench checked bits only from 88 UI, after the DLL had relocked from a 26 to
+      86 mV fall of ``vctl`` at its start (see "DLL relock after the lane's start"), and the 64 UI of
+      settling cost about 530 CPU-s a corner.
+   :Cause: Under ``uic`` every node of the delay line started at 0 V. Each stage's output rose at once
+      before its starved node fell, so in the earlier runs ``fd`` gave the detector a rising edge about
+      0.2 ns after the start that no reference edge had sent. That edge armed the detector and set ``dn`` until the next
+      reference edge.
+   :Fix: The bench now starts the DLL at rest. A small deck of the DLL alone, with the reference low
+      and ``vctl`` held, gives the operating point of every node inside ``xdll`` (203 of them),
+      and the lane deck sets them all with ``.ic``, with the detector not armed and both flops clear
+      (``xdll.xpd.aqb``, ``xdll.xpd.arm``, ``xdll.xpd.uqb``, ``xdll.up``, ``xdll.xpd.dqb``,
+      ``xdll.dn``). The names come from the operating point itself, and the bench stops if the
+      detector's nodes are not among them. The line then starts empty, as after ``start``, and its
+      first feedback edge is the first reference edge's own. To give that edge time to arm the
+      detector, the clock lane's first word is 00011000 instead of 11001100, so its first pulse leaves
+      one UI early and the first reference period is five UI long. Every later clock edge keeps its
+      place against the data. The first pairing then holds ``dn`` for about 650 ps. The bench finds the
+      ``vctl`` to start from on the DLL alone (three short runs of about 12 CPU-s, started in the same
+      way with the same first period), so that this pulse leaves ``vctl`` at the stages' 625 ps point
+      from this run's characterisation. The start ``vctl`` also absorbs a step of about 65 mV at the
+      first time point, which comes from the gate nodes inside the kit's transistor models that ``.ic``
+      can't reach. No cell and no level changed, and ``start`` stays low throughout.
+   :Result: In a 25 ns run at slow (by hand) the first feedback edge reached the detector 650 ps
+      before the second reference edge, ``up`` and ``dn`` then met within 17 ps from the next edge on,
+      and ``vctl`` held 0.8025 to 0.8043 V. A 300 ps pulse that the clock lane sent 1.2 ns after the
+      start did not pass the line's first stage. Bits are checked from 24 UI again.
+      ``signoff sim signoff/pirwave.toml lane --corner C`` gave:
+
+      ====================================  ========  ========  ========
+      Figure                                slow      tt        fast
+      ====================================  ========  ========  ========
+      codes (phase, trim)                   0, 17     0, 12     0, 23
+      ``bit_errors`` in ``bits_checked``    0 in 132  0 in 132  0 in 132
+      ``eye_width_ps``                      532.6     565.3     585.6
+      ``eye_model_error_pct``               0.98      0.72      0.14
+      ``energy_pj_per_bit``                 3.69      3.95      4.42
+      ``vctl_locked_v``                     0.8040    0.6500    0.5579
+      ``vctl_start_v``                      0.9098    0.7397    0.6522
+      ``vctl_after_first_pulse_v``          0.8049    0.6500    0.5567
+      ``vctl_drift_mv``                     0.23      1.17      2.13
+      ``vctl_span_mv``                      5.4       5.5       6.7
+      ``lock_low_ui``                       66.2      66.2      65.6
+      ``lock_rise_ui``                      83.9      82.4      81.4
+      ``cpu_s``                             1216      1498      1727
+      ====================================  ========  ========  ========
+
+      ``vctl_span_mv`` is the pump's ripple as sampled. ``lock`` is low at the start of the checked
+      bits only because the indicator counts 16 good cycles (40 ns) after the first right pairing. It
+      rose 51 to 52 ns after the start and stayed high to the end at every corner.
+
+CPU time of the lane bench (closed)
+   :Fix: The open note under "Lane bench on the model's codes" is closed. The whole lane is 160 UI
+      long now (24 UI of settling and 17 words checked) instead of 224. Bench ``lane`` took 1216 CPU-s
+      at slow (characterisation 370, launch pass 21, DLL start 36, whole lane 788), 1498 CPU-s at tt
+      (346, 24, 34 and 1095) and 1727 CPU-s at fast (347, 23, 27 and 1331), against 1,800, with the
+      machine shared by other runs. The logic run on the model adds 20 to 26 CPU-s of Icarus.
+
+DLL relock after the lane's start (closed)
+   :Fix: The bench's late check in the note under "Lane bench on the model's codes" is replaced by
+      "DLL start in the lane without a settling edge".
+
+SA clock spacing in the lane (closed)
+   :Symptom: With one code on all four SAs, neighbouring SA clock edges lay 515 to 695 ps apart in
+      the lane at slow and 596 to 695 ps at tt, against 625 ps.
+   :Cause: Three parts. Most of the spread came from the DLL still settling over the checked bits
+      (after the relock, and at slow from a ``vctl`` start about 45 mV above the stages' 625 ps point) and
+      from the DLL before its rework. With the DLL at rest and the current cells the spine steps over
+      the checked bits are 625.1 to 625.6 ps at slow, 623.0 to 629.7 ps at tt and 624.4 to 626.2 ps at
+      fast. What is left is one step in four that moves from edge to edge by about 45 ps either way.
+      The four SA clocks each follow their own spine by a steady path delay (1495 to 1501 ps at slow
+      with trim 17), and the spines carry every reference edge alike. The step from SA3 (on P3) to SA0
+      (on P0) is the only one that spans two reference edges, so it carries the forwarded clock's
+      period from cycle to cycle, which was 2452 to 2546 ps at slow. That jitter comes from the clock
+      lane's neighbour pair, which the bench drives with PRBS9 launched with the victim's edges. In the
+      25 ns run by hand, with the neighbours' sources not shifted, the four periods after the first
+      lay within 2486 to 2523 ps. The last few ps are the SA clock paths: SA2's path was 3 to 4 ps shorter than the
+      other three at slow.
+   :Fix: No cell needs a change for the spacing. The bench prints each pair's mean step and its range
+      (``sa_clock_step_01_ps`` with ``_min_ps`` and ``_max_ps``, and so on to ``sa_clock_step_30_ps``),
+      the mean spine steps (``spine_step_01_ps`` to ``spine_step_30_ps``), and still the smallest and
+      largest step over all pairs. Note that the step across P3 to P0 is where the forwarded clock's
+      crosstalk shows, so a link budget that takes the SA clock spacing from this bench must count
+      it there and not as DLL phase error.
+
+      ===================  ======================  ======================  ======================
+      SA pair (spines)     slow (phase 0 trim 17)  tt (phase 0 trim 12)    fast (phase 0 trim 23)
+      ===================  ======================  ======================  ======================
+      SA0 to SA1 (P0, P1)  625.1 (623.7 to 629.6)  623.6 (619.9 to 630.1)  625.8 (621.7 to 633.9)
+      SA1 to SA2 (P1, P2)  621.8 (618.2 to 623.6)  620.3 (615.9 to 624.6)  623.6 (618.9 to 630.3)
+      SA2 to SA3 (P2, P3)  629.0 (627.9 to 630.6)  626.5 (623.1 to 631.5)  628.0 (625.2 to 640.7)
+      SA3 to SA0 (P3, P0)  625.6 (577.9 to 669.0)  631.1 (589.2 to 664.7)  623.7 (591.3 to 654.1)
+      ===================  ======================  ======================  ======================
+
+      Steps are means over the checked bits in ps, with the smallest and largest in parentheses.
+
+
+Receive clocking at the crossed corners
+---------------------------------------
+
+rx_clkbuf duty cycle at slow_cold (open)
+   :Symptom: The duty cycle at the output of ``rx_clkbuf`` is 44.6 % at slow_cold (ss, wcs, 1.14 V,
+      -40 C), against the 50 +- 3 % of its budget, and 48.7 to 49.6 % at tt, slow, fast and the other
+      three crossings. This comes from a hand deck with T and C driven as in the DLL benches (kit
+      buffers, 150 fF) and ``ck`` loaded by the DLL's reference input, schematic.
+   :Cause: The pair's output is 46.9 % high at slow_cold, and the first inverter (1.5 / 0.8 um) takes
+      off 2.1 points more, the second 0.3. The self-bias swings only 0.39 to 0.78 V there (0.28 to
+      0.95 V at tt), so the pair's output edges are slow and unequal, and the first inverter's PMOS is
+      the weaker side with ss transistors in the cold.
+   :Fix: Needs a change to ``rx_clkbuf`` that balances the output edges at ss and -40 C without moving
+      tt and ff, for example a stronger first inverter with its trip point set at the pair's
+      crossing, or more drive in the pair, and then the duty cycle again at all seven corners.
+
+dll_start without an operating point at slow_cold (open)
+   :Symptom: ``PIRWAVE_CORNER=slow_cold python3 benches/dll_start.py`` stops in its first case
+      (detector clear): the operating point fails and every node is NaN. The loaded ``dll`` case and
+      the stage chain run at slow_cold.
+   :Cause: Not found. Gmin stepping, source stepping, gmin at 1e-10, raised iteration limits and the
+      running detector state forced by ``.ic`` all fail. With ``.option rshunt=1e12`` in the header
+      the operating point converges by dynamic gmin stepping and all four cases pass (lock at
+      138.5 ns, ``lock_ok`` = 1), so the loop itself works there.
+   :Fix: Needs the bench (or its header) to give the clear case a converging start at slow_cold, for
+      example a 1 Tohm shunt or a nodeset on the node that has no DC path in the cold, found first,
+      and then the bench again at slow_cold.
+
+Deskew gaps between phases at fast_hot_low (open)
+   :Symptom: ``PIRWAVE_CORNER=fast_hot_low python3 benches/deskew.py`` (ff, bcs, 1.14 V, 125 C,
+      schematic) gives a largest step of 55.3 ps against 40 ps, and ranges of 301 ps early and 274 ps
+      late against 625 ps each. The other crossings pass (largest step 31.2 to 39.3 ps, ranges of
+      999 ps or more early and 1595 ps or more late).
+   :Cause: The 31 trim steps of a phase span 575 ps there (710 to 917 ps at the other crossings), so
+      each phase's code 31 lies 48 to 55 ps short of the next phase's code 0. The trim's own budget
+      of 700 to 900 ps is missed at both ends, by 575 ps here and 917 ps at slow_cold. ``vbias`` is 0.550 V
+      and the DLL's vctl 0.557 V, as at fast, so the replica bias does not hold the trim's span at a
+      fixed share of the UI with ff transistors in the heat at the low supply.
+   :Fix: Needs ``rx_trim`` (or ``dll_bias``) to keep at least 625 ps plus one step of span at
+      fast_hot_low while the largest step at slow_cold stays under 40 ps, where it is 39.3 ps now.
+      The span's spread over the corners (575 to 917 ps) must shrink, not only move, and the deskew
+      bench must then run again at all seven corners.

@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had no part in it and wh
 specification and the plan. They worked concrete cases by hand (nothing was simulated) and reported
 only faults they could show with a failing case. A second reading of the plan later added R12 to R17.
 Each row gives the case, its severity, the fix now in the design, and the bench or run that covers it.
-Where that part is not built yet, the row says so and the part stands in ``signoff/pending``.
+Where that part is not built yet, the row says so and the part stands in ``signoff/pending``. The
+logic bench cases are named cocotb tests in ``tb/cases.py``.
 
 .. list-table::
    :header-rows: 1
@@ -22,28 +23,28 @@ Where that part is not built yet, the row says so and the part stands in ``signo
      - serious
      - ``dll_pd`` takes ``start`` and holds its flops reset; the first feedback edge after release is
        paired with the next reference edge.
-     - ``dll`` bench: four lock cases that cover each initial state of the detector (up set, dn set,
-       both clear) and four release offsets, with the lock time and phase error of each.
+     - ``dll_start`` bench at slow and fast: lock from each initial state of the detector (up set, dn
+       set, both clear) at one release offset; ``make dll-offsets`` sweeps four release offsets.
    * - R2
      - Nothing drove the lock wait, and a loop locked at two periods looks locked.
      - serious
      - ``dll_lock`` asserts only when the four phases span one period; idle holds the DLL at ``start``
        and wake is a cold start.
-     - ``dll`` bench (lock answer, stop and restart). The cocotb cases are not built yet (pending
-       ``logic``).
+     - ``dll_start`` bench (lock answer, idle and restart); logic bench cases ``dll_never_locks``
+       and ``dll_two_periods``.
    * - R3
      - A lane stuck at 0 passes a self-seeding PRBS7 check, because all zeros satisfy the recurrence.
      - serious
      - A check window passes only with no error and at least 16 ones and 16 zeros in each 64 bits; the
        checker never seeds from all zeros.
-     - Not built yet (pending ``logic``); the rule is part of the training logic's description in
-       ``doc/training.rst``.
+     - Logic bench cases ``lane_stuck0``, ``lane_stuck1`` and ``lane_silent``, each flagged.
    * - R4
      - A phase code permutes bits across 400 MHz groups, which a bit slip can't undo.
      - serious
      - The RX puts the four SA bits back in serial order by ``phase`` before the bit slip
        (``pirwave/rxorder.py`` now, the RX RTL later).
-     - ``rx`` deck at phase codes 0 and 3; the lane bench applies the same rule.
+     - ``rx`` deck at all four phase codes at slow; logic bench case ``all_phase_codes``; the lane
+       bench applies the same rule.
    * - R5
      - The trim can't hold both the 700 ps range at fast and the 40 ps step at slow with plain
        inverters and MIM loads, and raw vctl on 64 trims would disturb the loop node.
@@ -56,14 +57,15 @@ Where that part is not built yet, the row says so and the part stands in ``signo
      - A retime two UI after the SA has no setup margin at slow for the top trim codes.
      - serious
      - Retime on the undelayed phase three UI after the SA's own.
-     - ``rx`` deck at trim codes 24, 28 and 31 (retime setup 644, 552 and 476 ps at tt); the other top
-       codes and the slow corner are not run yet.
+     - ``rx`` deck at slow over trims 24 to 31 at phase codes 0 and 3 with the split trim: the worst
+       retime slack of any SA is 239 ps, at trim 31.
    * - R7
      - The sweep's check windows overlap the previous code, and the fix breaks 20 us.
      - serious
      - A pipelined sweep: the code changes every 9 word cycles, counts are credited after the measured
        pipeline latency, codes go in order of delay.
-     - Not built yet (pending ``logic``, ``model``).
+     - Logic bench cases ``one_code_window`` (chosen code and ``train_us``) and
+       ``eye_on_phase_boundary``; ``train_us`` of the ``model`` bench at every corner.
    * - R8
      - CI would take 65 to 75 minutes.
      - serious
@@ -75,8 +77,8 @@ Where that part is not built yet, the row says so and the part stands in ``signo
      - serious
      - Design target of each phase within 4 degrees of k x 90 from P0; supply-rejecting delay stages;
        a stated supply-noise allowance.
-     - ``dll`` bench prints the cumulative phase error; the supply sweep of the model is not built yet
-       (pending ``model``).
+     - ``dll`` bench prints the cumulative phase error; the model takes a supply-noise allowance as a
+       stated input, whose sweep belongs to the link budget (pending ``link-budget``).
    * - R10
      - 4 um of Metal5 gives 1.73 dB, not 2 dB, and the S21 fit leaves the repeater's load free.
      - minor
@@ -86,26 +88,28 @@ Where that part is not built yet, the row says so and the part stands in ``signo
      - The sweep splits an eye that straddles a phase boundary.
      - minor
      - Part of R7.
-     - Not built yet (pending ``logic``).
+     - Logic bench case ``eye_on_phase_boundary``.
    * - R12
      - Wake never realigns words: the restarted divider and gearbox can move the word boundary by 4, 8
        or 12 bits, and a PRBS7 check passes at any offset.
      - serious
      - Every wake sends the framing pattern after lock and redoes the bit slip on all lanes before it
        reports.
-     - Not built yet (pending ``logic``); rule in ``doc/training.rst``.
+     - Logic bench cases ``wake_retained`` and ``divider_states`` (every divider and gearbox starting
+       state, data checked across all 256 bits).
    * - R13
      - Joining windows across phases counts the overlap twice and centres near an eye edge.
      - serious
      - Each code gets the position phase x N + trim, with N the characterised trim steps per UI; that
        position sets the order, width and centre of windows.
-     - Not built yet (pending ``logic``); rule in ``doc/training.rst``.
+     - Logic bench cases ``one_code_window`` and ``eye_on_phase_boundary``.
    * - R14
      - Lanes can align one word clock apart, which tears the 256-bit word.
      - serious
-     - A framing sequence of several words marks one word, and each lane has a selectable whole-word
+     - A framing sequence of eight words marks one word, and each lane has a selectable whole-word
        delay so the marked word leaves all 16 lanes together.
-     - Not built yet (pending ``logic``); rule in ``doc/training.rst``.
+     - Logic bench case ``divider_states``, with one lane a bit late across a framing-period
+       boundary.
    * - R15
      - The bit retimed on P0 changes just after the P0 edge that clocks the 200 MHz capture.
      - serious
@@ -116,9 +120,104 @@ Where that part is not built yet, the row says so and the part stands in ``signo
      - serious
      - The controller, time-outs and sideband run on an always-on local 100 MHz clock with defined
        crossings to the P0-derived datapath.
-     - Not built yet (pending ``logic``); rule in ``doc/training.rst``.
+     - Logic bench case ``forwarded_clock_stopped`` (time-outs count with the datapath clocks
+       stopped).
    * - R17
      - ``dll_lock`` can't be cleared while the clock is stopped, so wake can read a stale lock.
      - serious
      - ``dll_lock`` takes ``start``, which forces ``lock`` low and clears its stored samples.
-     - ``dll`` bench: stop and restart from the locked state.
+     - ``dll_start`` bench: idle and restart from the locked state.
+
+Review of the first lane
+------------------------
+
+The first lane was reviewed when it landed, from a whole CI run, the netlists and the lane's
+waveforms at slow (L1 to L7), and the revised plan was read once more for faults between its parts
+(H1 to H5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The DLL phases are uneven at slow (10.1 to 14.4 degrees), and P0 looked like the odd one.
+     - serious
+     - The cause was a static offset of the detector and pump at slow (the pump's dump node sat
+       160 mV below vctl, and the up switch had a weaker driver), which put the whole line error on
+       the P3 to P0 step. The dump node now follows vctl through a unity-gain amplifier, the up
+       driver is sized like the dn one, a dummy stage drives d0, and every tap and spine is loaded
+       alike. The loaded case settles from its own lock and prints the taps d0 to d4.
+     - ``dll`` bench at slow, 5 samples (row ``dll_phase``); SA clock spacing printed by the lane
+       bench.
+   * - L2
+     - The trim swallowed its clock edge at slow.
+     - serious
+     - Four starved nodes in series, two on each edge, each finishing its swing within 0.65 of a half
+       period at slow with code 31.
+     - ``deskew`` bench at tt, slow and fast, with the slowest node's swing printed.
+   * - L3
+     - Trim mismatch was simulated nowhere.
+     - serious
+     - A mismatch-sampled bench of a lane's four SA clock paths at trim 31, with a budget of 80 ps
+       derived in ``doc/deskew.rst``; the model takes a per-SA offset as a stated input.
+     - ``sa_clocks`` bench at slow, 5 samples (the project's own row ``sa_clock_spread``).
+   * - L4
+     - The energy left out the TX phase clocks.
+     - serious
+     - The bench's phase-clock buffers have their own measured supply, and the lane's share is
+       counted.
+     - Lane bench, ``energy_phase_clocks_pj_per_bit``.
+   * - L5
+     - The clock lane had quiet neighbours.
+     - serious
+     - The clock route's neighbour pair is driven with its own PRBS9 through ``tx_driver``.
+     - Lane bench.
+   * - L6
+     - The lane run gave no evidence that the DLL stays locked.
+     - serious
+     - The lane deck records vctl and ``lock``.
+     - Lane bench, ``vctl_drift_mv`` and ``lock_low_ui`` over the checked bits.
+   * - L7
+     - The lane sets the pace of CI.
+     - serious
+     - The lane's own reset pass is gone (the codes come from the logic on the model), the lock cases
+       left the sampled ``dll`` bench for ``dll_start``, the deskew sweep is one transient, and every
+       bench prints its CPU time.
+     - ``.ci/run`` prints the CPU time of every bench run and the total (``scripts/cpu_report``).
+   * - H1
+     - Word alignment could alias by the framing period.
+     - serious
+     - An eight-word framing sequence with one marked word, every lane delayed to the latest, and a
+       verify on counter words across all 256 bits.
+     - Logic bench case ``divider_states``.
+   * - H2
+     - At reset the datapath has no clock, so it never resets.
+     - serious
+     - Datapath flops that feed outputs or crossings reset asynchronously with a synchronised
+       release.
+     - Logic bench case ``reset_unknown_outputs`` (row ``logic_reset``).
+   * - H3
+     - A lost forwarded-clock edge in data mode ran vctl to the rail unnoticed.
+     - serious
+     - In data mode the controller watches a synchronised ``lock`` and a datapath watchdog, drops
+       ``rx_valid`` and runs wake with the retained codes.
+     - Logic bench cases ``dropped_clock_cycle`` and ``clock_gap_1us``; ``dll_start`` bench with one
+       reference edge removed.
+   * - H4
+     - The split trim and the retime three UI later might not both fit at slow.
+     - serious
+     - Measured: they fit, so the retime rule stays three UI after the SA's phase for every trim.
+     - ``rx`` deck at slow over trims 24 to 31 (worst slack 239 ps).
+   * - H5
+     - The CI budget was recounted at 18,000 to 22,000 CPU-s.
+     - serious
+     - As L7. Benches share no results.
+     - As L7.
+
+Minor findings: the aggressor is now driven through ``tx_driver``; the channel plot's title names
+its command; the design note on ``uic`` now says what the lane bench does.

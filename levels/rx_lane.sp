@@ -12,14 +12,27 @@ Xwp2 pb2 vss cparasitic c=12f
 Xpb3 pb3 p3 vdd vss sg13g2_buf_4
 Xwp3 pb3 vss cparasitic c=12f
 
-* P2 for the second flop
+* P2 for the second flop, with a dummy inv_4 on every other spine
 Xp2i p2n pb2 vdd vss sg13g2_inv_4
 Xp2t p2t p2n vdd vss sg13g2_inv_4
 Xwp2n p2n vss cparasitic c=6f
 Xwp2t p2t vss cparasitic c=6f
+Xdq0 dq0 pb0 vdd vss sg13g2_inv_4
+Xdq1 dq1 pb1 vdd vss sg13g2_inv_4
+Xdq3 dq3 pb3 vdd vss sg13g2_inv_4
+Xwdq0 dq0 vss cparasitic c=6f
+Xwdq1 dq1 vss cparasitic c=6f
+Xwdq3 dq3 vss cparasitic c=6f
 
 * 200 MHz clock
+* The divider's clock input loads pb0 about as much as an inv_2, so pb1..pb3 each carry one.
 Xdiv pb0 rst c2 vdd vss clkdiv2
+Xdr1 dr1 pb1 vdd vss sg13g2_inv_2
+Xdr2 dr2 pb2 vdd vss sg13g2_inv_2
+Xdr3 dr3 pb3 vdd vss sg13g2_inv_2
+Xwdr1 dr1 vss cparasitic c=1f
+Xwdr2 dr2 vss cparasitic c=1f
+Xwdr3 dr3 vss cparasitic c=1f
 Xc2i c2n c2 vdd vss sg13g2_inv_4
 Xc2t c2t c2n vdd vss sg13g2_inv_4
 Xc2o clk200 c2 vdd vss sg13g2_buf_4

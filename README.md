@@ -8,45 +8,53 @@ on-chip wave-pipelined serial interconnect", section 2.1). The transmitter is qu
 domino 4:1 multiplexer, and the receiver samples with four StrongARM sense amplifiers clocked by a
 four-stage DLL on the forwarded clock, with a per-lane phase select and a 5-bit trim for deskew.
 
-What exists today is the first lane: one data lane, the forwarded-clock lane and the DLL, every
-block a hand-written transistor circuit, carrying PRBS7 through the microbumps and the four repeated
-segments without error at the typical, slow and fast corners on the schematic. The training logic, the link model, the repeater layout,
-the link budget and the datasheet are not built yet, and they stand in `signoff/pending`.
+What exists today is one data lane, the forwarded-clock lane and the DLL, every block a hand-written
+transistor circuit, and the wake-up and training logic (`d2d_tx`, `d2d_rx`) in SystemVerilog with a
+bit-by-bit link model in Python. The logic trains all 16 lanes on the model, with the model's tables
+characterised from block simulations at the same corner, and the transistor lane then carries PRBS7
+through the microbumps and the four repeated segments on the codes that the logic found, without
+error, at the typical, slow and fast corners on the schematic. The repeater layout, the logic's
+OpenROAD flow, the link budget, the 2.0 Gb/s stretch bench and the datasheet are not built yet, and
+they stand in `signoff/pending`.
 
 ## Block diagram
 
 ```
 TX chiplet                       active interposer, 4 x 1 mm                        RX chiplet
-PRBS words -> 8:4 latches -> tx_mux4 (T, C) -> tx_driver -> bump_esd -> [segment -> rep_pair] x4 -> bump_esd -> rx_sa x4
-bench ph0..ph3 (400 MHz)                                                                              -> retime, 4:8 -> q0..q7, clk200
-forwarded clock: same TX and route carrying 1100 -> rx_clkbuf -> dll (4 x dll_stage, dll_pd, dll_cp, dll_lock, dll_bias)
+d2d_tx 16:8 -> 8:4 latches -> tx_mux4 (T, C) -> tx_driver -> bump_esd -> [segment -> rep_pair] x4 -> bump_esd -> rx_sa x4
+bench ph0..ph3 (400 MHz)                                                              -> retime, 4:8 -> q0..q7, clk200 -> d2d_rx
+forwarded clock: same TX and route carrying 1100 -> rx_clkbuf -> dll (5 x dll_stage, dll_pd, dll_cp, dll_lock, dll_bias)
                                               P0..P3, vbias -> rx_phsel -> rx_trim -> SA clocks
+d2d_rx (local 100 MHz): sideband to d2d_tx, dll start, phase and trim codes of each lane
 ```
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice (no block is drawn or extracted
-yet, and the model is not built). "CI" means the figure of the `signoff run` in `.ci/run`; the
-other runs are named by their command.
+Every transistor figure below comes from a schematic simulation in ngspice (no block is drawn or
+extracted yet); the wake and training times come from the link model with its tables characterised
+at the same corner. Each figure names its run: `signoff sim signoff/pirwave.toml BENCH --corner C`
+is written as "sim BENCH C".
 
 ### Rows of the specification
 
 | figure | row and limit | corner | value | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s | prbs_typical, 0 | tt | 0 of 132 bits | schematic | `make lane CORNER=tt` and CI |
-| bits compared | prbs_length, at least 127 | tt, slow, fast | 132 at each corner | schematic | `make lane CORNER=tt` and CI |
-| PRBS7 bit errors, every corner | prbs_corners, 0, extracted repeaters | tt, slow, fast | 0 of 132 bits at each corner (schematic repeaters, so the row stays open) | schematic | CI |
-| eye width at the SA input | eye_width, at least 344 ps at slow, extracted repeaters | slow | 554 ps (580 ps at tt, 595 ps at fast; schematic repeaters, so the row stays open) | schematic | CI |
-| energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 3.81 pJ/bit (TX 0.69, repeaters 1.83, RX 1.08, clock share 0.22); 3.53 at slow, 3.98 at fast | schematic | `make lane CORNER=tt` and CI |
-| T-to-C skew launched | skew_launched, at least 60 ps | slow, 5 samples | 89.5 to 94.2 ps | schematic | CI |
-| T-to-C skew after four pairs | skew, at most 20 ps | slow, 5 samples | 8.8 to 10.4 ps | schematic | CI |
-| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 10.1 to 14.4 degrees (missed) | schematic | CI |
-| DLL phase step error | (same row) | tt, 5 samples | 0.82 to 4.45 degrees | schematic | `signoff sim signoff/pirwave.toml dll --corner tt` |
-| deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, fast | 1067 / 1627 ps (tt), 1033 / 1586 ps (fast); no figure at slow | schematic | `signoff sim ... deskew --corner tt`, `make deskew CORNER=fast` |
-| largest deskew step | deskew_step, at most 40 ps at slow | tt, fast | 31.2 ps (tt), 27.6 ps (fast); no figure at slow | schematic | same |
-| model eye against transistors, wake, training | eye_agreement, wake, training | | not built | | |
-| logic bench, reset, flow | logic_*, flow_* | | not built | | |
-| 2.0 Gb/s stretch | stretch_2g0 | | not built | | |
+| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/12, 0/17, 0/23; schematic repeaters, so prbs_corners stays open) | schematic | sim lane tt, slow, fast |
+| bits compared | prbs_length, at least 127 | tt, slow, fast | 132 | schematic | same |
+| eye width at the SA input | eye_width, at least 344 ps at slow, extracted repeaters | slow | 532.6 ps (565.3 at tt, 585.6 at fast; schematic repeaters, so the row stays open) | schematic | same |
+| model eye against transistor eye | eye_agreement, at most 20 % | tt, slow, fast | 0.72 %, 0.98 %, 0.14 % (model 561.3, 527.3, 586.4 ps) | model and schematic | same |
+| energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 3.95 pJ/bit (TX 0.69, TX phase clocks 0.10, repeaters 1.79, RX 1.15, clock share 0.22); 3.69 at slow, 4.42 at fast | schematic | sim lane tt |
+| wake from idle with retained codes | wake, at most 2 us | tt, slow, fast | 1.40, 1.37, 1.39 us | model | sim lane tt, slow, fast (model part) |
+| training from reset | training, at most 20 us | tt, slow, fast | 12.97, 12.95, 12.96 us | model | same |
+| T-to-C skew launched | skew_launched, at least 60 ps | slow, 2 samples | 89.3 to 89.7 ps | schematic | sim skew slow |
+| T-to-C skew after four pairs | skew, at most 20 ps | slow, 2 samples | 9.2 to 10.5 ps | schematic | sim skew slow |
+| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.58 to 3.19 degrees (0.65 at tt, 0.31 at fast, nominal devices) | schematic | sim dll slow |
+| deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, slow, fast | 1004 / 1594 (tt), 1056 / 1651 (slow), 999 / 1585 (fast) | schematic | sim deskew tt, slow, fast |
+| largest deskew step | deskew_step, at most 40 ps at slow | slow | 36.0 ps (31.5 at tt, 32.4 at fast) | schematic | same |
+| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 17 | model and RTL | sim logic tt |
+| unknown outputs after reset | logic_reset, 0 | once | 0 | RTL in Icarus | same |
+| SA clock path spread at trim 31 (the project's own row) | sa_clock_spread, at most 80 ps | slow, 5 samples | 23.1 to 47.5 ps (on the DLL line before its last rework) | schematic | sim sa_clocks slow |
+| logic flow, 2.0 Gb/s stretch | flow_*, stretch_2g0 | | not built | | |
 
 ### Block figures
 
@@ -56,50 +64,62 @@ other runs are named by their command.
 | segment | line C with neighbours | 251 fF/mm | same |
 | segment | pulse response against FFT of S21 | 0.90 % of peak | same |
 | bump_esd | capacitance at 0.6 V | 150.0 fF | `make deck DECK=benches/bump_esd.sp` |
-| tx_lane | data-dependent delay spread | 11.4 ps over 72 bits | `make deck DECK=benches/tx.sp` |
-| rep_pair | segment plus pair delay, mean | 76.3 ps (tt), 113.6 ps (slow) | skew bench |
-| rx_lane | bit errors at phase codes 0 and 3 | 0 of 167 bits each | `benches/rx.py --phases 0,3` at tt |
-| rx_sa | aperture | 42 ps (budget 40 ps, open) | `benches/rx.py` at tt |
-| dll | lock from start, worst of four cases | 96.6 to 104.1 ns (tt), 106.6 to 131.6 ns (slow) | dll bench |
-| dll_stage | vctl for 625 ps | 0.649 V (tt), 0.801 V (slow), 0.552 V (fast) | `make stage` |
-| rx_trim | span and mean step | 793 ps, 25.6 ps (tt); 702 ps, 22.6 ps (fast) | deskew bench |
+| tx_lane | data-dependent launch spread | 15.3 ps (tt), 14.5 ps (slow), 13.5 ps (fast) | `make deck DECK=benches/tx.sp` |
+| rep_pair | segment plus pair, slowest edge | 86.9 to 90.0 ps (tt), 128.3 to 128.7 ps (slow, budget 120, open) | skew bench |
+| rx_lane | retime slack over trims 24 to 31, worst SA | 239 ps at trim 31 (slow) | `benches/rx.py` at slow |
+| rx_sa | aperture | 51.5 ps (tt), 69.4 ps (slow); budget 40 ps, open | `make rx_sa` |
+| dll | lock from start, every detector state | 96.0 ns (slow), 87.4 ns (fast) | sim dll_start slow, fast |
+| dll_stage | vctl for 625 ps | 0.650 V (tt), 0.804 V (slow), 0.558 V (fast) | `make stage` |
+| rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | sim deskew |
+| training logic | local cycles from reset / wake | 1296 of 2000, 140 of 200 | `doc/training.rst`, logic bench |
+
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in
+`doc/crossed_corners.rst`.
 
 ### CPU time
 
-Each figure is ngspice's own CPU time for the decks of one bench run, on one core, from the CI run
-unless said otherwise.
+Each figure is the CPU time that the bench prints (ngspice's own, plus Icarus for the logic), one
+run on one core, from the runs named above. The machine was shared by other simulations, which
+inflates ngspice's figures by up to about a half.
 
 | bench | corner | CPU time |
 |---|---|---|
-| lane (stage characterisation, 20 ns first pass, trim step, 100 ns full pass) | tt | 1812 s |
-| lane | slow | 1337 s |
-| lane | fast | 2267 s |
-| dll, one sample | slow | 951 s (sample 1); 919 to 1027 s over five samples in `signoff sim` |
-| skew, one sample | tt | 85 s (`signoff sim`) |
-| deskew code sweep | tt, fast | 475 s, 583 s |
+| lane (characterisation 350, launch 20, DLL start 30, whole lane 790 to 1330) | tt, slow, fast | 1498, 1216, 1727 s |
+| model (characterisation and the logic on the model) | tt, slow, fast | about 350 to 400 s |
+| dll, one sample | slow | 168 to 308 s |
+| dll_start | slow, fast | 410, 448 s |
+| deskew, all 128 codes in one transient | tt, slow, fast | 441, 397, 554 s |
+| sa_clocks, one sample | slow | 47 to 57 s |
+| skew, one sample | slow | about 40 s |
+| logic, 17 cases | once | 210 s |
 
-The whole `.ci/run` took 2303 s of wall time on 8 cores, in a clean clone with an empty HOME. The
-lane benches set the pace, so a machine with fewer cores will take longer.
-
+`.ci/run` prints the CPU time of every bench run of the whole sign-off and their total.
 
 ## Commands
 
-Run the lane at the typical corner (about 35 CPU minutes):
+Run the link model and the training logic on it at one corner (characterisation about 300 to 500
+CPU seconds), and the whole lane on the codes that the logic found (about 30 CPU minutes more):
 
+    make model CORNER=slow
     make lane CORNER=tt
 
-Run the tests:
+Run the tests, the training logic's cocotb cases and the RTL check:
 
     make test
+    make logic
+    make lint
 
-`make skew|dll|deskew|channel|rx|stage CORNER=tt|slow|fast` runs one bench at one corner, and
-`make deck DECK=benches/dlatch.sp CORNER=tt` one plain deck. `make ci` runs `.ci/run`, which installs
-what the project uses, runs the tests, runs `signoff run` on every configuration in `signoff/`, and
-prints the open items.
+`make skew|dll|dll_start|deskew|sa_clocks|rx|rx_sa|channel|stage CORNER=tt|slow|fast` runs one bench
+at one corner, `make dll-offsets CORNER=slow` the DLL's release-offset sweep, `make crossed` the leaf
+blocks' benches at the crossed corners, and `make deck DECK=benches/dlatch.sp CORNER=tt` one plain
+deck. `make ci` runs `.ci/run`, which installs what the project uses, runs the tests, runs
+`signoff run` on every configuration in `signoff/`, prints the CPU time of every bench run with the
+total, and prints the open items.
 
 The project needs the `signoff` command, which judges the benches against the locked limits of the
 specification. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that everything
-that failed is on the list of open items in `signoff/pending`.
+that failed is on the list of open items in `signoff/pending`. The logic bench needs Icarus Verilog
+and cocotb (`requirements.txt`), the RTL check Yosys with its built-in `read_slang`.
 
 ## Blocks
 
@@ -115,13 +135,13 @@ above the leaves are in `levels/` and the interposer segment in `channel/`.
 | tx_driver | in out vdd vss | tapered driver into bump and first segment, non-inverting |
 | bump_esd | pad vdd vss | kit ESD diodes and MIM, 150 fF at 0.6 V |
 | rep_pair | tin cin tout cout vdd vss | surfing repeater pair, inverting |
-| rx_sa | inp inn ck q qb vdd vss | StrongARM with NAND SR latch |
+| rx_sa | inp inn ck q qb vdd vss | StrongARM with NAND SR latch (the cross-coupled device at the foot of each NAND) |
 | rx_clkbuf | ckt ckc ck vdd vss | forwarded T and C clock to one CMOS clock |
 | rx_phsel | p0 p1 p2 p3 s0 s1 s2 s3 out vdd vss | one-hot 4:1 phase select |
-| rx_trim | in out b0 b1 b2 b3 b4 vbias vdd vss | 5-bit switched-load delay |
+| rx_trim | in out b0 b1 b2 b3 b4 vbias vdd vss | 5-bit switched-load delay over four starved nodes in series, two on each edge |
 | dll_stage | in out vctl vdd vss | current-starved delay stage |
 | dll_pd | ref fb start up dn vdd vss | phase detector, held reset by start |
-| dll_cp | up dn start vctl vdd vss | steered charge pump with the MIM loop capacitor |
+| dll_cp | up dn start vctl vdd vss | steered charge pump with the MIM loop capacitor; its dump node follows vctl through a unity-gain amplifier |
 | dll_lock | p0 p1 p2 p3 start lock vdd vss | lock indicator (start added: it clears lock and the stored samples, so wake never reads a stale lock) |
 | dll_bias | vctl vbias vdd vss | replica bias for the trims |
 
@@ -133,10 +153,19 @@ above the leaves are in `levels/` and the interposer segment in `channel/`.
 | dll | ref start p0 p1 p2 p3 vctl vbias lock vdd vss |
 | segment | t_in c_in a_in ac_in t_out c_out a_out ac_out vss |
 
+The training logic is synthesisable SystemVerilog in `rtl/`, one module a file. Its ports, clocks,
+sideband, registers and status codes are in `doc/training.rst`.
+
+| top | clocks | job |
+|---|---|---|
+| d2d_tx | clk_tx (200 MHz), clk_tw (100 MHz) | word sources (user data, PRBS7, eight-word framing, idle), 16:8 gearbox, forwarded-clock bits, sideband with a two-sample rule |
+| d2d_rx | clk_local (100 MHz, always on), clk_dp (200 MHz), clk_dw (100 MHz) | bit order by phase, 8:16 gearbox with bit slip, word delay, PRBS7 checkers, pipelined code sweep and window centring, framing, counter-word verify, controller, registers and time-outs, lock and clock watch in data mode |
+
 The design is described in `doc/`: logical-effort tables (`logical_effort.rst`), the channel
 (`channel.rst`), the receiver (`rx.rst`), the delay elements and deskew (`deskew.rst`), the DLL
-(`dll.rst`), the training logic still to be built (`training.rst`), the review of the plan
-(`design_review.rst`) and the design failures met so far (`design_notes.rst`).
+(`dll.rst`), the training logic (`training.rst`), its cocotb bench (`logic_bench.rst`), the link
+model (`model.rst`), the crossed corners (`crossed_corners.rst`), the reviews (`design_review.rst`)
+and the design failures met so far (`design_notes.rst`).
 
 ## Layout of the repository
 
@@ -145,8 +174,11 @@ The design is described in `doc/`: logical-effort tables (`logical_effort.rst`),
 | cells/ | leaf blocks, hand-written SPICE (cells/gen/ holds the generator of dll_lock) |
 | levels/ | tx_lane, route, rx_lane, dll |
 | channel/ | the 1 mm segment model and its generator |
+| rtl/ | the training logic, d2d_tx and d2d_rx |
+| tb/ | the cocotb bench of the logic, closed around the link model, and its runner |
 | benches/ | ngspice decks and Python command benches |
-| pirwave/ | the ngspice runner and the measurements |
-| tests/ | pytest tests of the measurements; tests/cases/ for inputs we write |
+| pirwave/ | the ngspice runner, the link model, its characterisation and the measurements |
+| tests/ | pytest tests; tests/cases/ for inputs we write, tests/faults/ for the planted faults |
+| scripts/ | the plain-deck runner and the CPU-time report of a signoff run |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design pages and plots |
