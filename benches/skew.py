@@ -130,8 +130,10 @@ def measure(folder, low, high):
 def run(folder=None, route=ROUTE):
     folder = folder or spice.run_folder("skew")
     stop = LEAD + BITS * UI
-    spice.run("skew deck: launched T/C skew through four surfing segments", body(route, stop), folder, "skew")
-    return measure(folder, LEAD + SETTLE_BITS * UI, stop - UI)
+    log = spice.run("skew deck: launched T/C skew through four surfing segments", body(route, stop), folder, "skew")
+    figures = measure(folder, LEAD + SETTLE_BITS * UI, stop - UI)
+    figures["cpu_s"] = spice.cpu_seconds(log)
+    return figures
 
 
 def main():

@@ -222,13 +222,15 @@ PRBS7 from the all-ones seed starts quiet
    :Cause: From all ones, PRBS7 opens with six zeros and stays sparse for about 20 bits.
    :Fix: The lane sends PRBS7 from seed 0x33, which opens on a busy stretch.
 
-CPU budget of the lane bench (open)
+CPU budget of the lane bench (closed)
    :Symptom: With the real TX, route and RX the lane costs about 26 ms a Newton iteration and about
       1000 to 2000 iterations a nanosecond.
    :Cause: About 3000 PSP transistors at roughly 9 us each. The RX alone (20 rx_phsel, 40 dlatch and
       four trims) is over half of it.
    :Status: The trim step now comes from a short deck of one SA clock path (rx_phsel, rx_trim, buffer
       and rx_sa) instead of a second lane pass. The budget of one CPU second a bit is still not met.
+      The lane bench now runs once a corner on the logic's codes, within its 1,800 CPU-s budget
+      (see "Lane bench with the DLL at rest").
 
 Operating point of the whole transistor lane
    :Symptom: With the real rx_lane and the DLL together, the operating point of the whole lane did not
@@ -246,7 +248,7 @@ Operating point of the whole transistor lane
 Corner runs of the short benches
 --------------------------------
 
-DLL phase spread at slow (open)
+DLL phase spread at slow (closed)
    :Symptom: The ``dll`` bench at slow gives a phase error of 10.1 to 14.4 degrees over five
       mismatch samples in its loaded case (real rx_phsel and rx_trim loads), against 8 degrees, while
       the phase error right at lock is 2.25 to 4.8 degrees. At tt the loaded case gives 0.82 to
@@ -254,7 +256,8 @@ DLL phase spread at slow (open)
    :Cause: Not found yet. The loaded case starts from the vctl found with light loads and runs
       40 ns before it measures, so either the spines' heavier loads skew the phases or the loop has
       not settled at slow.
-   :Status: Open, first attempt recorded here.
+   :Status: Closed. The cause was a static offset of the detector and pump at slow, and the fix is
+      under "DLL phase accuracy and start-up benches" (0.58 to 3.19 degrees over five samples).
 
 Stage characterisation lost its edge at slow
    :Symptom: At slow the lane bench and the stage characterisation stopped with "the edge was lost
@@ -264,12 +267,12 @@ Stage characterisation lost its edge at slow
    :Fix: A grid point whose edge dies counts as too slow, and the search brackets 625 ps between
       the points that pass. At slow vctl is 0.801 V.
 
-Deskew deck at slow loses an edge (open)
+Deskew deck at slow loses an edge (closed)
    :Symptom: ``benches/deskew.py`` at slow stops with "an edge was lost"; at fast it gives
       1033 ps early, 1586 ps late and a 27.6 ps largest step, with a trim span of 702 ps.
    :Cause: Not found yet. The likely cause is the top trim codes at slow, whose starved nodes do not
       finish their swing within half a clock period.
-   :Status: Open.
+   :Status: Closed by the split trim under "Split trim and SA clock paths".
 
 Simulator and netlist hazards
 -----------------------------
@@ -371,7 +374,7 @@ busy fell between recovery wakes
 Logic bench
 -----------
 
-The sweep credit leans on the model's early code change (open)
+The sweep credit leans on the model's early code change (closed by a later note)
    :Symptom: With the code handed to the link model one ``clk_dp`` edge (5 ns) later than the
       interface in "Wake-up and training logic" has it, the sweep found windows of 15 to 21 positions
       instead of 21 or 22 and chose codes up to 3 positions off the model's centres. Two edges later
@@ -441,7 +444,7 @@ CPU time depends on the machine's load
    :Fix: None in the decks. Budgets are compared with runs on a quiet machine where one was made,
       and each figure says which.
 
-A new code applied to bits sampled before it (open)
+A new code applied to bits sampled before it (closed by a later note)
    :Symptom: The logic bench's sweep found windows of 15 to 21 positions with the code handed to the
       model one ``clk_dp`` edge later (the open note under "Logic bench").
    :Cause: ``LaneModel.receive`` uses the code of the call for every bit of the word, though those
@@ -452,7 +455,7 @@ A new code applied to bits sampled before it (open)
       failed 6 of 17 cases (codes up to 2 positions off the centres, and the one-code window missed),
       so the default stays the call's code until the sweep's credit latency is set again.
 
-Retiming latch missed at slow by the top trims (open)
+Retiming latch missed at slow by the top trims (closed by a later note)
    :Symptom: On the slow tables the model fails trims 29 to 31 at every phase code, and only 18 of
       the 32 trims of a phase pass (21 at tt, 29 at fast).
    :Cause: The locked phases sit 0, 573, 1147 and 1721 ps after P0 at slow. Slot 0 is retimed on
@@ -553,7 +556,7 @@ DLL relock after the lane's start
       for the first 2.3 UI of the checked stretch. The 64 UI of extra settling cost about 530 CPU-s
       a corner. A DLL start in the deck without the spurious feedback edge would give them back.
 
-SA clock spacing in the lane (open)
+SA clock spacing in the lane (closed by a later note)
    :Symptom: With one code on all four SAs, neighbouring SA clock edges over the checked bits lie
       596 to 695 ps apart at tt and 515 to 689 ps apart at slow (``signoff sim`` of bench ``lane``),
       against 625 ps. The bits pass at both corners.
@@ -563,7 +566,7 @@ SA clock spacing in the lane (open)
    :Fix: Open. The lane bench prints ``sa_clock_spacing_min_ps`` and ``sa_clock_spacing_max_ps`` at
       every corner.
 
-CPU time of the lane bench (open)
+CPU time of the lane bench (closed by a later note)
    :Symptom: Bench ``lane`` took 1823 ngspice CPU-s at tt (characterisation 304, launch pass 22,
       whole lane 1497), 1632 CPU-s at slow (350, 33 and 1249) and 2384 CPU-s at fast (381, 22 and
       1982), against 1,800 planned, with the machine shared by other runs. The logic run on the
@@ -764,7 +767,7 @@ Unequal spine loads in the receive lane
    :Fix: Each of the other spine buffers carries a dummy ``sg13g2_inv_2`` (as the divider's input) and a
       dummy ``sg13g2_inv_4``. The lane was not run again here.
 
-Lock set before the loop has settled at slow (open)
+Lock set before the loop has settled at slow (closed by a later note)
    :Symptom: In ``dll_start`` at slow ``lock`` rises 96 ns after release with the worst phase step still
       17.8 degrees from 90 (0.22 degrees at fast).
    :Cause: The indicator's window of 0.82 to 1.2 periods is reached well before the end of the loop's

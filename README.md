@@ -73,8 +73,12 @@ is written as "sim BENCH C".
 | rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | sim deskew |
 | training logic | local cycles from reset / wake | 1296 of 2000, 140 of 200 | `doc/training.rst`, logic bench |
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in
-`doc/crossed_corners.rst`.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
+run by hand on each block's shortest bench and are in `doc/crossed_corners.rst`. The TX driver and
+the SA's latch were mended there. Three misses stand in `signoff/pending`: the deskew at fast and hot
+with a low supply (the trim spans 575 ps, so the phases leave 274 to 301 ps of range and a 55 ps
+step), the forwarded-clock buffer's duty cycle at slow and cold (44.6 %), and the `dll_start` deck,
+which finds no operating point at slow and cold. The lane itself was not run at the crossings.
 
 ### CPU time
 
