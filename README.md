@@ -32,28 +32,28 @@ d2d_rx (local 100 MHz): sideband to d2d_tx, dll start, phase and trim codes of e
 
 Every transistor figure below comes from a schematic simulation in ngspice (no block is drawn or
 extracted yet); the wake and training times come from the link model with its tables characterised
-at the same corner. Each figure names its run: `signoff sim signoff/pirwave.toml BENCH --corner C`
-is written as "sim BENCH C".
+at the same corner. Each figure names its run: "CI" is the `signoff run` of `.ci/run` on a clean
+clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "sim BENCH C".
 
 ### Rows of the specification
 
 | figure | row and limit | corner | value | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/12, 0/17, 0/23; schematic repeaters, so prbs_corners stays open) | schematic | sim lane tt, slow, fast |
-| bits compared | prbs_length, at least 127 | tt, slow, fast | 132 | schematic | same |
-| eye width at the SA input | eye_width, at least 344 ps at slow, extracted repeaters | slow | 532.6 ps (565.3 at tt, 585.6 at fast; schematic repeaters, so the row stays open) | schematic | same |
-| model eye against transistor eye | eye_agreement, at most 20 % | tt, slow, fast | 0.72 %, 0.98 %, 0.14 % (model 561.3, 527.3, 586.4 ps) | model and schematic | same |
-| energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 3.95 pJ/bit (TX 0.69, TX phase clocks 0.10, repeaters 1.79, RX 1.15, clock share 0.22); 3.69 at slow, 4.42 at fast | schematic | sim lane tt |
-| wake from idle with retained codes | wake, at most 2 us | tt, slow, fast | 1.40, 1.37, 1.39 us | model | sim lane tt, slow, fast (model part) |
-| training from reset | training, at most 20 us | tt, slow, fast | 12.97, 12.95, 12.96 us | model | same |
-| T-to-C skew launched | skew_launched, at least 60 ps | slow, 2 samples | 89.3 to 89.7 ps | schematic | sim skew slow |
-| T-to-C skew after four pairs | skew, at most 20 ps | slow, 2 samples | 9.2 to 10.5 ps | schematic | sim skew slow |
-| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.58 to 3.19 degrees (0.65 at tt, 0.31 at fast, nominal devices) | schematic | sim dll slow |
-| deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, slow, fast | 1004 / 1594 (tt), 1056 / 1651 (slow), 999 / 1585 (fast) | schematic | sim deskew tt, slow, fast |
-| largest deskew step | deskew_step, at most 40 ps at slow | slow | 36.0 ps (31.5 at tt, 32.4 at fast) | schematic | same |
-| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 17 | model and RTL | sim logic tt |
-| unknown outputs after reset | logic_reset, 0 | once | 0 | RTL in Icarus | same |
-| SA clock path spread at trim 31 (the project's own row) | sa_clock_spread, at most 80 ps | slow, 5 samples | 23.1 to 47.5 ps (on the DLL line before its last rework) | schematic | sim sa_clocks slow |
+| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/12, 0/17, 0/23; schematic repeaters, so prbs_corners stays open) | schematic | CI |
+| bits compared | prbs_length, at least 127 | tt, slow, fast | 132 | schematic | CI |
+| eye width at the SA input | eye_width, at least 344 ps at slow, extracted repeaters | slow | 532.6 ps (565.3 at tt, 585.6 at fast; schematic repeaters, so the row stays open) | schematic | CI |
+| model eye against transistor eye | eye_agreement, at most 20 % | tt, slow, fast | 0.72 %, 0.98 %, 0.14 % (model 561.3, 527.3, 586.4 ps) | model and schematic | CI |
+| energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 3.95 pJ/bit (TX 0.69, TX phase clocks 0.10, repeaters 1.79, RX 1.15, clock share 0.22); 3.69 at slow, 4.42 at fast | schematic | CI |
+| wake from idle with retained codes | wake, at most 2 us | tt, slow, fast | 1.40, 1.37, 1.39 us | model | CI (model and lane benches) |
+| training from reset | training, at most 20 us | tt, slow, fast | 12.97, 12.95, 12.96 us | model | CI |
+| T-to-C skew launched | skew_launched, at least 60 ps | slow, 5 samples | 89.3 to 94.0 ps | schematic | CI |
+| T-to-C skew after four pairs | skew, at most 20 ps | slow, 5 samples | 8.7 to 10.5 ps | schematic | CI |
+| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.58 to 3.19 degrees (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast) | schematic | CI |
+| deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, slow, fast | 1004 / 1594 (tt), 1056 / 1651 (slow), 999 / 1585 (fast) | schematic | CI |
+| largest deskew step | deskew_step, at most 40 ps at slow | slow | 36.0 ps (31.5 at tt, 32.4 at fast) | schematic | CI |
+| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 17 | model and RTL | CI |
+| unknown outputs after reset | logic_reset, 0 | once | 0 | RTL in Icarus | CI |
+| SA clock path spread at trim 31 (the project's own row) | sa_clock_spread, at most 80 ps | slow, 5 samples | 20.5 to 46.4 ps | schematic | CI |
 | logic flow, 2.0 Gb/s stretch | flow_*, stretch_2g0 | | not built | | |
 
 ### Block figures
@@ -70,7 +70,7 @@ is written as "sim BENCH C".
 | rx_sa | aperture | 51.5 ps (tt), 69.4 ps (slow); budget 40 ps, open | `make rx_sa` |
 | dll | lock from start, every detector state | 96.0 ns (slow), 87.4 ns (fast) | sim dll_start slow, fast |
 | dll_stage | vctl for 625 ps | 0.650 V (tt), 0.804 V (slow), 0.558 V (fast) | `make stage` |
-| rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | sim deskew |
+| rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | deskew bench in CI |
 | training logic | local cycles from reset / wake | 1296 of 2000, 140 of 200 | `doc/training.rst`, logic bench |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
@@ -82,22 +82,25 @@ which finds no operating point at slow and cold. The lane itself was not run at 
 
 ### CPU time
 
-Each figure is the CPU time that the bench prints (ngspice's own, plus Icarus for the logic), one
-run on one core, from the runs named above. The machine was shared by other simulations, which
-inflates ngspice's figures by up to about a half.
+Each figure is the CPU time that the bench prints (ngspice's own, plus Icarus and Python for the
+logic), one run on one core, from CI.
 
 | bench | corner | CPU time |
 |---|---|---|
-| lane (characterisation 350, launch 20, DLL start 30, whole lane 790 to 1330) | tt, slow, fast | 1498, 1216, 1727 s |
-| model (characterisation and the logic on the model) | tt, slow, fast | about 350 to 400 s |
-| dll, one sample | slow | 168 to 308 s |
-| dll_start | slow, fast | 410, 448 s |
-| deskew, all 128 codes in one transient | tt, slow, fast | 441, 397, 554 s |
-| sa_clocks, one sample | slow | 47 to 57 s |
-| skew, one sample | slow | about 40 s |
-| logic, 17 cases | once | 210 s |
+| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 1444, 1172, 1666 s |
+| model (characterisation and the logic on the model) | tt, slow, fast | 355, 362, 379 s |
+| dll, one sample | slow | 166 to 297 s |
+| deskew, all 128 codes in one transient | tt, slow, fast | 458, 382, 626 s (300 planned, open) |
+| sa_clocks, one sample | slow | 48 to 73 s |
+| skew, one sample | slow | 39 to 43 s |
+| logic, 17 cases | once | 237 s |
+| dll_start (not in CI, no row uses it) | slow, fast | 410, 448 s (sim dll_start) |
 
-`.ci/run` prints the CPU time of every bench run of the whole sign-off and their total.
+The three faults rerun their rows in CI: the model bench at tt, slow and fast under the pump fault
+(350 to 402 s each), the skew bench's five samples under the surfing fault (34 to 40 s each) and the
+logic cases under the credit fault (206 s). The whole sign-off came to 10,260 CPU-s, and `.ci/run`
+took 2,484 s of wall time on 8 cores in a clean clone with an empty HOME (313 tests passed,
+`SIGNOFF OPEN` with only the flow rows failing, every fault caught).
 
 ## Commands
 
