@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: test lane model logic skew dll dll_start dll-offsets deskew sa_clocks rx_sa channel rx stage logical-effort deck crossed lint signoff ci clean
+.PHONY: layout layout-png pair test lane model logic skew dll dll_start dll-offsets deskew sa_clocks rx_sa channel rx stage logical-effort deck crossed lint signoff ci clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -11,6 +11,17 @@ test:
 # command benches, e.g. make skew CORNER=slow
 lane skew dll deskew sa_clocks rx_sa channel rx:
 	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/$@.py
+
+# the drawn repeater pair: GDS under build/layout (never committed), and the committed picture of it
+layout:
+	$(PYTHON) layout/rep_pair.py
+
+layout-png:
+	$(PYTHON) layout/rep_pair.py --png doc/plots/rep_pair_layout.png
+
+# the pair's own sign-off: DRC, LVS, extraction and its skew row on four extracted pairs
+pair: layout
+	signoff run signoff/rep_pair.toml --out build/signoff/rep_pair
 
 # characterisation, link model and the training logic on it, without the transistor lane
 model:
@@ -60,7 +71,7 @@ lint:
 	  yosys -q -l build/lint/$$top.log -p "read_slang rtl/*.sv; hierarchy -check -top $$top; proc; opt_clean; check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$sr" || exit 1; \
 	done
 
-signoff:
+signoff: layout
 	signoff run signoff/pirwave.toml
 
 ci:

@@ -499,7 +499,9 @@ def transistor_lane(folder, phase, trim, vctl, command):
     plots = [folder / f"eye_{corner}.png"]
     if corner == "tt" and not spice.under_signoff():
         plots.append(ROOT / "doc" / "plots" / "eye_tt.png")
-    title = (f"{command}, {corner} corner\nschematic lane, all transistor blocks: v(T) - v(C) at the SA input\n"
+    extracted = spice.extracted_cells(netlist_text)
+    views = f"{', '.join(extracted)} extracted, the other blocks schematic" if extracted else "schematic lane"
+    title = (f"{command}, {corner} corner\n{views}, all transistor blocks: v(T) - v(C) at the SA input\n"
              f"{checked} bits of PRBS7, phase {phase} trim {trim}")
     plot_eye(full, eye_start, eye_stop, width, title, plots)
 

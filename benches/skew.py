@@ -1,5 +1,6 @@
 """Skew deck: T and C launched at least 60 ps apart through four segments and their surfing pairs."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -127,18 +128,24 @@ def measure(folder, low, high):
     return figures
 
 
-def run(folder=None, route=ROUTE):
+def run(folder=None, route=ROUTE, schematic_cells=()):
     folder = folder or spice.run_folder("skew")
     stop = LEAD + BITS * UI
-    log = spice.run("skew deck: launched T/C skew through four surfing segments", body(route, stop), folder, "skew")
+    log = spice.run("skew deck: launched T/C skew through four surfing segments", body(route, stop), folder, "skew",
+                    schematic_cells=schematic_cells)
     figures = measure(folder, LEAD + SETTLE_BITS * UI, stop - UI)
     figures["cpu_s"] = spice.cpu_seconds(log)
     return figures
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--schematic-cells", default="",
+                        help="blocks that the configuration does not list, taken from cells/ (the drawn pair's bench)")
+    args = parser.parse_args()
+    cells = [c for c in args.schematic_cells.split(",") if c]
     try:
-        figures = run()
+        figures = run(schematic_cells=cells)
     except (spice.SpiceError, ValueError, OSError) as problem:
         print(f"skew bench failed: {problem}", file=sys.stderr)
         return 1

@@ -1006,3 +1006,35 @@ Deskew gaps between phases at fast_hot_low (open)
       fast_hot_low while the largest step at slow_cold stays under 40 ps, where it is 39.3 ps now.
       The span's spread over the corners (575 to 917 ps) must shrink, not only move, and the deskew
       bench must then run again at all seven corners.
+
+Repeater pair layout
+--------------------
+
+All figures in this section come from ``layout/rep_pair.py`` and ``signoff run signoff/rep_pair.toml``
+(DRC, LVS and the extraction), or from the pair's own skew bench on the extracted layout
+(``signoff sim signoff/rep_pair.toml pair_skew --corner C``), as named.
+
+Contacts read as contact bars
+   :Symptom: The first GDS failed the kit's deck with 14 CntB.a1, 14 CntB.b2 and 56 CntB.h1 errors,
+      all on the surfing NMOS, whose 1.865 um fingers put the contact columns on half grid points.
+   :Cause: Each square's two edges were snapped to the 5 nm grid on their own, so a centre on a half
+      grid point gave a 0.155 by 0.16 um contact, which the deck takes for a contact bar.
+   :Fix: Contacts and vias are centred on the grid first, then drawn. The deck then passed with no error.
+
+Fourteen fingers extracted into 86 devices a pair
+   :Symptom: With the schematic's first fingering (14 fingers of 2.0 and 3.2 um on the main inverters,
+      6 and 9 on the surfing ones), the layout passed DRC and LVS, but the extraction gave 86 PSP devices
+      for the pair's 8, and four extracted pairs at slow cost 296 CPU-s a sample against 116 to 130 for the
+      schematic (skew bench, two samples, with other runs sharing the cores).
+   :Cause: The extraction keeps each finger as a device of its own. The lane deck holds sixteen pairs in
+      some 2,400 transistors, so 1,248 more devices would have made it about half as dear again, past its
+      1,800 CPU-s budget.
+   :Fix: 4 fingers on each main device (7.0 and 11.2 um) and 2 on each surfing device (5.6 and 8.96 um),
+      in the schematic and the layout alike: 24 devices a pair. The sizes did not change.
+
+Output spine shorted to the other line's landing
+   :Symptom: After the change to 4 and 2 fingers, LVS reported ``the ports tout and cout are shorted``.
+   :Cause: The output spine stood at the surfing devices' inner edge, and the narrower surfing devices
+      brought their gate tie, where the other line's track lands on a Metal2 pad, onto the spine.
+   :Fix: The spine moved into the gap between the main and the surfing devices; each track now runs from
+      there to the other half's surfing tie. LVS matched.

@@ -84,13 +84,37 @@ def header(folder):
     return path
 
 
-def netlist(folder):
-    """The leaf cells: signoff's netlist of the bench's cells, or every file in cells/."""
+def netlist(folder, schematic_cells=()):
+    """The leaf cells: signoff's netlist of the bench's cells, or every file in cells/.
+
+    Under signoff, SCHEMATIC_CELLS names the blocks that the bench's configuration does not list (the drawn
+    pair's own bench lists only the pair); their schematics from cells/ are added behind signoff's netlist.
+    """
     if under_signoff():
-        return Path(os.environ["SIGNOFF_NETLIST"])
+        given = Path(os.environ["SIGNOFF_NETLIST"])
+        if not schematic_cells:
+            return given
+        text = given.read_text()
+        defined = {m.lower() for m in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+        for cell in schematic_cells:
+            if cell.lower() in defined:
+                raise SpiceError(f"{cell} is in signoff's netlist already; list it in one place only")
+            source = ROOT / "cells" / f"{cell}.sp"
+            if not source.is_file():
+                raise SpiceError(f"no schematic {source} for {cell}")
+            text += source.read_text()
+        path = folder / "cells.spice"
+        path.write_text(text)
+        return path
     path = folder / "cells.spice"
     path.write_text("".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp"))))
     return path
+
+
+def extracted_cells(netlist_text):
+    """Names of the subcircuits that a netlist gives from an extracted layout (signoff heads each with
+    a comment line '* NAME, extracted by ...'), for the titles of plots and logs."""
+    return sorted({m.lower() for m in re.findall(r"^\*\s*(\S+), extracted\b", netlist_text, re.M)})
 
 
 def _environment(folder):
@@ -112,7 +136,7 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run(title, body, folder, name="deck", timeout=3600):
+def run(title, body, folder, name="deck", timeout=3600, schematic_cells=()):
     """Write TITLE, the header, the cells and BODY to FOLDER/NAME.sp, run ngspice, and return the log text.
 
     Raises SpiceError on a non-zero exit, an error line or a failed measure, because a half-run deck
@@ -122,7 +146,7 @@ def run(title, body, folder, name="deck", timeout=3600):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     stdcells = pdk_root() / STDCELLS
-    deck.write_text(f"{title}\n.include {header(folder)}\n.include {stdcells}\n.include {netlist(folder)}\n{body}\n.end\n")
+    deck.write_text(f"{title}\n.include {header(folder)}\n.include {stdcells}\n.include {netlist(folder, schematic_cells)}\n{body}\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         try:

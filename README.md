@@ -13,9 +13,10 @@ transistor circuit, and the wake-up and training logic (`d2d_tx`, `d2d_rx`) in S
 bit-by-bit link model in Python. The logic trains all 16 lanes on the model, with the model's tables
 characterised from block simulations at the same corner, and the transistor lane then carries PRBS7
 through the microbumps and the four repeated segments on the codes that the logic found, without
-error, at the typical, slow and fast corners on the schematic. The repeater layout, the logic's
-OpenROAD flow, the link budget, the 2.0 Gb/s stretch bench and the datasheet are not built yet, and
-they stand in `signoff/pending`.
+error, at the typical, slow and fast corners. The surfing repeater pair is drawn (`layout/rep_pair.py`),
+passes the kit's DRC and LVS, and its extracted netlist stands in all sixteen pair places of the lane
+deck; every other block is simulated from its schematic. The logic's OpenROAD flow, the link budget,
+the 2.0 Gb/s stretch bench and the datasheet are not built yet, and they stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -30,9 +31,10 @@ d2d_rx (local 100 MHz): sideband to d2d_tx, dll start, phase and trim codes of e
 
 ## Results
 
-Every transistor figure below comes from a schematic simulation in ngspice (no block is drawn or
-extracted yet); the wake and training times come from the link model with its tables characterised
-at the same corner. Each figure names its run: "CI" is the `signoff run` of `.ci/run` on a clean
+Every transistor figure below comes from an ngspice simulation in which the repeater pair is its
+extracted layout and every other block its schematic ("extracted pair" below), unless it says
+"schematic"; the wake and training times come from the link model with its tables characterised at
+the same corner. Each figure names its run: "CI" is the `signoff run` of `.ci/run` on a clean
 clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "sim BENCH C".
 
 ### Rows of the specification
@@ -65,7 +67,8 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 | segment | pulse response against FFT of S21 | 0.90 % of peak | same |
 | bump_esd | capacitance at 0.6 V | 150.0 fF | `make deck DECK=benches/bump_esd.sp` |
 | tx_lane | data-dependent launch spread | 15.3 ps (tt), 14.5 ps (slow), 13.5 ps (fast) | `make deck DECK=benches/tx.sp` |
-| rep_pair | segment plus pair, slowest edge | 86.9 to 90.0 ps (tt), 128.3 to 128.7 ps (slow, budget 120, open) | skew bench |
+| rep_pair | segment plus pair, slowest edge | 82.2 to 84.3 ps (tt), 122.9 to 125.2 ps (slow, budget 120, open), extracted | sim pair_skew, 5 samples |
+| rep_pair | area, extracted wiring capacitance | 264.88 um2, 36.95 fF | signoff run signoff/rep_pair.toml |
 | rx_lane | retime slack over trims 24 to 31, worst SA | 239 ps at trim 31 (slow) | `benches/rx.py` at slow |
 | rx_sa | aperture | 51.5 ps (tt), 69.4 ps (slow); budget 40 ps, open | `make rx_sa` |
 | dll | lock from start, every detector state | 96.0 ns (slow), 87.4 ns (fast) | sim dll_start slow, fast |
@@ -79,6 +82,27 @@ the SA's latch were mended there. Three misses stand in `signoff/pending`: the d
 with a low supply (the trim spans 575 ps, so the phases leave 274 to 301 ps of range and a 55 ps
 step), the forwarded-clock buffer's duty cycle at slow and cold (44.6 %), and the `dll_start` deck,
 which finds no operating point at slow and cold. The lane itself was not run at the crossings.
+
+### Repeater pair layout
+
+![rep_pair layout](doc/plots/rep_pair_layout.png)
+
+`layout/rep_pair.py` draws the pair with gdstk (`make layout`; the GDS stays under `build/`), the T
+half mirrored into the C half, with the two cross-over wires as Metal3 tracks of equal length either
+side of the channel between the NMOS and PMOS rows (`doc/layout.rst`). `signoff run
+signoff/rep_pair.toml` (`make pair`) signs it off on its own: zero DRC errors in the kit's deck, LVS
+matched, area 264.88 um2 (12.04 by 22.00 um), extracted wiring capacitance 36.95 fF, of which 14.84 fF
+from each output to the rails, equal on T and C to 0.01 fF (extracted layout).
+
+| corner | segment plus pair, mean / slowest edge (ps) | T/C skew after four pairs (ps) | run |
+|---|---|---|---|
+| tt | 75.6 to 76.8 / 86.9 to 90.0 (schematic), 72.6 to 73.2 / 82.2 to 84.3 (extracted) | 5.18 to 6.60 (schematic), 4.70 to 5.27 (extracted) | sim skew tt, sim pair_skew tt, 5 samples |
+| slow | 112.8 to 114.2 / 128.3 to 132.2 (schematic), 109.5 to 110.2 / 122.9 to 125.2 (extracted) | 8.71 to 10.49 (schematic), 9.14 to 9.94 (extracted) | sim skew slow, sim pair_skew slow, 5 samples |
+| fast | 51.6 to 52.6 / 59.1 to 61.5 (schematic), 49.1 to 49.5 / 57.8 to 59.5 (extracted) | 3.71 to 5.04 (schematic), 2.32 to 2.77 (extracted) | sim skew fast, sim pair_skew fast, 5 samples |
+
+"Schematic" is the pair as it stood before the layout (14 fingers a main device, 2 fF of estimated
+wire load an output). The slowest edge at slow still misses the architecture's 120 ps budget, now by
+3 to 5 ps (open).
 
 ### CPU time
 
@@ -116,6 +140,8 @@ Run the tests, the training logic's cocotb cases and the RTL check:
     make logic
     make lint
 
+`make layout` draws the repeater pair into `build/layout/rep_pair.gds` (`make layout-png` redraws its
+picture) and `make pair` signs the drawn pair off on its own.
 `make skew|dll|dll_start|deskew|sa_clocks|rx|rx_sa|channel|stage CORNER=tt|slow|fast` runs one bench
 at one corner, `make dll-offsets CORNER=slow` the DLL's release-offset sweep, `make crossed` the leaf
 blocks' benches at the crossed corners, and `make deck DECK=benches/dlatch.sp CORNER=tt` one plain
@@ -171,7 +197,8 @@ sideband, registers and status codes are in `doc/training.rst`.
 The design is described in `doc/`: logical-effort tables (`logical_effort.rst`), the channel
 (`channel.rst`), the receiver (`rx.rst`), the delay elements and deskew (`deskew.rst`), the DLL
 (`dll.rst`), the training logic (`training.rst`), its cocotb bench (`logic_bench.rst`), the link
-model (`model.rst`), the crossed corners (`crossed_corners.rst`), the reviews (`design_review.rst`)
+model (`model.rst`), the crossed corners (`crossed_corners.rst`), the repeater pair's layout
+(`layout.rst`), the reviews (`design_review.rst`)
 and the design failures met so far (`design_notes.rst`).
 
 ## Layout of the repository
@@ -179,6 +206,7 @@ and the design failures met so far (`design_notes.rst`).
 | folder | holds |
 |---|---|
 | cells/ | leaf blocks, hand-written SPICE (cells/gen/ holds the generator of dll_lock) |
+| layout/ | the gdstk script that draws rep_pair |
 | levels/ | tx_lane, route, rx_lane, dll |
 | channel/ | the 1 mm segment model and its generator |
 | rtl/ | the training logic, d2d_tx and d2d_rx |
@@ -187,5 +215,5 @@ and the design failures met so far (`design_notes.rst`).
 | pirwave/ | the ngspice runner, the link model, its characterisation and the measurements |
 | tests/ | pytest tests; tests/cases/ for inputs we write, tests/faults/ for the planted faults |
 | scripts/ | the plain-deck runner and the CPU-time report of a signoff run |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (the slice, and the drawn pair on its own), the locked limits and the open items |
 | doc/ | design pages and plots |
