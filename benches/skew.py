@@ -88,7 +88,7 @@ Xsa_ac acout 0 cparasitic c=60f
 
 .control
 set num_threads=1
-tran 1p {stop * 1e9:.4f}n 0 2p
+tran 5p {stop * 1e9:.4f}n 0 5p
 rusage
 wrdata skew.dat {" ".join(p if p.startswith("i(") else f"v({p})" for p in PROBES)}
 .endc

@@ -1038,3 +1038,14 @@ Output spine shorted to the other line's landing
       brought their gate tie, where the other line's track lands on a Metal2 pad, onto the spine.
    :Fix: The spine moved into the gap between the main and the surfing devices; each track now runs from
       there to the other half's surfing tie. LVS matched.
+
+Skew deck twice as dear with the extracted pair
+   :Symptom: With the extracted pair in its eight places, one sample of the skew deck cost 84 to 90 CPU-s
+      at slow (``signoff sim signoff/rep_pair.toml pair_skew --corner slow``, five samples, the machine
+      otherwise idle), against 44 to 48 CPU-s for the pair's schematic in the same deck, and against the
+      architecture's "about 80".
+   :Cause: 192 PSP devices in the pairs where the schematic had 64, and a time step held at 2 ps.
+   :Fix: The deck's step limit is 5 ps. On the first two samples, the skew after four pairs moved by 0.02
+      and 0.03 ps at slow (9.136 and 9.866 ps became 9.134 and 9.888) and by 0.08 and 0.13 ps at fast
+      (2.318 and 2.772 became 2.450 and 2.847), the slowest segment edge by 0.07 ps at most, and a sample
+      costs 36 to 47 CPU-s.

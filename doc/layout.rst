@@ -85,7 +85,9 @@ samples. "Schematic" is ``cells/rep_pair.sp`` as it stood before the layout, wit
 device and 2 fF of estimated wire load on each output (``signoff sim signoff/pirwave.toml skew --corner C``
 on that schematic). "Extracted" is the drawn pair's netlist from the extraction
 (``signoff sim signoff/rep_pair.toml pair_skew --corner C``). At slow, the schematic with the drawn
-fingering and no wire load (``--schematic``) separates the fingering from the layout's wiring.
+fingering and no wire load (``--schematic``) separates the fingering from the layout's wiring. These runs used the deck's former
+2 ps time step limit; the deck now steps at up to 5 ps, which moved the skew by 0.13 ps at most
+(two samples at slow and at fast, design notes).
 
 ======  ==========================================  ==============  ===============  ===============  =============
 corner  rep_pair                                    launched (ps)   segment, mean    slowest edge     skew out (ps)
