@@ -1049,3 +1049,16 @@ Skew deck twice as dear with the extracted pair
       and 0.03 ps at slow (9.136 and 9.866 ps became 9.134 and 9.888) and by 0.08 and 0.13 ps at fast
       (2.318 and 2.772 became 2.450 and 2.847), the slowest segment edge by 0.07 ps at most, and a sample
       costs 36 to 47 CPU-s.
+
+Lane bench over its CPU budget at fast with the extracted pair (open)
+   :Symptom: ``signoff sim signoff/pirwave.toml lane --corner fast`` with the extracted pair, on a machine
+      running one other lane, costs 1948 CPU-s (full deck 1536 s, characterisation 382 s) against the
+      1,800 planned; at tt 1656 CPU-s (full deck 1250 s). The schematic lane cost 1666 and 1444 CPU-s in
+      the last CI run before the layout.
+   :Cause: The extraction keeps each finger as a device: 24 PSP devices a pair for the schematic's 8,
+      so the sixteen pairs of the lane deck add 256 devices to some 2,400, and the route and DLL tables
+      of the characterisation grow with them. The deck steps about 12,800 times over its 160 UI at fast,
+      at 120 ms a step.
+   :Fix: Not yet. Fewer fingers would make 14 and 22 um gate fingers; the ways left are a shorter lead-in
+      before the checked bits (24 UI now) or a cheaper DLL table (139 to 144 CPU-s), each to be tried at
+      all three corners.
