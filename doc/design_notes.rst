@@ -1054,7 +1054,8 @@ Lane bench over its CPU budget at fast with the extracted pair (open)
    :Symptom: ``signoff sim signoff/pirwave.toml lane --corner fast`` with the extracted pair, on a machine
       running one other lane, costs 1948 CPU-s (full deck 1536 s, characterisation 382 s) against the
       1,800 planned; at tt 1656 CPU-s (full deck 1250 s). The schematic lane cost 1666 and 1444 CPU-s in
-      the last CI run before the layout.
+      the last CI run before the layout. The CI run with the extracted pair gave 1903 CPU-s at fast (whole
+      lane 1508 s), 1626 at tt and 1281 at slow.
    :Cause: The extraction keeps each finger as a device: 24 PSP devices a pair for the schematic's 8,
       so the sixteen pairs of the lane deck add 256 devices to some 2,400, and the route and DLL tables
       of the characterisation grow with them. The deck steps about 12,800 times over its 160 UI at fast,

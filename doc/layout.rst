@@ -50,11 +50,11 @@ rails within 0.01 fF (below).
 Rules
 -----
 
-The script draws to the values of the kit's KLayout deck (contact 0.16 um with 0.11 um to the gate,
-0.07 um of active and poly around it, gate ends 0.18 um past the active area, Metal1 ends 0.05 um past a
-contact or via, p+ implant 0.3 um around the PMOS rows, n-well 0.6 um around them). Contacts and vias are
-centred on the 5 nm grid before their edges are placed; otherwise a centre on a half grid gives a
-0.155 by 0.16 um contact, which the deck reads as a contact bar.
+The script draws to the values of the kit's KLayout deck (contact 0.16 um with 0.11 um to the gate, 0.07
+um of active and poly around it, gate ends 0.18 um past the active area, Metal1 ends 0.05 um past a
+contact or via, p+ implant at least 0.3 um around the PMOS rows, n-well at least 0.6 um around them).
+Contacts and vias are centred on the 5 nm grid before their edges are placed; otherwise a centre on a
+half grid gives a 0.155 by 0.16 um contact, which the deck reads as a contact bar.
 
 Figures
 -------

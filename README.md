@@ -41,19 +41,19 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 
 | figure | row and limit | corner | value | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/12, 0/17, 0/23; schematic repeaters, so prbs_corners stays open) | schematic | CI |
-| bits compared | prbs_length, at least 127 | tt, slow, fast | 132 | schematic | CI |
-| eye width at the SA input | eye_width, at least 344 ps at slow, extracted repeaters | slow | 532.6 ps (565.3 at tt, 585.6 at fast; schematic repeaters, so the row stays open) | schematic | CI |
-| model eye against transistor eye | eye_agreement, at most 20 % | tt, slow, fast | 0.72 %, 0.98 %, 0.14 % (model 561.3, 527.3, 586.4 ps) | model and schematic | CI |
-| energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 3.95 pJ/bit (TX 0.69, TX phase clocks 0.10, repeaters 1.79, RX 1.15, clock share 0.22); 3.69 at slow, 4.42 at fast | schematic | CI |
+| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/12, 0/17, 0/23) | extracted pair | CI |
+| bits compared | prbs_length, at least 127 | tt, slow, fast | 132 | extracted pair | CI |
+| eye width at the SA input | eye_width, at least 344 ps at slow | slow | 534.9 ps (567.0 at tt, 587.1 at fast) | extracted pair | CI |
+| model eye against transistor eye | eye_agreement, at most 20 % | tt, slow, fast | 0.74 %, 1.10 %, 0.03 % (model 562.8, 529.1, 586.9 ps) | model and extracted pair | CI |
+| energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 3.94 pJ/bit (TX 0.68, TX phase clocks 0.10, repeaters 1.79, RX 1.15, clock share 0.22); 3.70 at slow, 4.39 at fast | extracted pair | CI |
 | wake from idle with retained codes | wake, at most 2 us | tt, slow, fast | 1.40, 1.37, 1.39 us | model | CI (model and lane benches) |
 | training from reset | training, at most 20 us | tt, slow, fast | 12.97, 12.95, 12.96 us | model | CI |
-| T-to-C skew launched | skew_launched, at least 60 ps | slow, 5 samples | 89.3 to 94.0 ps | schematic | CI |
-| T-to-C skew after four pairs | skew, at most 20 ps | slow, 5 samples | 8.7 to 10.5 ps | schematic | CI |
-| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.58 to 3.19 degrees (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast) | schematic | CI |
+| T-to-C skew launched | skew_launched, at least 60 ps | slow, 5 samples | 89.7 to 93.9 ps | extracted pair | CI |
+| T-to-C skew after four pairs | skew, at most 20 ps | slow, 5 samples | 9.1 to 10.0 ps (the same in the pair's own configuration, pair_skew) | extracted pair | CI |
+| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.58 to 3.19 degrees (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast before the layout) | schematic | CI |
 | deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, slow, fast | 1004 / 1594 (tt), 1056 / 1651 (slow), 999 / 1585 (fast) | schematic | CI |
 | largest deskew step | deskew_step, at most 40 ps at slow | slow | 36.0 ps (31.5 at tt, 32.4 at fast) | schematic | CI |
-| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 17 | model and RTL | CI |
+| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 17 | model (schematic tables) and RTL | CI |
 | unknown outputs after reset | logic_reset, 0 | once | 0 | RTL in Icarus | CI |
 | SA clock path spread at trim 31 (the project's own row) | sa_clock_spread, at most 80 ps | slow, 5 samples | 20.5 to 46.4 ps | schematic | CI |
 | logic flow, 2.0 Gb/s stretch | flow_*, stretch_2g0 | | not built | | |
@@ -101,7 +101,8 @@ from each output to the rails, equal on T and C to 0.01 fF (extracted layout).
 | fast | 51.6 to 52.6 / 59.1 to 61.5 (schematic), 49.1 to 49.5 / 57.8 to 59.5 (extracted) | 3.71 to 5.04 (schematic), 2.32 to 2.77 (extracted) | sim skew fast, sim pair_skew fast, 5 samples |
 
 "Schematic" is the pair as it stood before the layout (14 fingers a main device, 2 fF of estimated
-wire load an output). The slowest edge at slow still misses the architecture's 120 ps budget, now by
+wire load an output). These runs used the skew deck's former 2 ps step limit; at its present 5 ps
+the skew moved by 0.13 ps at most (`doc/layout.rst`). The slowest edge at slow still misses the architecture's 120 ps budget, now by
 3 to 5 ps (open).
 
 ### CPU time
@@ -111,20 +112,23 @@ logic), one run on one core, from CI.
 
 | bench | corner | CPU time |
 |---|---|---|
-| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 1444, 1172, 1666 s |
-| model (characterisation and the logic on the model) | tt, slow, fast | 355, 362, 379 s |
-| dll, one sample | slow | 166 to 297 s |
-| deskew, all 128 codes in one transient | tt, slow, fast | 458, 382, 626 s (300 planned, open) |
-| sa_clocks, one sample | slow | 48 to 73 s |
-| skew, one sample | slow | 39 to 43 s |
-| logic, 17 cases | once | 237 s |
-| dll_start (not in CI, no row uses it) | slow, fast | 410, 448 s (sim dll_start) |
+| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 1626, 1281, 1903 s (whole lane 1237, 879, 1508 s); 1,800 planned, fast over (open) |
+| model (characterisation and the logic on the model) | tt, slow, fast | 361, 376, 336 s |
+| dll, one sample | slow | 170 to 251 s |
+| deskew, all 128 codes in one transient | tt, slow, fast | 433, 372, 571 s (300 planned, open) |
+| sa_clocks, one sample | slow | 42 to 49 s |
+| skew, one sample | slow | 33 to 39 s |
+| pair_skew (the pair's own configuration), one sample | slow | 45 to 53 s |
+| logic, 17 cases | once | 174 s |
+| dll_start (not in CI, no row uses it) | slow, fast | 410, 448 s (sim dll_start, before the layout) |
 
-The three faults rerun their rows in CI: the model bench at tt, slow and fast under the pump fault
-(350 to 402 s each), the skew bench's five samples under the surfing fault (34 to 40 s each) and the
-logic cases under the credit fault (206 s). The whole sign-off came to 10,260 CPU-s, and `.ci/run`
-took 2,484 s of wall time on 8 cores in a clean clone with an empty HOME (313 tests passed,
-`SIGNOFF OPEN` with only the flow rows failing, every fault caught).
+The four faults rerun their checks in CI: the model bench at tt, slow and fast under the pump fault
+(441 to 502 s each), the skew bench's five samples under the half-width surfing fault (43 to 53 s
+each), the logic cases under the credit fault (271 s), and the pair's LVS under the open landing via
+(caught in 2 s). The whole sign-off came to 11,068 CPU-s (10,822 for the slice, 246 for the pair),
+and `.ci/run` took 2,972 s of wall time on 8 cores in a clean clone with an empty HOME (318 tests
+passed; `SIGNOFF OPEN` for the slice with only the flow rows failing, `SIGNOFF PASS` for the drawn
+pair, every fault caught).
 
 ## Commands
 
