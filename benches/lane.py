@@ -18,8 +18,8 @@ sys.path.insert(0, str(ROOT))
 from pirwave import rxorder, spice  # noqa: E402
 from pirwave.characterise import Progress  # noqa: E402
 from pirwave.lane_measure import (SUPPLY_PARTS, align, clock_spacing, energy, eye_opening,  # noqa: E402
-                                  lane_energy, level_drift, model_error_pct, pair_spacing, rising_edges,
-                                  sample_words, time_below)
+                                  lane_energy, level_drift, model_error_pct, pair_spacing, position_error,
+                                  rising_edges, sa_positions, sample_words, time_below)
 from pirwave.prbs import prbs7, prbs9  # noqa: E402
 from pirwave.ripple import RIPPLE_MV, RIPPLE_SEED, RIPPLE_STEP_PS, pwl_source  # noqa: E402
 from pirwave.waves import crossings, read_wrdata  # noqa: E402
@@ -482,8 +482,12 @@ def dll_start(folder, vctl, volts, timing):
     return (start, after, state), cpu_start + cpu_rest
 
 
-def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, progress=None):
-    """The whole transistor deck on PHASE and TRIM: bits, eye, energy, DLL, and their CPU time."""
+def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, progress=None, tables=None):
+    """The whole transistor deck on PHASE and TRIM: bits, eye, energy, DLL, and their CPU time.
+
+    With the model's TABLES it also states where each SA samples against the model's place for the
+    same code, and each SA's margin on either side of its window.
+    """
     progress = progress or Progress(None)
     volts = spice.vdd()
     netlist_text = spice.netlist(folder).read_text()
@@ -533,6 +537,7 @@ def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, pr
     spines = [rising_edges(time, full[f"p{k}"], volts / 2) for k in range(4)]
     spine_steps = pair_spacing(spines, eye_start, eye_stop)
     lock_rises = time[1:][(full["lock"][1:] > volts / 2) & (full["lock"][:-1] <= volts / 2)]
+    placed = sampling_place(time, full["eye"], sense, phase, trim, eye_start, eye_stop, timing, tables)
 
     # energy over whole clk200 cycles inside that stretch
     energy_start = math.ceil(eye_start / timing.word) * timing.word
@@ -605,7 +610,36 @@ def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, pr
     }
     if lock_rises.size:
         figures["lock_rise_ui"] = lock_rises[0] / timing.ui
+    figures.update(placed)
     return figures, {"cpu_s_launch": cpu_launch, "cpu_s_dll_start": cpu_start, "cpu_s_full": cpu_full}
+
+
+def sampling_place(time, eye, sense, phase, trim, start, stop, timing, tables):
+    """Each SA's clock edge against the data at its input, against the model's for the same code.
+
+    The SA window (setup and hold about the clock edge) is the model's, from the same corner's SA
+    deck. Without TABLES (a hand run on given codes) nothing is stated.
+    """
+    if tables is None:
+        return {}
+    from pirwave import model
+
+    ui_ps = timing.ui * 1e12
+    found = sa_positions(time, eye, sense, timing.ui, start, stop, tables["sa_setup_ps"] * 1e-12,
+                         tables["sa_hold_ps"] * 1e-12, THRESHOLD)
+    placed = model.sampling_positions(tables, phase, trim)
+    worst, error = position_error([sa["position"] * 1e12 for sa in found], placed, ui_ps)
+    figures = {"position_error_ps": error, "position_error_sa": worst,
+               "early_margin_ps": min(sa["early"] for sa in found) * 1e12,
+               "late_margin_ps": min(sa["late"] for sa in found) * 1e12,
+               "clock_wander_ps": max(sa["wander"] for sa in found) * 1e12}
+    for k, (sa, there) in enumerate(zip(found, placed)):
+        figures[f"sa{k}_position_ps"] = sa["position"] * 1e12
+        figures[f"sa{k}_model_position_ps"] = there
+        figures[f"sa{k}_early_margin_ps"] = sa["early"] * 1e12
+        figures[f"sa{k}_late_margin_ps"] = sa["late"] * 1e12
+        figures[f"sa{k}_clock_wander_ps"] = sa["wander"] * 1e12
+    return figures
 
 
 # link model and training logic
@@ -651,7 +685,7 @@ def model_run(folder, timing, progress=None):
     cpu["cpu_s_logic"] = float(result["cpu_s"])
     # The stages' own 625 ps point, not the model DLL deck's vctl at lock, which at slow is taken
     # while that loop still settles.
-    return figures, cpu, float(tables["stage_vctl_v"])
+    return figures, cpu, float(tables["stage_vctl_v"]), tables
 
 
 def codes(text):
@@ -691,13 +725,13 @@ def main():
 
     began = time.monotonic()
     progress = Progress(f"{name} {spice.corner_name()}")
-    figures, cpu = {}, {}
+    figures, cpu, tables = {}, {}, None
     if options.codes:
         phase, trim = options.codes
         vctl, cpu["cpu_s_stage"] = progress.step("stage search", stage_vctl, folder / "stage_char", timing)
         command = f"benches/lane.py --codes {phase},{trim}"
     else:
-        figures, cpu, vctl = model_run(folder, timing, progress)
+        figures, cpu, vctl, tables = model_run(folder, timing, progress)
         phase, trim = figures["phase_code"], figures["trim_code"]
         command = "benches/lane.py"
     if timing.rate != RATE_GBPS:
@@ -708,7 +742,7 @@ def main():
         command = "signoff, bench " + ("lane" if timing.rate == RATE_GBPS else "lane_stretch")
 
     if not options.model_only:
-        lane, lane_cpu = transistor_lane(folder, phase, trim, vctl, command, timing, options.ripple, progress)
+        lane, lane_cpu = transistor_lane(folder, phase, trim, vctl, command, timing, options.ripple, progress, tables)
         if "eye_model_ps" in figures:
             lane["eye_model_error_pct"] = model_error_pct(figures["eye_model_ps"], lane["eye_width_ps"])
         figures.update(lane)

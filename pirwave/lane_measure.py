@@ -256,3 +256,67 @@ def model_error_pct(model, transistor):
     if transistor <= 0:
         raise ValueError("the transistor eye is closed, so there is no agreement to state")
     return float(abs(model - transistor) / transistor * 100)
+
+
+def wrap(value, period):
+    """VALUE moved by whole periods into -period/2 .. period/2."""
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
+
+
+def mean_crossing(time, diff, ui, start, stop):
+    """Phase (0 to UI) of the mean zero crossing of DIFF within START..STOP, averaged on the circle."""
+    t, v = _window(time, diff, start, stop)
+    edges = crossings(t, v, 0.0)
+    if edges.size < 2:
+        raise ValueError("fewer than two data crossings in the window")
+    turn = np.exp(2j * np.pi * edges / ui)
+    mean = np.mean(turn)
+    if abs(mean) < 1e-6:
+        raise ValueError("the data crossings spread evenly over the UI: no mean crossing")
+    return float(np.angle(mean) / (2 * np.pi) * ui % ui)
+
+
+def sa_positions(time, diff, clocks, ui, start, stop, setup, hold, threshold=0.05):
+    """Where each SA samples against the data at its input, over START..STOP.
+
+    CLOCKS holds each SA's rising clock edges; SETUP and HOLD are the SA's window about its clock
+    edge (the window runs from edge - SETUP to edge + HOLD, so a negative SETUP starts it after the
+    edge). For each SA, returns a dict of:
+      position: its clock edge after the mean data crossing, averaged on the circle (0 to UI),
+      wander: peak to peak of its clock edges against that crossing,
+      early, late: the least room, over its edges, between its window and the crossing band on
+        either side, the band being where |DIFF| <= THRESHOLD folded at the UI (negative inside it).
+    All in seconds.
+    """
+    if not np.isfinite(setup) or not np.isfinite(hold) or setup + hold <= 0:
+        raise ValueError("the SA window must be finite and wider than zero")
+    crossing = mean_crossing(time, diff, ui, start, stop)
+    width, centre = eye_opening(time, diff, ui, start, stop, threshold)
+    result = []
+    for k, edges in enumerate(clocks):
+        edges = np.asarray(edges, dtype=float)
+        if not np.all(np.isfinite(edges)):
+            raise ValueError(f"garbled clock edges of SA {k}")
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size < 2:
+            raise ValueError(f"SA {k} has fewer than two clock edges in the window")
+        after = wrap(edges - crossing, ui)
+        mean = float(np.angle(np.mean(np.exp(2j * np.pi * after / ui))) / (2 * np.pi) * ui)
+        spread = wrap(after - mean, ui)
+        from_centre = wrap(edges - centre, ui)
+        result.append({
+            "position": mean % ui,
+            "wander": float(np.ptp(spread)),
+            "early": float(np.min(from_centre - setup) + width / 2),
+            "late": float(width / 2 - np.max(from_centre + hold)),
+        })
+    return result
+
+
+def position_error(transistor, model, ui):
+    """(worst SA, its signed error): transistor minus model position, wrapped to within half a UI."""
+    if len(transistor) != len(model) or not transistor:
+        raise ValueError("one position per SA on both sides")
+    errors = [float(wrap(a - b, ui)) for a, b in zip(transistor, model)]
+    worst = int(np.argmax(np.abs(errors)))
+    return worst, errors[worst]

@@ -569,3 +569,46 @@ def code_errors(tables, phase, trim, words=48, lane=0, fault=None, seed=1, settl
         if best is None or errors < best:
             best = errors
     return best, len(stream)
+
+
+# sampling position
+
+def circular_mean(values, period):
+    """Mean of VALUES on a circle of PERIOD, in [0, period)."""
+    if not values:
+        raise ValueError("no value to average")
+    s = sum(math.sin(2 * math.pi * v / period) for v in values)
+    c = sum(math.cos(2 * math.pi * v / period) for v in values)
+    if math.hypot(s, c) < 1e-9 * len(values):
+        raise ValueError("the values spread evenly round the circle: no mean")
+    return math.atan2(s, c) / (2 * math.pi) * period % period
+
+
+def sampling_positions(tables, phase, trim, words=48, lane=0):
+    """Each SA's clock edge after the mean data crossing at the SA input, in ps (0 to UI), on one code.
+
+    The lane carries PRBS7 and the clock lane 1100, as in code_errors. An SA's clock edge is its
+    cycle's P0 edge plus the DLL phase of its slot, the trim and the SA's trim offset; its
+    setup-hold window runs from that edge less sa_setup_ps to that edge plus sa_hold_ps.
+    """
+    tables = tables if isinstance(tables, Tables) else check_tables(tables)
+    ui = tables["ui_ps"]
+    clock = ClockModel(tables)
+    link = LaneModel(tables, lane=lane, clock=clock)
+    word = word_ps(tables)
+    total = words + 4
+    sent = prbs7(8 * total, seed=0x33)
+    clock.start(0.0, 0)
+    for w in range(total):
+        at = w * word
+        link.send(at, sum(int(b) << k for k, b in enumerate(sent[8 * w:8 * w + 8])))
+        clock.send(at, 0b0011_0011)
+    begin, end = 2 * word, (total - 1) * word
+    line = link.line
+    crossings = [a for a, e, n in zip(line.arrival, line.edge, line.nominal) if e and begin <= n < end]
+    centre = circular_mean(crossings, ui)
+    edges = clock.p0_edges(begin, end)
+    if not edges:
+        raise ValueError("the clock model gave no P0 edge")
+    return [circular_mean([link.sampling_instant(base, k, phase, trim) - centre for base in edges], ui)
+            for k in range(PHASES)]

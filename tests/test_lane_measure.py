@@ -269,7 +269,7 @@ def test_model_run_characterises_side_by_side_and_says_each_step(lane, tmp_path,
     monkeypatch.setattr(characterise, "characterise", fake_characterise)
     monkeypatch.setattr(runner, "train", fake_train)
     progress = lane.Progress("model tt")
-    figures, cpu, _ = lane.model_run(tmp_path, lane.Timing(1.6), progress)
+    figures, cpu, _, _ = lane.model_run(tmp_path, lane.Timing(1.6), progress)
     assert asked["jobs"] == min(4, len(os.sched_getaffinity(0)))
     assert asked["progress"] is progress
     assert cpu["cpu_s_logic"] == 31.5 and figures["trim_code"] == 11
@@ -301,3 +301,91 @@ def test_transistor_lane_says_each_step_in_order(lane, tmp_path, monkeypatch, ca
     for line in lines:
         assert not re.match(r"^\s*(Error|ERROR|Fatal|error:)", line)
         assert not re.match(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+", line)
+
+
+# sampling position, wander and margins
+
+def sa_clock_edges(first, count, jitter=None):
+    """Rising edges every four UI from FIRST, edge n moved by jitter[n]."""
+    edges = first + 4 * UI * np.arange(count)
+    return edges + (0.0 if jitter is None else np.asarray(jitter))
+
+
+def test_sa_position_and_margins_known_answer():
+    from pirwave.lane_measure import sa_positions
+    time, diff = nrz(prbs7(80), rise=60e-12)
+    # data crosses at whole UIs; the band at +-50 mV of a 60 ps full-swing ramp is 10 ps wide
+    clocks = [sa_clock_edges(8 * UI + 300e-12 + k * UI, 16) for k in range(4)]
+    result = sa_positions(time, diff, clocks, UI, 6 * UI, 74 * UI, setup=-50e-12, hold=70e-12)
+    # the opening runs from 5 to 620 ps; the window from 350 to 370 ps after the crossing
+    for sa in result:
+        assert sa["position"] == pytest.approx(300e-12, abs=0.5e-12)
+        assert sa["wander"] == pytest.approx(0.0, abs=0.5e-12)
+        assert sa["early"] == pytest.approx(345e-12, abs=1e-12)
+        assert sa["late"] == pytest.approx(250e-12, abs=1e-12)
+
+
+def test_sa_margins_follow_setup_and_hold_each_way():
+    from pirwave.lane_measure import sa_positions
+    time, diff = nrz(prbs7(80), rise=60e-12)
+    clocks = [sa_clock_edges(8 * UI + 300e-12, 16)]
+    one = sa_positions(time, diff, clocks, UI, 6 * UI, 74 * UI, setup=40e-12, hold=10e-12)[0]
+    other = sa_positions(time, diff, clocks, UI, 6 * UI, 74 * UI, setup=10e-12, hold=40e-12)[0]
+    # window 260..310 ps, then 290..340 ps after the crossing
+    assert one["early"] == pytest.approx(255e-12, abs=1e-12) and one["late"] == pytest.approx(310e-12, abs=1e-12)
+    assert other["early"] == pytest.approx(285e-12, abs=1e-12) and other["late"] == pytest.approx(280e-12, abs=1e-12)
+
+
+def test_sa_wander_and_the_worst_edge_sets_the_margin():
+    from pirwave.lane_measure import sa_positions
+    time, diff = nrz(prbs7(80), rise=60e-12)
+    jitter = np.zeros(16)
+    jitter[3], jitter[9] = 30e-12, -20e-12
+    clocks = [sa_clock_edges(8 * UI + 300e-12, 16, jitter)]
+    sa = sa_positions(time, diff, clocks, UI, 6 * UI, 74 * UI, setup=-50e-12, hold=70e-12)[0]
+    assert sa["wander"] == pytest.approx(50e-12, abs=0.5e-12)
+    assert sa["position"] == pytest.approx(300e-12 + 10e-12 / 16, abs=0.5e-12)
+    assert sa["early"] == pytest.approx(325e-12, abs=1e-12)
+    assert sa["late"] == pytest.approx(220e-12, abs=1e-12)
+
+
+def test_sa_position_wraps_round_the_crossing():
+    from pirwave.lane_measure import sa_positions
+    time, diff = nrz(prbs7(80), rise=60e-12)
+    jitter = np.zeros(16)
+    jitter[::2] = 20e-12
+    clocks = [sa_clock_edges(8 * UI + 615e-12, 16, jitter)]
+    sa = sa_positions(time, diff, clocks, UI, 6 * UI, 74 * UI, setup=-50e-12, hold=70e-12)[0]
+    assert sa["position"] == pytest.approx(0.0, abs=0.5e-12) or sa["position"] == pytest.approx(UI, abs=0.5e-12)
+    assert sa["wander"] == pytest.approx(20e-12, abs=0.5e-12)
+
+
+def test_sa_positions_refuse_bad_input():
+    from pirwave.lane_measure import sa_positions
+    time, diff = nrz(prbs7(80), rise=60e-12)
+    clocks = [sa_clock_edges(8 * UI + 300e-12, 16)]
+    with pytest.raises(ValueError):
+        sa_positions(time, diff, [clocks[0][:1]], UI, 6 * UI, 74 * UI, setup=-50e-12, hold=70e-12)
+    with pytest.raises(ValueError):
+        sa_positions(time, diff, [np.array([np.nan, 1e-9, 2e-9])], UI, 6 * UI, 74 * UI, setup=-50e-12, hold=70e-12)
+    with pytest.raises(ValueError):
+        sa_positions(time, diff, clocks, UI, 6 * UI, 74 * UI, setup=-70e-12, hold=50e-12)
+    garbled = diff.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError):
+        sa_positions(time, garbled, clocks, UI, 6 * UI, 74 * UI, setup=-50e-12, hold=70e-12)
+    with pytest.raises(ValueError):
+        sa_positions(time, np.zeros_like(diff), clocks, UI, 6 * UI, 74 * UI, setup=-50e-12, hold=70e-12)
+
+
+def test_position_error_takes_the_worst_sa_with_its_sign_either_order():
+    from pirwave.lane_measure import position_error
+    assert position_error([100.0, 200.0], [110.0, 150.0], 625.0) == (1, pytest.approx(50.0))
+    assert position_error([200.0, 100.0], [150.0, 110.0], 625.0) == (0, pytest.approx(50.0))
+    assert position_error([100.0, 150.0], [110.0, 200.0], 625.0) == (1, pytest.approx(-50.0))
+    # across the wrap: 10 ps against 615 ps is 20 ps late, not 605 early
+    assert position_error([10.0], [615.0], 625.0) == (0, pytest.approx(20.0))
+    with pytest.raises(ValueError):
+        position_error([1.0, 2.0], [1.0], 625.0)
+    with pytest.raises(ValueError):
+        position_error([], [], 625.0)

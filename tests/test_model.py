@@ -391,3 +391,35 @@ def test_by_default_the_whole_word_takes_the_code_of_the_call():
     before = lane.stats["random"]
     lane.receive(85000.0, *bad)
     assert lane.stats["random"] - before == 8
+
+
+# sampling position
+
+def test_sampling_position_of_an_ideal_lane_is_the_clock_path():
+    tables = ideal()
+    ui = tables["ui_ps"]
+    for phase, trim in ((0, 11), (2, 25)):
+        positions = model.sampling_positions(tables, phase, trim)
+        for k, position in enumerate(positions):
+            slot = rxorder.slot_of(k, phase)
+            expected = (tables["dll_p0_ps"] + tables["dll_phase_ps"][slot] + tables["trim_ps"][trim]) % ui
+            assert position == pytest.approx(expected, abs=1e-6)
+
+
+def test_sampling_position_moves_with_the_clock_path_not_the_route():
+    base = model.sampling_positions(ideal(), 0, 11)
+    later = model.sampling_positions(ideal(dll_p0_ps=typed()["dll_p0_ps"] + 37.0), 0, 11)
+    longer = model.sampling_positions(ideal(route_ps=typed()["route_ps"] + 90.0), 0, 11)
+    offsets = model.sampling_positions(ideal(trim_offset_ps=[0.0, -12.0, 0.0, 25.0]), 0, 11)
+    assert [b - a for a, b in zip(base, later)] == pytest.approx([37.0] * 4, abs=1e-6)
+    assert longer == pytest.approx(base, abs=1e-6)
+    assert [b - a for a, b in zip(base, offsets)] == pytest.approx([0.0, -12.0, 0.0, 25.0], abs=1e-6)
+
+
+def test_sampling_position_wraps_and_refuses_an_even_spread():
+    assert model.circular_mean([620.0, 10.0], 625.0) == pytest.approx(2.5)
+    assert model.circular_mean([10.0, 620.0], 625.0) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        model.circular_mean([], 625.0)
+    with pytest.raises(ValueError):
+        model.circular_mean([0.0, 312.5], 625.0)
