@@ -31,7 +31,7 @@ Features
 - PRBS7 generator and checker on every lane, an eight-word framing sequence for word alignment, and
   a counter-word verify across all 256 bits
 - a two-wire sideband from RX to TX that sets the transmit mode
-- 3.94 pJ/bit at tt with the forwarded clock, its repeaters and the DLL shared over 16 lanes
+- 3.93 pJ/bit at tt with the forwarded clock, its repeaters and the DLL shared over 16 lanes
 
 Operating conditions
 ~~~~~~~~~~~~~~~~~~~~
@@ -752,21 +752,22 @@ that follows the write of the corner's N and wake from the wake request.
      - Limit of the specification
      - From
    * - training from reset
-     - 12.97 us
-     - 12.95 us
-     - 12.96 us
+     - 13.52 us
+     - 13.50 us
+     - 13.51 us
      - 20 us
      - model, CI
    * - wake from idle with retained codes
      - 1.40 us
-     - 1.37 us
+     - 1.38 us
      - 1.39 us
      - 2 us
      - model, CI
 
 The budget in word cycles of 10 ns is below. The logic's counts come from one run of both tops on
 the link model with typed-in tt tables (DLL lock after 100 ns), with the 8 cycles of the settling
-wait added afterwards ("Wake-up and training logic", "Time budget").
+wait added afterwards, before the lanes kept only line-rate work ("Wake-up and training logic",
+"Time budget"); the parts were not counted again for the present logic.
 
 .. list-table::
    :header-rows: 1
@@ -828,29 +829,29 @@ Rows of the specification
      - Run
    * - PRBS7 bit errors at 1.6 Gb/s on the codes that the logic found
      - 0, every corner
-     - 0 of 132 (phase 0, trim 12)
-     - 0 of 132 (phase 0, trim 17)
+     - 0 of 132 (phase 0, trim 11)
+     - 0 of 132 (phase 0, trim 18)
      - 0 of 132 (phase 0, trim 23)
      - extracted pair
      - CI
    * - eye width at the SA input
      - at least 344 ps at slow
-     - 567.0 ps
-     - 534.9 ps
+     - 567.4 ps
+     - 534.8 ps
      - 587.1 ps
      - extracted pair
      - CI
    * - model eye, and its distance from the transistor eye
      - at most 20 %
-     - 562.8 ps, 0.74 %
-     - 529.1 ps, 1.10 %
+     - 562.8 ps, 0.81 %
+     - 529.1 ps, 1.07 %
      - 586.9 ps, 0.03 %
      - model and extracted pair
      - CI
    * - energy per bit
      - at most 12 pJ/bit at tt
-     - 3.94 pJ/bit
-     - 3.70 pJ/bit
+     - 3.93 pJ/bit
+     - 3.72 pJ/bit
      - 4.39 pJ/bit
      - extracted pair
      - CI
@@ -898,7 +899,7 @@ Rows of the specification
      - CI
    * - logic bench cases failed, of those run
      - 0 failed, at least 4 run
-     - 0 of 17
+     - 0 of 19
      -
      -
      - model (tt tables) and RTL
@@ -1052,15 +1053,15 @@ the extracted pair in CI.
      - 1.79
    * - RX
      - the lane's ``rx_lane`` (spine buffers, phase selects, trims, SAs, retime, capture and divider)
-     - 1.15
+     - 1.14
    * - clock share
      - the clock lane's TX and repeaters, ``rx_clkbuf`` and the DLL, divided by 16
      - 0.22
    * - total
      - the five parts above
-     - 3.94
+     - 3.93
 
-The total is 3.70 pJ/bit at slow and 4.39 pJ/bit at fast (extracted pair, CI), against the
+The total is 3.72 pJ/bit at slow and 4.39 pJ/bit at fast (extracted pair, CI), against the
 specification's 12 pJ/bit at tt.
 
 Area
@@ -1083,36 +1084,40 @@ ask for no routing violation and no negative setup or hold slack.
 The flow script is ``flow/run.py`` (``make flow``), with the clocks, crossings and port delays in
 ``flow/d2d_tx.sdc`` and ``flow/d2d_rx.sdc`` ("Logic implementation flow"). The kit's Liberty at
 1.08 V and 125 C stands for the slow corner and at 1.32 V and -40 C for the fast one. Figures from
-one run under ``signoff sim``, routed and extracted layout, final timing one corner at a time:
+the last CI run, routed and extracted layout, final timing one corner at a time. The cells at the
+floorplan are those left once the flow has removed the synthesis buffers.
 
 .. list-table::
    :header-rows: 1
 
    * - Top
-     - Cells
+     - Cells at the floorplan
+     - Cells, routed
      - Cell area (um2)
      - Route violations
      - Setup slack slow / fast (ns)
      - Hold slack slow / fast (ns)
    * - ``d2d_tx``
-     - 2,851
-     - 61,659
+     - 1,876
+     - 2,846
+     - 61,632
      - 0
-     - 1.765 / 2.825
-     - 0.226 / 0.065
+     - 1.806 / 2.833
+     - 0.227 / 0.066
    * - ``d2d_rx``
-     - 45,186 (placed)
-     - 839,071 (placed)
-     - not routed clean
-     - not measured
-     - not measured
+     - 17,478
+     - 22,194
+     - 441,529
+     - 0
+     - 0.337 / 2.133
+     - 0.185 / 0.049
 
-``d2d_rx`` is not closed. Its detailed router left 19,439 violations after the first pass, most of
-them on Metal2, and the run stopped at its one-hour limit. Two later hand runs moved wire off Metal2
-and lowered the density, which brought the first pass to 10,348 and 10,101 violations, and neither
-was routed clean. Before detailed routing the flow gave -0.153 ns of setup slack at slow, and
--0.001 ns with the Metal2 change. The flow rows stay open, and the receive logic's area is the placed
-figure above, in a core of 1,320 by 1,320 um.
+``d2d_rx`` sits in a core of 900 by 900 um. Its lanes keep only line-rate work, and the centring
+runs in the controller one lane after another ("Wake-up and training logic"). It is still above
+the 15,000 cells planned at the floorplan (open), with the run tracker (232 cells a lane) and the
+marker count (153) its largest parts. At the 2.0 Gb/s clocks (250 and 125 MHz), which no row reads
+yet, ``d2d_tx`` keeps 0.806 ns of setup slack at slow and ``d2d_rx`` misses by 1.427 ns at slow
+("Logic implementation flow").
 
 Stretch rate of 2.0 Gb/s
 ------------------------
@@ -1135,16 +1140,16 @@ carries PRBS7 on the codes that it finds. No block was resized for it.
      - 0 of 132
      - extracted pair
    * - eye width at the SA input
-     - 442.9 ps (0.89 UI), model 435.4 ps
+     - 442.8 ps (0.89 UI), model 435.4 ps
      - extracted pair, model
    * - codes
-     - phase 0, trim 2
+     - phase 1, trim 1
      - logic on the model
    * - training from reset, wake
-     - 10.54 us, 1.28 us
+     - 11.05 us, 1.29 us
      - model
    * - energy
-     - 3.82 pJ/bit
+     - 3.81 pJ/bit
      - extracted pair
    * - DLL stage vctl, lock
      - 0.717 V, 90.1 ns
@@ -1153,16 +1158,17 @@ carries PRBS7 on the codes that it finds. No block was resized for it.
      - 599 ps (1.2 UI)
      - schematic
 
-The same figures came from ``signoff sim signoff/pirwave.toml lane_stretch --corner tt`` (1794 CPU-s) and
-from the latest CI run (2101 CPU-s, on cores shared with a flow run).
+The figures come from the ``lane_stretch`` bench of the last CI run (2267 CPU-s, on 8 loaded
+cores), the DLL and trim figures from the model tables that it characterised.
 
 CPU time
 --------
 
-Each figure is the CPU time that the bench prints (ngspice's own, with Icarus and Python for the
-logic), one run on one core, from the CI run that had the machine to itself. The latest CI run
-shared its cores with a flow run and printed 30 to 75 % more for every bench (lane 2342, 1964 and
-2639 s, lane_stretch 2101 s), so its times are not held against the plan.
+Each figure is the CPU time that the bench prints: ngspice's own user and system time (read from the
+run's resource usage), with Icarus and Python for the logic and OpenROAD for the flow. All come from
+the last CI run, in which the 8 cores were loaded throughout (the flow's threads beside the lane
+benches, and design runs at the lowest priority), so a run on an idle machine may cost less. No run
+on an idle machine has been made with this measurement.
 
 .. list-table::
    :header-rows: 1
@@ -1173,43 +1179,43 @@ shared its cores with a flow run and printed 30 to 75 % more for every bench (la
      - CPU time
    * - lane (characterisation, the logic on the model, DLL start, whole lane)
      - tt, slow, fast
-     - 1626, 1281, 1903 s (whole lane 1237, 879, 1508 s), 1,800 s planned
-   * - model (characterisation and the logic on the model)
-     - tt, slow, fast
-     - 361, 376, 336 s
-   * - dll, one sample
-     - slow
-     - 170 to 251 s
-   * - deskew, all 128 codes in one transient
-     - tt, slow, fast
-     - 433, 372, 571 s, 300 s planned
-   * - sa_clocks, one sample
-     - slow
-     - 42 to 49 s
-   * - skew, one sample
-     - slow
-     - 33 to 39 s
-   * - pair_skew (the pair's own configuration), one sample
-     - slow
-     - 45 to 53 s
-   * - logic, 17 cases
-     - once
-     - 174 s
+     - 2556, 2058, 2997 s (whole lane 1864, 1309, 2286 s), 1,358 to 1,975 s planned
    * - lane_stretch (2.0 Gb/s)
      - tt
-     - 1794 s (sim lane_stretch tt), 1,800 s planned
-   * - flow (not in CI yet)
+     - 2267 s, 1,548 s planned
+   * - model (characterisation and the logic on the model)
+     - tt, slow, fast
+     - 607, 547, 656 s, 373 to 378 s planned
+   * - dll, one sample
+     - slow
+     - 308 to 465 s
+   * - deskew, all 128 codes in one transient
+     - tt, slow, fast
+     - 675, 541, 873 s, 393 to 610 s planned
+   * - sa_clocks, one sample
+     - slow
+     - 78 to 90 s
+   * - skew, one sample
+     - slow
+     - 78 to 88 s
+   * - pair_skew (the pair's own configuration), one sample
+     - slow
+     - 76 to 89 s
+   * - logic, 19 cases
      - once
-     - d2d_tx 684 s, d2d_rx over 6,000 s without closing, 1,200 s planned
+     - 391 s
+   * - flow, both tops on 8 threads
+     - once
+     - 10,362 s (``d2d_rx`` 9,696, ``d2d_tx`` 666), 2,400 s planned
    * - dll_start (not in CI, no row uses it)
      - slow, fast
      - 410, 448 s (sim dll_start, before the pair was drawn)
 
 Four planted faults rerun their checks in CI and each is caught: the swapped charge pump on the
-model bench at every corner (441 to 502 s each), the surfing inverters at half width on the skew
-bench's five samples (43 to 53 s each), the sweep credit one word late on the logic cases (271 s)
-and the open landing via on the pair's LVS (2 s). The whole sign-off came to 11,068 CPU-s (10,822 for
-the slice and 246 for the pair), 2,972 s of wall time on 8 cores.
+model bench at every corner (531 to 750 s each), the surfing inverters at half width on the skew
+bench's five samples (52 to 66 s each), the sweep credit one word late on the logic cases (337 s)
+and the open landing via on the pair's LVS. The bench runs came to 30,186 CPU-s (29,789 for the
+slice and 397 for the pair), and the whole CI took 4,983 s of wall time on 8 cores.
 
 What is not verified
 --------------------
@@ -1242,8 +1248,9 @@ The items below are open, with the best figure that was run.
   period moves from 2452 to 2546 ps between cycles at slow (lane bench). The link budget carries it
   with the other sampling-side terms, and its linear worst-case sum leaves 322.2 ps at tt and
   243.2 ps at slow against 0.55 UI (see "Link budget" above).
-- **Logic layout.** ``d2d_rx`` is not routed clean and its final slack is not measured, so the three
-  flow rows are open. ``d2d_tx`` closes at both corners.
+- **Logic size and rate.** Both tops route clean and meet setup and hold at slow and fast, but
+  ``d2d_rx`` keeps 17,478 cells at the floorplan against the 15,000 planned, and it misses setup by
+  1.427 ns at slow at the 2.0 Gb/s clocks, which no row reads yet.
 - **Random jitter on the extracted pair.** The ``.noise`` runs use the schematic repeater pair, and the
   route's own supply sensitivity was not measured.
 - **DLL and deskew on the schematic.** Only the repeater pair is drawn and extracted. The DLL, the
@@ -1255,7 +1262,7 @@ The items below are open, with the best figure that was run.
 - **Model inputs.** The model eye compared with the transistors uses no random jitter, no supply
   noise and no per-SA trim offset. The crossed-corner runs find the SA setup and hold that the model
   takes from the SA deck not valid at the slow corners, where the aperture is wider.
-- **Logic.** The logic bench ran its 17 cases with one seed on the tt tables, and only the training
+- **Logic.** The logic bench ran its 19 cases with one seed on the tt tables, and only the training
   and wake case on the slow and fast tables. The clock-domain crossings are exercised at one
   ``clk_local`` period and offset, not proven. Whether the 160 ns wait after lock covers the DLL's
   settling at slow_cold was not checked.

@@ -1358,4 +1358,7 @@ CI near its two-hour limit
       the faults wait for it. The flow alone takes about 50 minutes on four threads.
    :Fix: By the time the flow starts the lane benches are ending, so both tops now run side by side
       on 8 threads (``d2d_rx`` 7, ``d2d_tx`` 1), and the model bench's characterisation, which the
-      model fault reruns at three corners, runs its four blocks side by side.
+      model fault reruns at three corners, runs its four blocks side by side. The next clean-clone CI
+      run took 4,983 s with 30,186 CPU-s of bench runs (the flow 10,362), so the 45 minutes wanted
+      are still missed: at this CPU total, 8 cores need at least 63 minutes however the benches are
+      ordered.

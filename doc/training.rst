@@ -583,12 +583,12 @@ total, against 2000 and 200                    1372         1296          180   
 
 The logic's figures come from one cocotb run of both tops on the link model with the typed-in tt
 tables (DLL lock 100 ns), counted in local cycles from the release of ``rst_n`` or from the wake
-write to ``link_up``, with the 8 cycles that the settling wait added since then (the count was not
-made again). The logic bench measures the times in its own cases on the characterised tt tables
-(``tests/cases/model_tables_tt.json``, lock 102.0 ns): 12.97 us from the training request and
-1.40 us for wake (``signoff sim signoff/pirwave.toml logic --corner tt``), against 12.90 and
-1.32 us before the settling wait. The wake spends more than the plan's 70 cycles after lock, which
-the shorter lock wait covers.
+write to ``link_up``, with the 8 cycles that the settling wait added since then. They were counted
+before the lanes kept only line-rate work, and the parts were not counted again for the present
+logic. Its whole times, from the ``model`` and ``lane`` benches of the last CI run on each corner's
+characterised tables, are 13.52, 13.50 and 13.51 us of training at tt, slow and fast and 1.40, 1.38
+and 1.39 us of wake, against 12.97 and 1.40 us at tt before. The wake spends more than the plan's
+70 cycles after lock, which the shorter lock wait covers.
 
 Cases for the logic bench
 -------------------------

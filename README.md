@@ -45,23 +45,23 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 
 | figure | row and limit | corner | value | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/12, 0/17, 0/23) | extracted pair | CI |
+| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/11, 0/18, 0/23) | extracted pair | CI |
 | bits compared | prbs_length, at least 127 | tt, slow, fast | 132 | extracted pair | CI |
-| eye width at the SA input | eye_width, at least 344 ps at slow | slow | 534.9 ps (567.0 at tt, 587.1 at fast) | extracted pair | CI |
-| model eye against transistor eye | eye_agreement, at most 20 % | tt, slow, fast | 0.74 %, 1.10 %, 0.03 % (model 562.8, 529.1, 586.9 ps) | model and extracted pair | CI |
-| energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 3.94 pJ/bit (TX 0.68, TX phase clocks 0.10, repeaters 1.79, RX 1.15, clock share 0.22); 3.70 at slow, 4.39 at fast | extracted pair | CI |
-| wake from idle with retained codes | wake, at most 2 us | tt, slow, fast | 1.40, 1.37, 1.39 us | model | CI (model and lane benches) |
-| training from reset | training, at most 20 us | tt, slow, fast | 12.97, 12.95, 12.96 us | model | CI |
+| eye width at the SA input | eye_width, at least 344 ps at slow | slow | 534.8 ps (567.4 at tt, 587.1 at fast) | extracted pair | CI |
+| model eye against transistor eye | eye_agreement, at most 20 % | tt, slow, fast | 0.81 %, 1.07 %, 0.03 % (model 562.8, 529.1, 586.9 ps) | model and extracted pair | CI |
+| energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 3.93 pJ/bit (TX 0.68, TX phase clocks 0.10, repeaters 1.79, RX 1.14, clock share 0.22); 3.72 at slow, 4.39 at fast | extracted pair | CI |
+| wake from idle with retained codes | wake, at most 2 us | tt, slow, fast | 1.40, 1.38, 1.39 us | model | CI (model and lane benches) |
+| training from reset | training, at most 20 us | tt, slow, fast | 13.52, 13.50, 13.51 us | model | CI |
 | T-to-C skew launched | skew_launched, at least 60 ps | slow, 5 samples | 89.7 to 93.9 ps | extracted pair | CI |
 | T-to-C skew after four pairs | skew, at most 20 ps | slow, 5 samples | 9.1 to 10.0 ps (the same in the pair's own configuration, pair_skew) | extracted pair | CI |
 | DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.58 to 3.19 degrees (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast before the layout) | schematic | CI |
 | deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, slow, fast | 1004 / 1594 (tt), 1056 / 1651 (slow), 998.5 / 1585.1 (fast) | schematic | CI |
 | largest deskew step | deskew_step, at most 40 ps at slow | slow | 36.0 ps (31.5 at tt, 32.4 at fast) | schematic | CI |
-| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 17 | model (schematic tables) and RTL | CI |
+| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 19 | model (schematic tables) and RTL | CI |
 | unknown outputs after reset | logic_reset, 0 | once | 0 | RTL in Icarus | CI |
 | SA clock path spread at trim 31 (the project's own row) | sa_clock_spread, at most 80 ps | slow, 5 samples | 20.5 to 46.4 ps | schematic | CI |
-| PRBS7 bit errors at 2.0 Gb/s, 125 MHz word clock, on the logic's codes | stretch_2g0, 0 (stretch row, gates nothing) | tt | 0 of 132 bits (codes 0/2), eye 442.9 ps, model 435.4 ps | extracted pair | CI, and sim lane_stretch tt |
-| route violations, setup and hold slack of the logic | flow_violations 0, flow_setup and flow_hold at least 0 ns | slow, fast | d2d_tx: 0 violations, setup 1.765 / 2.825 ns, hold 0.226 / 0.065 ns (slow / fast); d2d_rx not routed clean (open) | routed layout | `make flow` under signoff sim |
+| PRBS7 bit errors at 2.0 Gb/s, 125 MHz word clock, on the logic's codes | stretch_2g0, 0 (stretch row, gates nothing) | tt | 0 of 132 bits (codes 1/1), eye 442.8 ps, model 435.4 ps | extracted pair | CI, and sim lane_stretch tt |
+| route violations, setup and hold slack of the logic | flow_violations 0, flow_setup and flow_hold at least 0 ns | slow, fast | d2d_tx: 0 violations, setup 1.806 / 2.833 ns, hold 0.227 / 0.066 ns; d2d_rx: 0 violations, setup 0.337 / 2.133 ns, hold 0.185 / 0.049 ns (slow / fast, 5 % derate) | routed layout | CI |
 
 ### Link budget
 
@@ -96,6 +96,9 @@ jitter and ripple that it assumes, and the 132-bit transistor runs prove no low 
 | dll_stage | vctl for 625 ps | 0.650 V (tt), 0.804 V (slow), 0.558 V (fast) | `make stage` |
 | rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | deskew bench in CI |
 | training logic | local cycles from reset / wake | 1296 of 2000, 140 of 200 | `doc/training.rst`, logic bench |
+| d2d_rx | cells at the floorplan (synthesis buffers removed) / after routing, area | 17,478 (15,000 planned, open) / 22,194 cells, 441,529 um2 | CI, flow bench |
+| d2d_tx | cells at the floorplan / after routing, area | 1,876 / 2,846 cells, 61,632 um2 | CI, flow bench |
+| d2d_tx, d2d_rx | worst setup / hold slack at the 2.0 Gb/s clocks (250 and 125 MHz), no row yet | d2d_tx 0.806 / 0.066 ns; d2d_rx -1.427 (slow) / 0.049 ns (open) | CI, flow bench |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
 run by hand on each block's shortest bench and are in `doc/crossed_corners.rst`. The TX driver and
@@ -128,34 +131,35 @@ the skew moved by 0.13 ps at most (`doc/layout.rst`). The slowest edge at slow s
 
 ### CPU time
 
-Each figure is the CPU time that the bench prints (ngspice's own, plus Icarus and Python for the
-logic), one run on one core. Two CI runs are given. The earlier one ran alone on the machine. In the
-latest one a flow run of `d2d_rx` (two threads, lowest priority) shared the 8 cores, and every bench
-printed 30 to 75 % more CPU time than in the earlier run, with the same figures, so the earlier
-column is the one to hold against the plan.
+Each figure is the CPU time of one bench run as the bench prints it: ngspice's own user and system
+time (read from the run's resource usage, since ngspice's `rusage` prints wall time), plus Icarus and
+Python for the logic and OpenROAD for the flow. The figures come from the last CI run, in which the
+8 cores were loaded throughout (the flow's 8 threads ran beside the lane benches, and design runs at
+the lowest priority shared the machine), so each may be above what the same run costs on an idle
+machine. No run on an idle machine has been made with this measurement.
 
-| bench | corner | CPU time, earlier CI (alone) | CPU time, latest CI (shared) | planned |
-|---|---|---|---|---|
-| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 1626, 1281, 1903 s (whole lane 1237, 879, 1508 s) | 2342, 1964, 2639 s | 1,800 (fast over, open) |
-| lane_stretch (2.0 Gb/s) | tt | not run (1794 s in sim lane_stretch tt) | 2101 s | 1,800 |
-| model (characterisation and the logic on the model) | tt, slow, fast | 361, 376, 336 s | 554, 657, 612 s | 500 |
-| dll, one sample | slow | 170 to 251 s | 273 to 481 s | 250 |
-| deskew, all 128 codes in one transient | tt, slow, fast | 433, 372, 571 s | 681, 539, 896 s | 300 (open) |
-| sa_clocks, one sample | slow | 42 to 49 s | 80 to 98 s | |
-| skew, one sample | slow | 33 to 39 s | 52 to 70 s | |
-| pair_skew (the pair's own configuration), one sample | slow | 45 to 53 s | 47 to 53 s | |
-| logic, 17 cases | once | 174 s | 267 s | 300 |
-| flow (not in CI yet) | once | | | 1,200; d2d_tx 684 s, d2d_rx over 6,000 s without closing (open) |
-| dll_start (not in CI, no row uses it) | slow, fast | 410, 448 s (sim dll_start, before the layout) | | 700 |
+| bench | corner | CPU time, CI | planned |
+|---|---|---|---|
+| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 2556, 2058, 2997 s (whole lane 1864, 1309, 2286 s) | 1,358 to 1,975 (over, open) |
+| lane_stretch (2.0 Gb/s) | tt | 2267 s | 1,548 |
+| model (characterisation and the logic on the model) | tt, slow, fast | 607, 547, 656 s | 373 to 378 |
+| dll, one sample | slow | 308 to 465 s | 189 to 337 |
+| deskew, all 128 codes in one transient | tt, slow, fast | 675, 541, 873 s | 393 to 610 (open) |
+| sa_clocks, one sample | slow | 78 to 90 s | 44 to 55 |
+| skew, one sample | slow | 78 to 88 s | 37 to 50 |
+| pair_skew (the pair's own configuration), one sample | slow | 76 to 89 s | 37 to 50 |
+| logic, 19 cases | once | 391 s | 203 |
+| flow, both tops, 8 threads | once | 10,362 s (d2d_rx 9,696, d2d_tx 666) | 2,400 (over, open) |
+| dll_start (not in CI, no row uses it) | slow, fast | 410, 448 s (sim dll_start, before the layout) | 700 |
 
-In the latest CI the four faults reran their checks: the model bench at tt, slow and fast under the
-pump fault (419 to 550 s each), the skew bench's five samples under the half-width surfing fault (39
-to 46 s each), the logic cases under the credit fault (248 s), and the pair's LVS under the open
-landing via (caught in 2 s). The whole sign-off came to 18,050 CPU-s (17,803 for the slice, 247 for
-the pair), and `.ci/run` took 3,766 s of wall time on 8 cores in a clean clone with an empty HOME
-(370 tests passed; `SIGNOFF OPEN` for the slice with only the three flow rows failing, `SIGNOFF PASS`
-for the drawn pair, every fault caught). The earlier CI run took 2,972 s and 11,068 CPU-s without the
-stretch bench.
+The faults reran their checks after the rows: the model bench at tt, slow and fast under the pump
+fault (531 to 750 s each), the skew bench's five samples under the half-width surfing fault (52 to 66
+s each), the logic cases under the credit fault (337 s), and the pair's LVS under the open landing
+via. The bench runs came to 30,186 CPU-s (29,789 for the slice, 397 for the pair), and `.ci/run`
+took 4,983 s of wall time on 8 cores in a clean clone with an empty HOME (424 tests passed; `SIGNOFF
+PASS` for the slice and for the drawn pair, every fault caught), against the 45 minutes wanted
+(open). The two configurations run side by side, and the flow starts only once the lane benches have
+been dispatched, so the flow's 10,362 CPU-s and the lane benches' share the cores for most of the run.
 
 ## Commands
 
