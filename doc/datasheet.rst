@@ -1084,7 +1084,7 @@ ask for no routing violation and no negative setup or hold slack.
 The flow script is ``flow/run.py`` (``make flow``), with the clocks, crossings and port delays in
 ``flow/d2d_tx.sdc`` and ``flow/d2d_rx.sdc`` ("Logic implementation flow"). The kit's Liberty at
 1.08 V and 125 C stands for the slow corner and at 1.32 V and -40 C for the fast one. Figures from
-the last CI run, routed and extracted layout, final timing one corner at a time. The cells at the
+a clean-clone CI run with the flow inside, routed and extracted layout, final timing one corner at a time. The cells at the
 floorplan are those left once the flow has removed the synthesis buffers.
 
 .. list-table::
@@ -1158,7 +1158,7 @@ carries PRBS7 on the codes that it finds. No block was resized for it.
      - 599 ps (1.2 UI)
      - schematic
 
-The figures come from the ``lane_stretch`` bench of the last CI run (2267 CPU-s, on 8 loaded
+The figures come from the ``lane_stretch`` bench of a clean-clone CI run with the flow inside (2267 CPU-s, on 8 loaded
 cores), the DLL and trim figures from the model tables that it characterised.
 
 CPU time
@@ -1166,7 +1166,7 @@ CPU time
 
 Each figure is the CPU time that the bench prints: ngspice's own user and system time (read from the
 run's resource usage), with Icarus and Python for the logic and OpenROAD for the flow. All come from
-the last CI run, in which the 8 cores were loaded throughout (the flow's threads beside the lane
+a clean-clone CI run with the flow inside, in which the 8 cores were loaded throughout (the flow's threads beside the lane
 benches, and design runs at the lowest priority), so a run on an idle machine may cost less. No run
 on an idle machine has been made with this measurement.
 

@@ -387,7 +387,7 @@ which adds diodes and routes once more. CPU time is the flow's processes, user a
      - as the second run
      - 9,820 and 807
      - clean, the same figures
-   * - last CI run, on a clean clone
+   * - CI run on a clean clone
      - both tops side by side
      - 7 and 1
      - as the second run
@@ -403,7 +403,7 @@ CPU time
 --------
 
 The plan gives this bench 2,400 CPU-s for both tops on at most four threads. It takes 9,600 to
-10,400 (10,362 in the last CI run, on 8 threads with the lane benches beside it). The detailed router is 6,590 CPU-s of ``d2d_rx`` in the second run, and its pin access costs
+10,400 (10,362 in a clean-clone CI run, on 8 threads with the lane benches beside it). The detailed router is 6,590 CPU-s of ``d2d_rx`` in the second run, and its pin access costs
 700 to 830 CPU-s each time it runs, which is three times for ``d2d_rx``: before global routing, at the
 start of detailed routing, and again after the router's antenna repair. Global routing takes 1,085
 CPU-s, of which 713 are that first pin access. The final timing at both rates takes about 120 CPU-s.

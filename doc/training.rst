@@ -585,7 +585,7 @@ The logic's figures come from one cocotb run of both tops on the link model with
 tables (DLL lock 100 ns), counted in local cycles from the release of ``rst_n`` or from the wake
 write to ``link_up``, with the 8 cycles that the settling wait added since then. They were counted
 before the lanes kept only line-rate work, and the parts were not counted again for the present
-logic. Its whole times, from the ``model`` and ``lane`` benches of the last CI run on each corner's
+logic. Its whole times, from the ``model`` and ``lane`` benches of a clean-clone CI run with the flow inside on each corner's
 characterised tables, are 13.52, 13.50 and 13.51 us of training at tt, slow and fast and 1.40, 1.38
 and 1.39 us of wake, against 12.97 and 1.40 us at tt before. The wake spends more than the plan's
 70 cycles after lock, which the shorter lock wait covers.

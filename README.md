@@ -133,7 +133,7 @@ the skew moved by 0.13 ps at most (`doc/layout.rst`). The slowest edge at slow s
 
 Each figure is the CPU time of one bench run as the bench prints it: ngspice's own user and system
 time (read from the run's resource usage, since ngspice's `rusage` prints wall time), plus Icarus and
-Python for the logic and OpenROAD for the flow. The figures come from the last CI run, in which the
+Python for the logic and OpenROAD for the flow. The figures come from a clean-clone CI run with the flow inside, in which the
 8 cores were loaded throughout (the flow's 8 threads ran beside the lane benches, and design runs at
 the lowest priority shared the machine), so each may be above what the same run costs on an idle
 machine. No run on an idle machine has been made with this measurement.
