@@ -22,12 +22,14 @@ Xd1b d1 d1b vdd vss sg13g2_inv_1
 X1 d1 ck ckb q1 vdd vss dlatch
 
 * latches 2 and 3: one d edge near the closing edge at 3.0 ns, rising and falling
-Vd2 d2s 0 PWL(0 0 {trise} 0 {trise+40p} {vdd})
+* These edges come from behavioural sources, which set no breakpoint. A PWL corner at a bisected time
+* can fall 1e-22 s after a time point on the 1 ps step grid, and the step onto it fails as too small.
+Bd2 d2s 0 V = {vdd} * min(max((time - {trise}) / 40p, 0), 1)
 Rd2 d2s d2in 100
 Xd2a d2b d2in vdd vss sg13g2_inv_1
 Xd2b d2 d2b vdd vss sg13g2_inv_1
 X2 d2 ck ckb q2 vdd vss dlatch
-Vd3 d3s 0 PWL(0 {vdd} {tfall} {vdd} {tfall+40p} 0)
+Bd3 d3s 0 V = {vdd} * (1 - min(max((time - {tfall}) / 40p, 0), 1))
 Rd3 d3s d3in 100
 Xd3a d3b d3in vdd vss sg13g2_inv_1
 Xd3b d3 d3b vdd vss sg13g2_inv_1
@@ -70,6 +72,10 @@ while n < 10
   alterparam tfall = $&mid_f
   reset
   tran 1p 4.2n
+  let tend = time[length(time) - 1]
+  if tend < 4.2n - 1p
+    echo error: bisection run $&n stopped at $&tend s
+  end
   if v(q2)[length(v(q2)) - 1] > half
     set caught_r = 1
   else
@@ -102,6 +108,10 @@ alterparam trise = $&bound_r
 alterparam tfall = $&bound_f
 reset
 tran 1p 4.2n
+let tend = time[length(time) - 1]
+if tend < 4.2n - 1p
+  echo error: boundary run stopped at $&tend s
+end
 meas tran ck_close when v(ck)=$&half fall=2
 meas tran d2_pin when v(d2)=$&half rise=1
 meas tran d3_pin when v(d3)=$&half fall=1

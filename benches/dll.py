@@ -17,6 +17,16 @@ LANES = 16
 STEP = "20p"
 TAPS = 5
 
+# Spine loads of rx_lane: 160 fF of spine wire, and on each lane's buffered phase 12 fF of wire,
+# eight rx_phsel inputs, an inv_4 and an inv_2, which come to about 36 fF.
+SPINE_WIRE_FF = 160
+PB_WIRE_FF = 12
+OTHER_PB_FF = 36
+
+# lane 0's trims at the reset code; four starvers in every trim
+CODE = 16
+STARVERS = 4
+
 # The line starts empty, so the detector, not yet armed, must see the first feedback edge well
 # before the second reference edge: arming takes about 250 ps at slow before up can be set. The
 # first clock period is STRETCH longer, and the loop starts from the vctl for a 612 ps stage, which
@@ -75,27 +85,79 @@ def start_pwl(level, spans):
 
 
 def loads(real, cells):
-    """Phase spines with 64 phase-select inputs and wire, vbias with 64 trims.
+    """Phase spines and vbias loaded as by the slice's 16 receive lanes.
 
-    real: the slice's own rx_phsel and rx_trim cells (16 lanes as m=16 on one instance per phase);
-    otherwise one kit inverter input per phase select, which has about the same gate area.
+    real: lane 0's spine buffers and four SA clock paths in transistors, the other lanes' spine
+    buffers, and the trims' charge on vbias (see vbias_loads); otherwise one kit inverter input per
+    phase select, which has about the same gate area.
     """
-    lines = [f"Xsw{k} p{k} 0 cparasitic c=160f" for k in range(4)]
-    if real:
-        missing = [name for name in ("rx_phsel", "rx_trim") if f".subckt {name} " not in cells]
-        if missing:
-            raise BenchError(f"the netlist has no {', '.join(missing)}")
-    for k in range(4):
-        selects = " ".join("vdd" if j == k else "0" for j in range(4))
-        if real:
-            lines.append(f"Xps{k} p0 p1 p2 p3 {selects} ck{k} vdd 0 rx_phsel m={LANES}")
-            lines.append(f"Xtr{k} ck{k} tr{k} 0 0 0 0 vdd vbias vdd 0 rx_trim m={LANES}")
-            lines.append(f"Xtl{k} tr{k} 0 cparasitic c={5 * LANES}f")
-        else:
+    lines = [f"Xsw{k} p{k} 0 cparasitic c={SPINE_WIRE_FF}f" for k in range(4)]
+    if not real:
+        for k in range(4):
             lines.append(f"Xps{k} ck{k} p{k} vdd 0 sg13g2_inv_1 m={4 * LANES}")
             lines.append(f"Xtr{k} 0 vbias 0 0 sg13_lv_nmos w=4u l=0.13u m={LANES}")
             lines.append(f"Xtl{k} ck{k} 0 cparasitic c={5 * LANES}f")
-    lines.append("Xvw vbias 0 cparasitic c=100f")
+        lines.append("Xvw vbias 0 cparasitic c=100f")
+        return lines
+
+    missing = [name for name in ("rx_phsel", "rx_trim") if f".subckt {name} " not in cells]
+    if missing:
+        raise BenchError(f"the netlist has no {', '.join(missing)}")
+
+    # lane 0's spine buffers with the loads of rx_lane: its own four SA selects are real, its four
+    # retime selects are gate pairs
+    for k in range(4):
+        lines += [f"Xpb{k} pb{k} p{k} vdd 0 sg13g2_buf_4",
+                  f"Xwp{k} pb{k} 0 cparasitic c={PB_WIRE_FF}f",
+                  f"Xgp{k} vdd pb{k} vdd vdd sg13_lv_pmos w=0.8u l=0.13u m=4",
+                  f"Xgn{k} vdd pb{k} vdd 0 sg13_lv_nmos w=1u l=0.13u m=4",
+                  f"Xsq{k} sq{k} pb{k} vdd 0 sg13g2_inv_4",
+                  f"Xwq{k} sq{k} 0 cparasitic c=6f",
+                  f"Xsd{k} sd{k} pb{k} vdd 0 sg13g2_inv_2",
+                  f"Xwd{k} sd{k} 0 cparasitic c=1f"]
+
+    # The other 15 lanes' spine buffers. A kit cell takes m safely, because its transistors carry m=1.
+    for k in range(4):
+        lines += [f"Xsp{k} sp{k} p{k} vdd 0 sg13g2_buf_4 m={LANES - 1}",
+                  f"Xws{k} sp{k} 0 cparasitic c={OTHER_PB_FF * (LANES - 1)}f"]
+
+    # lane 0's SA clock paths, SA j on phase j
+    bits = " ".join("vdd" if CODE >> i & 1 else "0" for i in range(5))
+    for j in range(4):
+        inputs = " ".join(f"pb{(j + n) % 4}" for n in range(4))
+        lines += [f"Xps{j} {inputs} vdd 0 0 0 cs{j} vdd 0 rx_phsel",
+                  f"Xwcs{j} cs{j} 0 cparasitic c=3f",
+                  f"Xtr{j} cs{j} ct{j} {bits} vbt vdd 0 rx_trim",
+                  f"Xcb{j} ck{j} ct{j} vdd 0 sg13g2_buf_4",
+                  f"Xwck{j} ck{j} 0 cparasitic c=3f",
+                  # the SA's clock pin as gate pairs: boost inverter and tail, boost and reset pull-ups
+                  f"Xkn{j} 0 ck{j} 0 0 sg13_lv_nmos w=12u l=0.13u",
+                  f"Xkp{j} vdd ck{j} vdd vdd sg13_lv_pmos w=2.4u l=0.13u"]
+    return lines + vbias_loads()
+
+
+def vbias_loads(ui=PERIOD / 4):
+    """vbias with the charge of the slice's 64 trims, their kicks spread evenly over the UI.
+
+    Lane 0's four trims sit on a quiet copy of vbias, so the current drawn through Vsn is their kick
+    alone. vbias itself carries the 256 starver gates at rest and LANES copies of that kick, lane L
+    delayed by L / LANES of a UI.
+    """
+    step = ui / LANES
+    lines = ["Xvw vbias 0 cparasitic c=100f",
+             f"Xvg 0 vbias 0 0 sg13_lv_nmos w=3.6u l=0.25u ng=2 m={STARVERS * 4 * LANES}",
+             # 5 ns low-pass: follows vctl's settling, passes 2 % of the ripple at 1.6 GHz
+             "Gvl 0 vbl vbias 0 1m", "Rvl vbl 0 1k", "Cvl vbl 0 5p",
+             "Evf vbf 0 vbl 0 1",
+             "Vsn vbf vbt 0",
+             "Hkick hk 0 Vsn 1k",
+             "Rkick hk e0 50"]
+
+    # Lossless lines, relaxed with rel=10 to keep the time step, and a matched end. The source
+    # resistor halves the sensed 1 kV/A, so each tap draws it again at 2 mS.
+    lines += [f"Tlane{n} e{n - 1} 0 e{n} 0 Z0=50 TD={step:.6g} rel=10" for n in range(1, LANES)]
+    lines.append(f"Rend e{LANES - 1} 0 50")
+    lines += [f"Glane{n} vbias 0 e{n} 0 2m" for n in range(LANES)]
     return lines
 
 
@@ -172,6 +234,7 @@ def settle_control(stop):
         "  resume",
         "end",
         "meas tran vavg avg v(vctl) from=$&t0 to=$&t1",
+        "meas tran vbias_pp pp v(vbias) from=$&t0 to=$&t1",
         "let drift = vavg - vprev",
         "let settle = t0",
         "echo drift = $&drift",
@@ -190,7 +253,7 @@ def loaded_case(vctl, cells):
     ics["vctl"] = vctl
     body = netlist(stop, [], [], ics, True, cells, STRETCH)
     saves = " ".join([f"v(p{k})" for k in range(4)] + [f"v(xdll.d{k})" for k in range(TAPS)])
-    control = [".control", f"save {saves} v(vctl)", *settle_control(stop), "rusage", ".endc"]
+    control = [".control", f"save {saves} v(vctl) v(vbias)", *settle_control(stop), "rusage", ".endc"]
     return "\n".join(body + control)
 
 
@@ -226,6 +289,7 @@ def main():
     print(f"vctl_start = {vctl_start:.4f}")
     print(f"vctl_locked = {values['vavg']:.4f}")
     print(f"vctl_drift_mv = {values['drift'] * 1e3:.3f}")
+    print(f"vbias_ripple_mv = {values['vbias_pp'] * 1e3:.2f}")
     print(f"settle_ns = {values['settle'] * 1e9:.1f}")
     print(f"settled = {int(settled)}")
     print(f"cpu_s = {cpu:.1f}")

@@ -220,35 +220,52 @@ end
 let eye_height = one_low - zero_high
 
 * 20-80 % edges of tout
+* Each edge is searched within half a UI of its own 50 % crossing. A count of threshold crossings
+* after tfrom would start inside the edge into bit 0 once the launch delay nears a UI.
 let lo = 0.2 * v(vtx)[0]
 let hi = 0.8 * v(vtx)[0]
 let rise_sum = 0
 let rise_max = 0
-let k = 1
-while k <= nrise
-  let trise = -1
-  meas tran trise trig v(tout) val=$&lo rise=$&k td=$&tfrom targ v(tout) val=$&hi rise=$&k td=$&tfrom > /dev/null
-  if trise < 0
-    let failed = failed + 1
-  end
-  let rise_sum = rise_sum + trise
-  if trise > rise_max
-    let rise_max = trise
-  end
-  let k = k + 1
-end
 let fall_sum = 0
 let fall_max = 0
-let k = 1
-while k <= nfall
-  let tfall = -1
-  meas tran tfall trig v(tout) val=$&hi fall=$&k td=$&tfrom targ v(tout) val=$&lo fall=$&k td=$&tfrom > /dev/null
-  if tfall < 0
-    let failed = failed + 1
+let k = 0
+while k < ncross
+  let t50 = tcross[k]
+  let tbefore = t50 - ui / 2
+  let tafter = t50 + ui / 2
+  let bit = edge[k]
+  let tlow = -1
+  let thigh = -1
+  let tfirst = -1
+  let tlast = -1
+  if t50 > 0
+    if expect[bit] eq 1
+      meas tran tlow when v(tout)=$&lo rise=1 td=$&tbefore > /dev/null
+      meas tran thigh when v(tout)=$&hi rise=1 td=$&t50 > /dev/null
+      let tfirst = tlow
+      let tlast = thigh
+    else
+      meas tran thigh when v(tout)=$&hi fall=1 td=$&tbefore > /dev/null
+      meas tran tlow when v(tout)=$&lo fall=1 td=$&t50 > /dev/null
+      let tfirst = thigh
+      let tlast = tlow
+    end
   end
-  let fall_sum = fall_sum + tfall
-  if tfall > fall_max
-    let fall_max = tfall
+  if tlow < 0 or thigh < 0 or tfirst > t50 or tlast < t50 or tlast > tafter
+    let failed = failed + 1
+  else
+    let width = tlast - tfirst
+    if expect[bit] eq 1
+      let rise_sum = rise_sum + width
+      if width > rise_max
+        let rise_max = width
+      end
+    else
+      let fall_sum = fall_sum + width
+      if width > fall_max
+        let fall_max = width
+      end
+    end
   end
   let k = k + 1
 end

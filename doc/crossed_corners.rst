@@ -139,11 +139,11 @@ figures at slow and fast are those of the DLL document (``signoff sim signoff/pi
    * - dlatch, clock-to-q rise / fall into the next latch (under 120 ps)
      - 61 / 67 ps
      - 93 / 100 ps
-     - 42 / 47 ps (deck step failure)
+     - 42 / 47 ps
      - 88 / 96 ps
      - 55 / 60 ps
      - 85 / 91 ps
-     - 46 / 52 ps (deck step failure)
+     - 46 / 52 ps
    * - clkdiv2, divides: q period and duty, clock-to-q of q rising
      - 5.000 ns, 49.7 %, 260 ps
      - 5.000 ns, 49.5 %, 368 ps
@@ -389,14 +389,18 @@ is close to its threshold, most of all in the cold. The boosted tail of the pres
 pair's source below vss while it decides, and meets the aperture at every corner and crossing
 (first rows of the table). The lane was not run at the crossings.
 
-Three decks misbehave at some corners although the circuit works. The tx deck's count of 20-80 %
-edges starts while the edge into bit 0 is still rising when the launch delay nears 590 ps (slow and
-slow_cold), so it pairs crossings of different edges. The tx figures in the table come from a copy
-of ``benches/tx.sp`` that starts this count half a UI later and is otherwise the same, so its other
-figures equal the deck's. The dlatch deck's setup bisection stops once with "Timestep too small" at
-fast and fast_wcs, near the latch's metastable point. The clkdiv2 deck's ``q_max_reset`` window
-opens before q has finished falling at the slow-transistor corners (about 0.98 to 1.06 V), while q
-does fall 640 ps after reset and stays low.
+Two decks were mended after these runs. The tx deck's count of 20-80 % edges started while the
+edge into bit 0 was still rising when the launch delay nears 590 ps (slow and slow_cold), so it
+paired crossings of different edges. Each edge is now measured within half a UI of its own 50 %
+crossing, and the deck gives the table's edges with no failed measure at tt, slow, fast, slow_cold
+and fast_hot_low (the table's tx figures came from a copy that started the count half a UI later).
+The dlatch deck's setup bisection stopped once with "Timestep too small" at fast and fast_wcs,
+because a PWL corner of the d edge fell 1e-22 s after a time point on the 1 ps step grid. Its d
+edges now come from ramps that set no breakpoint, and every bisection completes: the setup is 99.7 / 113.1
+ps at fast and 104.4 / 117.8 ps at fast_wcs (rise / fall of d) with clock-to-q unchanged
+(``scripts/sim`` by hand). The clkdiv2 deck's ``q_max_reset`` window still opens before q has finished falling at
+the slow-transistor corners (about 0.98 to 1.06 V), while q does fall 640 ps after reset and stays
+low.
 
 The DLL locks at every crossing. The vctl for a 625 ps stage is 0.557 V at fast_hot_low to 0.755 V at
 slow_bcs, within the 0.558 to 0.804 V of the locked corners (0.557 V is 1 mV below fast), and the four stages at vctl = vdd take

@@ -274,6 +274,51 @@ Deskew deck at slow loses an edge (closed)
       finish their swing within half a clock period.
    :Status: Closed by the split trim under "Split trim and SA clock paths".
 
+TX deck paired crossings of different edges
+   :Symptom: At slow and slow_cold the tx deck reported 14 failed measures and a mean 20-80 % rise
+      of -2849 ps, while the falls read 132.6 ps.
+   :Cause: Each rise was taken as the k-th 20 % and k-th 80 % crossing after the middle of bit 0.
+      With a launch delay near 590 ps the edge into bit 0 crosses 20 % before that time and 80 %
+      after it, so every rise paired the 80 % crossing of one edge with the 20 % crossing of the
+      next.
+   :Fix: Each edge is measured within half a UI of its own 50 % crossing, and a threshold outside
+      that window counts as a failed measure. The rise is 142.3 ps at slow and 128.2 ps at
+      slow_cold with no failed measure (``scripts/sim``, schematic), and ``tests/test_tx_deck.py``
+      runs the deck's measurement on lines with known edges.
+
+dlatch setup bisection stopped by a breakpoint on the step grid
+   :Symptom: At fast and fast_wcs one run of the setup bisection stopped at 2.8875 ns with
+      "Timestep too small", and the bisection took that run as a late edge.
+   :Cause: The d edges of latches 2 and 3 were PWL corners at the bisected time. In a quiet stretch
+      ngspice steps at its 1 ps limit on points half a picosecond off whole picoseconds and about
+      1e-22 s early from rounding, so the corner at 2887.5 ps lay 1e-22 s after an accepted point
+      and the step onto it failed.
+   :Fix: Both d edges come from behavioural ramps of the same 40 ps, which set no breakpoint, still
+      through 100 ohm and two kit inverters, and every run must reach its stop time. Tolerances and
+      the step limit are unchanged. The setup is now 99.7 / 113.1 ps at fast and 104.4 / 117.8 ps at
+      fast_wcs (103.5 / 113.1 and 104.5 / 128.1 ps before, the second misled by the cut-off run).
+
+The dll bench loaded the spines and vbias through m=16
+   :Symptom: The ``dll`` bench hung one ``rx_phsel`` and one ``rx_trim`` with ``m=16`` on each
+      phase. Each spine drove 64 phase-select inputs, and vbias saw 16 trims kick on each of four
+      phase edges (11.9 to 12.3 mV peak to peak at slow).
+   :Cause: ngspice gives the m of a subcircuit instance to every element inside it, so all of a
+      trim's unit cells became 16 units ("A subcircuit multiplier rewrote every trim"). The 64 trims
+      also switched together where the slice's lanes spread them over the UI, and the selects hung
+      on the spines where ``rx_lane`` puts a spine buffer in front of them.
+   :Fix: Each spine carries its 160 fF of wire, lane 0's spine buffer with ``rx_lane``'s loads, and
+      the other 15 lanes' buffers as one kit ``sg13g2_buf_4 m=15`` (a kit cell's transistors carry
+      m=1). Lane 0's four SA clock paths (code 16) run on a copy of vbias filtered over 5 ns, so
+      the current through their sensing source is their kick alone (1.75 fC of each sign per trim
+      and period at slow). vbias carries the 256 starver gates as one kit NMOS and draws that kick
+      again for each of 16 lanes, lane L delayed by L/16 of a UI through lossless lines
+      (``rel=10``), as the model's trim deck echoes a lane's kicks. At slow over five samples the
+      phase error is 0.55 to 3.27 degrees against 0.58 to 3.19 before, with 0.63 to 1.40 mV of
+      ripple on vbias, and the spine driver's delay fell from 184 to 195 ps to 162 to 170 ps
+      (``signoff sim`` dll slow by hand on a loaded machine). With all 16 copies on one edge,
+      sample 5 still gave 3.27 degrees at 9.5 mV of ripple, so the replica bias keeps the kick off
+      the phases and the small change comes from the spine load.
+
 Simulator and netlist hazards
 -----------------------------
 
@@ -1387,8 +1432,9 @@ A subcircuit multiplier rewrote every trim
       measured trims came out 603 ps long.
    :Cause: ngspice gives the ``m`` of a subcircuit instance to the elements inside it in place of
       their own ``m``, and in every instance of that subcircuit, so each trim's MIM loads changed.
-   :Fix: No ``m`` on an instance of ``rx_trim`` or ``dll_stage`` in the model decks. The dll
-      bench still loads vbias that way and is listed as open.
+   :Fix: No ``m`` on an instance of ``rx_trim``, ``rx_phsel`` or ``dll_stage`` in any deck. The
+      dll bench, which loaded vbias that way too, was mended later ("The dll bench loaded the
+      spines and vbias through m=16").
 
 Four phases of 64 trims in one deck
    :Symptom: A deck with all 64 trims of the slice on four phases was 14 ps short of the lane.

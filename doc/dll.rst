@@ -125,9 +125,16 @@ Benches
 Both benches drive T and C from 400 MHz PWL sources with 40 ps edges through 100 ohm and kit buffers
 into 150 fF bump loads and ``rx_clkbuf``, and ``start`` through a kit buffer.
 
-``benches/dll.py`` (bench ``dll``, sampled) holds the locked loop with the slice's loads: each spine
-carries 160 fF of wire and the real ``rx_phsel`` of 16 lanes, and ``vbias`` the real ``rx_trim`` of 16
-lanes (one instance per phase with m=16). It first finds the ``vctl`` for a 612 ps stage with the stage
+``benches/dll.py`` (bench ``dll``, sampled) holds the locked loop with the slice's loads, as
+``rx_lane`` puts them. Each spine carries 160 fF of wire and 16 spine buffers: lane 0's with its
+``rx_lane`` loads and its four SA clock paths (``rx_phsel``, ``rx_trim`` at code 16, the SA clock
+buffer and the SA's clock pin), and the other 15 lanes' as one kit buffer of m=15 with their wire
+and select loads. ``vbias`` carries 100 fF of wire and the gates of the 256 starvers of 64 trims.
+Lane 0's trims sit on a copy of ``vbias`` filtered over 5 ns, and the current they draw through
+its sensing source (their kick) is drawn again from ``vbias`` for each of the 16 lanes, lane L
+delayed by L/16 of a UI through lossless lines, so the kicks are spread over the UI as in the
+slice. No ``rx_trim`` or ``rx_phsel`` instance carries an m, which ngspice would apply inside
+every instance of the cell. The bench prints the ripple on ``vbias`` (``vbias_ripple_mv``). It first finds the ``vctl`` for a 612 ps stage with the stage
 characterisation chain, starts the loop there with the detector not yet armed, and stretches the first
 reference period by 400 ps so that the first feedback edge pairs with the second reference edge. It
 then runs in chunks of eight periods until the mean ``vctl`` moves less than 0.4 mV between chunks twice
