@@ -1584,16 +1584,28 @@ An SA left unresolved at slow_cold
    :Fix: An SA that has not resolved on its midpoint sits on its offset, so its bracket closes on
       that midpoint, allowed only for narrow brackets and a few SAs a halving.
 
-Receive logic net without parasitics after the reset N change (open)
+Receive logic net without parasitics after the reset N change
    :Symptom: In the clean-clone CI run after N's reset value went from 24 to 27, the flow bench
       stopped: the final timing of ``d2d_rx`` at slow found five pins of one net (``net2433``,
       driven by the resizer's buffer ``fanout2434`` into eight loads) with no parasitics, which
-      our flow's own check refuses. ``d2d_tx`` routed and timed as before, and every other row of
-      that run was met.
-   :Cause: The net's routing is in two pieces. In the SPEF of ``net2433`` the resistors join the
-      driver to four of the eight loads, and the other four (``_22435_``, ``_22436_``, ``_22507_``
-      and ``_22508_``) sit on a piece of their own, so the timing can't annotate them. A hand rerun
-      of ``flow/run.py --top d2d_rx`` gave the same five pins, so the open is repeatable, and the
-      router's DRC count does not show it. Why the router left it open was not found.
-   :Fix: Not yet. The check that caught it stands, and the flow rows stand in the pending list
-      until a run routes ``d2d_rx`` with every net whole.
+      our flow's own check refuses. ``d2d_tx`` routed and timed as before, every other row of that
+      run was met, and a rerun of the ``d2d_rx`` flow gave the same five pins.
+   :Cause: The route is whole and OpenRCX cuts it. Before it extracts, it orders each net's route
+      into a tree from the driver. In ``net2433`` a Metal2 run comes down at x = 768.0 um from
+      y = 175.585 to 164.64 um, and at its lower end another Metal2 run ends, a stub starts, and a
+      patch, a Via1 and a Via2 sit. The ordering ended the driver's tree there in a dangling node
+      and gave the four loads beyond it (``_22435_``, ``_22436_``, ``_22507_``, ``_22508_``) a tree
+      with no driver. The SPEF's node coordinates put the cut at y = 164.64 um, not at the Via1 at
+      175.585 um where it was first placed. Reading the DEF into a fresh database,
+      ``-no_merge_via_res`` and ``-max_res 0`` all cut it the same way, and the router's violation
+      count does not show it.
+   :Fix: The bench extracts each routed top again from ``6_final.odb`` (``flow/extract.tcl``),
+      twice in one session with every net's route marked unordered in between. The second pass
+      orders the routes the first one wrote, which joins ``net2433`` and leaves every other net of
+      both tops with the flow's resistors and capacitors (21,744 nets of ``d2d_rx`` and 3,011 of
+      ``d2d_tx`` compared, only internal node numbers differ). ``flow/spef.py`` then fails the
+      bench on any net whose pins its resistors don't join, and the refusal of a driver without
+      parasitics stays. On the failing run's routed ``d2d_rx`` the timing gave setup 0.476 / 2.098
+      ns and hold 0.181 / 0.046 ns (slow / fast, 1.6 Gb/s) with every driver annotated (hand run
+      of the timing sessions). A typed route of four cells (``tests/cases/flow_split_route.def``)
+      splits on one extraction and is whole on the second (``tests/test_flow_extract.py``).

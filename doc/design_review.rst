@@ -328,3 +328,137 @@ specification (P1 to P5). Rows whose part is not built yet say so, and the part 
 A minor finding of the plan's reader, that stepping the slip word by word costs about 3 us of a
 2 us wake, is met by the one-pass marker count. The others (the model taking the shielded clock
 route's delay, 17 lanes on the spines) wait for their parts.
+
+Review of the shielded lane and the plan for N, the flow and CI
+---------------------------------------------------------------
+
+The slice was reviewed again once the lean receive logic, the flow in CI, the shielded clock and the
+boosted SA had landed (S1 to S7), and two more readers checked the revised plan: the first its
+hardened receive lane, N and CI (Q1 to Q5), the second the calibration replica, the code scan and
+the settled window (N1 to N6). Q1 to Q3 are findings on a hardened receive lane, a plan that was
+dropped before any of it was built, so nothing covers them. Rows whose part is not built yet say so,
+and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The flow rows failed after they were met: the extraction splits a ``d2d_rx`` net that the
+       route holds whole, and the keys went back into the pending list.
+     - serious
+     - The bench extracts each routed top again, twice in one session, which joins the cut route
+       without changing the design, and fails on any net of the SPEF whose pins its resistors don't
+       join, as well as on a driver without parasitics ("Logic flow" in the design notes). The three
+       flow keys left the pending list.
+     - ``flow`` bench in CI (rows ``flow_violations``, ``flow_setup``, ``flow_hold``);
+       ``tests/test_flow_report.py`` on a typed SPEF whose net splits.
+   * - S2
+     - The CI time and the CPU figures came from runs that shared the machine.
+     - serious
+     - CI and every bench's CPU time are taken from one ``.ci/run`` on a clean clone with nothing
+       else running, and the CPU rows of the pending list are rewritten from it.
+     - ``.ci/run`` on a clean clone on an idle machine (README, CPU time).
+   * - S3
+     - Bits are lost after the SA at trim 31 on phase code 0 at slow, a code that training may
+       choose.
+     - serious
+     - Not built yet: the cause, and a code scan of the receive lane over every trim of a phase and
+       across a phase boundary beside the model's verdict.
+     - Pending (``rx-deck-slow-errors``, ``code-scan``).
+   * - S4
+     - The clock wander at tt and fast is the DLL still settling in the first checked bits, and no
+       row looks there.
+     - serious
+     - Not built yet: the lane deck starts from the settled DLL of the DLL-alone decks, and the row
+       covers every corner.
+     - Pending (``clock-wander-settled``).
+   * - S5
+     - Training at slow and fast relies on an N that the benches write from the corner's tables.
+     - serious
+     - Not built yet: N measured on chip on a calibration replica.
+     - Pending (``n-calibration``).
+   * - S6
+     - The boosted tail forward-biases the n+ diffusions on it, with no current stated.
+     - minor
+     - Not built yet: the ``rx_sa`` bench prints the junction current, and the drawn SA gets a guard
+       ring.
+     - Pending (``sa-boost-hazards``, ``rx_sa-layout``).
+   * - S7
+     - Three bench defects: the ``dll`` bench's trims of m=16, the tx deck's 20 to 80 % count at slow,
+       and a dlatch setup bisection at fast.
+     - minor
+     - The dll bench loads the spines and vbias as ``rx_lane`` does, with no m on a trim or phase
+       select and the 64 trims' kicks spread over the UI (phase error 0.55 to 3.27 degrees at slow
+       against 0.58 to 3.19 before). The tx deck measures each edge within half a UI of its own 50 %
+       crossing. The dlatch deck's d edges set no breakpoint, and every run must reach its stop
+       time. Each is in the design notes.
+     - ``dll`` bench at slow, five samples (row ``dll_phase``); tx deck at slow and slow_cold and
+       ``tests/test_tx_deck.py``; dlatch deck at fast and fast_wcs (by hand).
+   * - Q1
+     - A hardened receive lane would pass strobes, codes and an unregistered framing match across
+       its edge, and per-block synchronisers would split the word alignment.
+     - serious
+     - The lane was not hardened (the plan was dropped), so nothing crosses a block edge.
+     - None; the finding stands for the day a lane block is hardened.
+   * - Q2
+     - Inside a hardened lane, paths between the datapath and word clocks would be timed by neither
+       flow.
+     - serious
+     - As Q1.
+     - None, as Q1.
+   * - Q3
+     - The stock block mechanism and the project's corner settings would drop the block's models.
+     - serious
+     - As Q1.
+     - None, as Q1.
+   * - Q4
+     - With N at its reset value of 27 where the trim gives 23 steps per UI (slow), a window is
+       centred two codes off, 108 ps of eye.
+     - serious
+     - Not built yet: N measured at training on a calibration replica.
+     - Pending (``n-calibration``).
+   * - Q5
+     - The plan's CPU targets didn't add up.
+     - serious
+     - The bench budgets in the architecture are taken from the idle-machine run, each times its
+       runs.
+     - ``.ci/run`` on a clean clone on an idle machine; ``scripts/cpu_report`` prints each bench.
+   * - N1
+     - Static offsets of the replica's comparator and paths go straight into N.
+     - serious
+     - Not built yet: a zero scan on one phase, the four boundaries averaged, the replica run under
+       the mismatch samples.
+     - Pending (``n-calibration``).
+   * - N2
+     - The first code above one UI is a ceiling where the position map needs the nearest N.
+     - serious
+     - Not built yet: N rounded from the averaged scans; cases judge the centre in ps.
+     - Pending (``n-calibration``).
+   * - N3
+     - A replica with no clock gives N = 0 or a false fault.
+     - serious
+     - Not built yet: measured after a fresh lock, each reading a fresh decision with a time-out, a
+       result outside 16 to 32 kept out.
+     - Pending (``n-calibration``).
+   * - N4
+     - A later checked window breaks the lane deck's CPU budget.
+     - minor
+     - Not built yet: the DLL-alone decks settle the loop and hand every DLL node to the whole deck.
+     - Pending (``clock-wander-settled``).
+   * - N5
+     - 130 local cycles is too few for a linear scan.
+     - minor
+     - Not built yet: five binary scans, about 275 cycles.
+     - Pending (``n-calibration``).
+   * - N6
+     - Many receive lanes on one route end would change the eye being scanned.
+     - minor
+     - Not built yet: the code scan is the whole lane deck with its code stepped, split over eight
+       decks.
+     - Pending (``code-scan``).

@@ -34,13 +34,16 @@ synthesis is moved out of the flow's CTS step (``SKIP_CTS_REPAIR_TIMING = 1``) i
 flow's repair. Only then are the clocks propagated and the ports placed on the tree (see Clocks and
 ports below). Setup and hold are repaired with a margin of 50 ps.
 
-After the flow, ``flow/final_sta.tcl`` opens ``6_final.odb`` in OpenROAD with one corner's Liberty
-alone, reads the flow's extracted ``6_final.spef`` and the SDC with the tree built, and reports the
+After the flow, each routed top is extracted again in a session of our own and its SPEF is checked
+net by net (see Extraction below). ``flow/final_sta.tcl`` then opens ``6_final.odb`` in OpenROAD
+with one corner's Liberty alone, reads that SPEF and the SDC with the tree built, and reports the
 worst setup and hold slack. One corner per session is needed because a session with both corners
-mixes their clock latencies. The same session fails the bench when ``check_setup`` finds an
-unconstrained endpoint or an unclocked register, or when a driver with a net has no parasitics.
-``flow/report.py`` reads those figures and the detailed router's metrics (``5_2_route.json``), and
-the bench stops with a non-zero exit when any stage, report or figure is missing.
+mixes their clock latencies. The four sessions of a top (slow and fast at both rates) run side by
+side, each on one thread, and a failed session lets the other three finish before the bench stops.
+Each session also fails the bench when ``check_setup`` finds an unconstrained endpoint or an
+unclocked register, or when a driver with a net has no parasitics. ``flow/report.py`` reads those
+figures and the detailed router's metrics (``5_2_route.json``), and the bench stops with a non-zero
+exit when any stage, report or figure is missing.
 
 The slice also runs at 2.0 Gb/s, with ``clk_tx``, ``clk_tw``, ``clk_dp`` and ``clk_dw`` 1.25 times
 faster and ``clk_local`` unchanged. The flow builds both tops at 1.6 Gb/s only, and synthesis is
@@ -116,7 +119,52 @@ files). Both are harder than the slice's corners in their own direction.
      - 1.32 V
      - -40 C
 
-The wires take the flow's one extraction (OpenRCX with the platform's rules) at both corners.
+The wires take one extraction (OpenRCX with the platform's rules, see Extraction) at both corners.
+
+Extraction
+----------
+
+The final timing does not read the flow's ``6_final.spef``. ``flow/extract.tcl`` extracts each
+routed top again from ``6_final.odb``, with the platform's rules (``rcx_patterns.rules``) and the
+same process corner as the flow's final report, and writes ``d2d_tx_final.spef`` or
+``d2d_rx_final.spef`` into the run folder. Every session of that top reads this file.
+
+OpenRCX orders the route of every net into a tree from its driver before it extracts. Where several
+route pieces start or end at one point, this ordering can cut a route that the router left whole.
+The SPEF then ends the driver's tree in a dangling node and gives the loads beyond it a tree with no
+driver, so the timing finds their pins without parasitics. We therefore extract twice in one
+session. After the first extraction every net is marked as unordered, the second extraction orders
+the routes that the first one wrote, and only the second is written. No setting of
+``extract_parasitics`` avoids the cut (``-no_merge_via_res`` and ``-max_res 0`` were tried), and
+reading the written DEF into a fresh database cuts the same net.
+
+An example is ``net2433`` of ``d2d_rx`` once the receive logic's N reset value went to 27. Its route
+comes down Metal2 at x = 768.0 um from a Via1 at y = 175.585 um to y = 164.64 um. On that point
+another Metal2 run ends, a Metal2 stub starts, and a Metal2 patch, a Via1 onto a load pin and a
+Via2 up to Metal3 sit as well. The flow's SPEF ended the driver's tree (``fanout2434``) there in a
+dangling node and gave the four loads beyond it (``_22435_``, ``_22436_``, ``_22507_``,
+``_22508_``) a tree of their own. The second extraction joins them at that node. Every other net
+of that run came out of our extraction with exactly the resistors, ground capacitors and coupling
+capacitors of the flow's own SPEF, and only the numbering of the internal nodes changed.
+``tests/cases/flow_split_route.def`` holds the same junction typed small (four cells and one net),
+and ``tests/test_flow_extract.py`` shows that the flow's single extraction cuts it and ours does
+not.
+
+``flow/spef.py`` then reads the SPEF that the timing will read and checks every ``*D_NET``. The
+resistors of a net must join all of its ``*CONN`` pins and internal nodes into one piece, and a net
+with two pins or more must list a driver (an output pin, or an input port). A net with a single pin
+and no resistors passes. A net in two or more pieces fails the bench with its name and the pins that
+have no resistor path to the driver. The check can also be run by hand (``python3 flow/spef.py FILE``), and
+on the flow's own SPEF of the run above it prints this.
+
+.. code-block:: text
+
+   6_final.spef: 1 of 21745 nets are not whole: net2433 is in 2 pieces, _22436_:A1, _22507_:A,
+   _22435_:A, _22508_:A1 without a resistor path to fanout2434:X
+
+A SPEF that cannot be read (no header, a net without ``*END``, a resistor to a node of another net,
+a reduced ``*R_NET``) fails too. The timing sessions keep their own refusal of a driver without
+parasitics.
 
 Clocks and ports
 ----------------
@@ -393,6 +441,13 @@ which adds diodes and routes once more. CPU time is the flow's processes, user a
      - as the second run
      - 9,696 and 666
      - clean, the same figures
+   * - ``d2d_rx`` alone by ``flow/run.py``
+     - the receive logic's N reset value at 27 (22,050 cells)
+     - 7
+     - 4,968, 1,086, 892, 10, 6, 0; antennas on 4 nets: 64, 3, 1, 0
+     - 4,103
+     - clean, but the flow's SPEF cut ``net2433`` (see Extraction). On our extraction, setup
+       0.476 / 2.098 and hold 0.181 / 0.046 ns at 1.6 Gb/s, setup -1.342 / 1.598 ns at 2.0 Gb/s
 
 Before the lean logic, ``d2d_rx`` had 45,186 cells and never routed clean: its detailed router left
 19,439, 10,348 and 10,101 violations after the first pass in three runs (layer adjustment and
@@ -407,3 +462,5 @@ The plan gives this bench 2,400 CPU-s for both tops on at most four threads. It 
 700 to 830 CPU-s each time it runs, which is three times for ``d2d_rx``: before global routing, at the
 start of detailed routing, and again after the router's antenna repair. Global routing takes 1,085
 CPU-s, of which 713 are that first pin access. The final timing at both rates takes about 120 CPU-s.
+For ``d2d_rx`` our two extractions take about 9 CPU-s and the SPEF check about 2.5, measured with
+other runs sharing the machine.

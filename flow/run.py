@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Both logic tops through the kit's OpenROAD flow, then the routed design timed at slow and fast.
 
-ORFS builds d2d_tx and d2d_rx side by side from rtl/*.sv, repairing both corners at once. The
-final slack is taken again one corner at a time, with that corner's Liberty alone, because a
+ORFS builds d2d_tx and d2d_rx side by side from rtl/*.sv, repairing both corners at once. Each
+routed top is then extracted again and its SPEF checked net by net for a driver joined to every
+pin. The final slack is taken one corner at a time, with that corner's Liberty alone, because a
 session with both corners mixes the corners' clock latencies. Each routed top is timed at 1.6 Gb/s,
-the rate it was built for, and again with the clocks of 2.0 Gb/s.
+the rate it was built for, and again with the clocks of 2.0 Gb/s, the four sessions side by side.
 """
 
 import argparse
@@ -19,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from flow import report  # noqa: E402
+from flow import report, spef  # noqa: E402
 
 TOPS = ("d2d_tx", "d2d_rx")
 CORNERS = {
@@ -27,6 +28,7 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 PLATFORM = "ihp-sg13g2"
+RCX_RULES = "rcx_patterns.rules"
 
 # The flow builds at 1.6 Gb/s, the rate the rows judge. The SDC defaults to it, and PIRWAVE_RATE
 # is set only for the final timing at 2.0 Gb/s, whose figures carry the tag.
@@ -47,9 +49,13 @@ class FlowError(RuntimeError):
     pass
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_used():
+    """CPU seconds of this script, the SPEF check included, and of the processes it waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def folder(given):
@@ -103,6 +109,34 @@ def build(top, home, work, env):
     }
 
 
+def openroad(script):
+    return ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(ROOT / "flow" / script)]
+
+
+def extract(top, places, work, env):
+    """TOP's own SPEF from its routed database, checked for a net left in pieces."""
+    database = places["results"] / "6_final.odb"
+    if not database.is_file():
+        raise FlowError(f"{top}: no {database.name}")
+    written = work / f"{top}_final.spef"
+    written.unlink(missing_ok=True)
+    extract_env = dict(env)
+    extract_env.update({
+        "PIRWAVE_ODB": str(database),
+        "PIRWAVE_RCX_RULES": str(Path(env["FLOW_HOME"]) / "platforms" / PLATFORM / RCX_RULES),
+        "PIRWAVE_SPEF_OUT": str(written),
+    })
+    log = work / f"{top}_extract.log"
+    code, _ = run_logged(openroad("extract.tcl"), log, extract_env)
+    if code != 0 or not written.is_file():
+        raise FlowError(f"the extraction of {top} stopped; see {log}")
+    try:
+        spef.check_file(written)
+    except spef.SpefError as split:
+        raise FlowError(f"{top}: {written.name}: {split}") from split
+    return written
+
+
 def time_corner(top, corner, places, work, env, rate=BUILD_RATE):
     """Slack, cells and area of the routed TOP with CORNER's Liberty alone and the clocks of RATE."""
     results = places["results"]
@@ -114,7 +148,7 @@ def time_corner(top, corner, places, work, env, rate=BUILD_RATE):
     corner_env.update({
         "PIRWAVE_LIB": str(Path(env["FLOW_HOME"]) / "platforms" / PLATFORM / "lib" / CORNERS[corner]),
         "PIRWAVE_ODB": str(results / "6_final.odb"),
-        "PIRWAVE_SPEF": str(results / "6_final.spef"),
+        "PIRWAVE_SPEF": str(places["spef"]),
         "PIRWAVE_SDC": str(ROOT / "flow" / f"{top}.sdc"),
         "PIRWAVE_PATHS": str(work / f"{top}_{tag}_paths.rpt"),
     })
@@ -122,8 +156,7 @@ def time_corner(top, corner, places, work, env, rate=BUILD_RATE):
         if not Path(corner_env[key]).is_file():
             raise FlowError(f"{top}: no {Path(corner_env[key]).name}")
     log = work / f"{top}_{tag}_sta.log"
-    command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(ROOT / "flow" / "final_sta.tcl")]
-    code, _ = run_logged(command, log, corner_env)
+    code, _ = run_logged(openroad("final_sta.tcl"), log, corner_env)
     where = f"{top} at {corner} and {rate} Gb/s"
     if code != 0:
         raise FlowError(f"the final timing of {where} stopped; see {log}")
@@ -138,6 +171,22 @@ def time_corner(top, corner, places, work, env, rate=BUILD_RATE):
     if periods.keys() != expected.keys() or any(abs(periods[name] - expected[name]) > 1e-6 for name in expected):
         raise FlowError(f"{where}: the clocks are {periods}, not {expected}")
     return figures
+
+
+def time_top(top, places, work, env, sessions=len(RATE_TAGS) * len(CORNERS)):
+    """Figures of TOP at every rate and corner, from single-threaded sessions run side by side."""
+    jobs = [(rate, corner) for rate in RATE_TAGS for corner in CORNERS]
+    with ThreadPoolExecutor(sessions) as pool:
+        running = {job: pool.submit(time_corner, top, job[1], places, work, env, job[0]) for job in jobs}
+        # every session runs to its end before the first failure is raised
+        outcomes = {job: future.exception() or future.result() for job, future in running.items()}
+    for job in jobs:
+        if isinstance(outcomes[job], BaseException):
+            raise outcomes[job]
+    timing = {rate: {} for rate in RATE_TAGS}
+    for rate, corner in jobs:
+        timing[rate][corner] = outcomes[(rate, corner)]
+    return timing
 
 
 def main():
@@ -155,7 +204,7 @@ def main():
     figures = {}
     cpu = {}
     status = 0
-    start = children_cpu()
+    start = cpu_used()
     try:
         home = flow_home()
         env["FLOW_HOME"] = str(home)
@@ -173,15 +222,15 @@ def main():
                 cells = report.floorplan_cells((places["logs"] / "2_1_floorplan.json").read_text())
             except (OSError, report.ReportError) as garbled:
                 raise FlowError(f"{top}: {garbled}") from garbled
-            before = children_cpu()
-            timing = {rate: {corner: time_corner(top, corner, places, work, env, rate) for corner in CORNERS}
-                      for rate in RATE_TAGS}
-            cpu[top] = places["cpu_s"] + children_cpu() - before
+            before = cpu_used()
+            places["spef"] = extract(top, places, work, env)
+            timing = time_top(top, places, work, env)
+            cpu[top] = places["cpu_s"] + cpu_used() - before
             figures[top] = {"violations": violations, "floorplan_cells": cells, "timing": timing}
     except FlowError as failed:
         print(f"flow bench failed: {failed}", file=sys.stderr)
         status = 1
-    total = children_cpu() - start
+    total = cpu_used() - start
 
     if status == 0:
         print(f"route_violations = {report.worst_count([f['violations'] for f in figures.values()])}")

@@ -1,7 +1,9 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -53,8 +55,12 @@ def fake_flow(tmp_path, monkeypatch, time_corner):
         (logs / "2_1_floorplan.json").write_text(floorplan.replace("17596", "2851" if top == "d2d_tx" else "17596"))
         return {"logs": logs, "cpu_s": 1.0}
 
+    def extract(top, places, work, env):
+        return tmp_path / top / "final.spef"
+
     monkeypatch.setattr(run, "flow_home", lambda: tmp_path)
     monkeypatch.setattr(run, "build", build)
+    monkeypatch.setattr(run, "extract", extract)
     monkeypatch.setattr(run, "time_corner", time_corner)
     monkeypatch.setattr(sys, "argv", ["run.py", "--folder", str(tmp_path / "work")])
 
@@ -116,7 +122,16 @@ def fake_session(tmp_path, monkeypatch, log_text, code=0):
 
     monkeypatch.setattr(run, "run_logged", run_logged)
     env = {"FLOW_HOME": str(tmp_path), "PIRWAVE_ROOT": str(ROOT)}
-    return {"results": results}, env, seen
+    return {"results": results, "spef": results / "6_final.spef"}, env, seen
+
+
+def test_timing_reads_the_own_extraction(tmp_path, monkeypatch):
+    places, env, seen = fake_session(tmp_path, monkeypatch, RX_1G6_LOG)
+    places["spef"] = tmp_path / "d2d_rx_final.spef"
+    places["spef"].write_text("")
+    run.time_corner("d2d_rx", "slow", places, tmp_path, env)
+    assert seen["env"]["PIRWAVE_SPEF"] == str(places["spef"])
+    assert seen["env"]["PIRWAVE_ODB"].endswith("6_final.odb")
 
 
 def test_faster_rate_is_timed_with_its_clocks(tmp_path, monkeypatch):
@@ -259,3 +274,102 @@ def test_rx_constraints_follow_the_rate(tmp_path, rate):
 def test_unknown_rate_fails(tmp_path, rate):
     assert constraints("d2d_tx", rate, tmp_path) is None
     assert constraints("d2d_rx", rate, tmp_path) is None
+
+
+def test_four_sessions_run_side_by_side(tmp_path, monkeypatch):
+    # each session waits for the other three, so sessions taken one after another would time out
+    meeting = threading.Barrier(4, timeout=10)
+    called = []
+
+    def time_corner(top, corner, places, work, env, rate):
+        called.append((rate, corner))
+        meeting.wait()
+        setup, hold = SLACKS[(top, corner, rate)]
+        return {"setup_slack_ns": setup, "hold_slack_ns": hold}
+
+    monkeypatch.setattr(run, "time_corner", time_corner)
+    timing = run.time_top("d2d_rx", {}, tmp_path, {})
+    assert sorted(called) == sorted((rate, corner) for rate in ("1.6", "2.0") for corner in ("slow", "fast"))
+    assert list(timing) == ["1.6", "2.0"]
+    assert list(timing["2.0"]) == ["slow", "fast"]
+    assert timing["2.0"]["slow"]["setup_slack_ns"] == -1.4267
+    assert timing["1.6"]["fast"]["hold_slack_ns"] == 0.0400
+
+
+@pytest.mark.parametrize("failing", [("1.6", "slow"), ("2.0", "fast")])
+def test_one_failed_session_fails_the_top_after_all_have_run(tmp_path, monkeypatch, failing):
+    called = []
+
+    def time_corner(top, corner, places, work, env, rate):
+        called.append((rate, corner))
+        if (rate, corner) == failing:
+            raise run.FlowError(f"{top} at {corner} and {rate} Gb/s: 1 drivers have no parasitics")
+        return {"setup_slack_ns": 1.0, "hold_slack_ns": 0.1}
+
+    monkeypatch.setattr(run, "time_corner", time_corner)
+    with pytest.raises(run.FlowError, match=f"{failing[1]} and {failing[0]}"):
+        run.time_top("d2d_rx", {}, tmp_path, {})
+    assert len(called) == 4
+
+
+def fake_extraction(tmp_path, monkeypatch, case=None, code=0):
+    """A routed top whose extraction leaves CASE as its SPEF; the places and environment."""
+    results = tmp_path / "results"
+    results.mkdir()
+    (results / "6_final.odb").write_text("")
+
+    def run_logged(command, log_path, env):
+        Path(log_path).write_text("")
+        assert command[-1].endswith("extract.tcl")
+        if case:
+            shutil.copy(CASES / case, env["PIRWAVE_SPEF_OUT"])
+        return code, 1.0
+
+    monkeypatch.setattr(run, "run_logged", run_logged)
+    return {"results": results}, {"FLOW_HOME": str(tmp_path), "PIRWAVE_ROOT": str(ROOT)}
+
+
+def test_whole_extraction_is_used(tmp_path, monkeypatch):
+    places, env = fake_extraction(tmp_path, monkeypatch, "flow_spef_whole.spef")
+    written = run.extract("d2d_rx", places, tmp_path, env)
+    assert written == tmp_path / "d2d_rx_final.spef"
+    assert written.read_text() == (CASES / "flow_spef_whole.spef").read_text()
+
+
+def test_split_net_fails_with_its_name(tmp_path, monkeypatch):
+    places, env = fake_extraction(tmp_path, monkeypatch, "flow_spef_split.spef")
+    with pytest.raises(run.FlowError, match="net2433 is in 2 pieces"):
+        run.extract("d2d_rx", places, tmp_path, env)
+
+
+@pytest.mark.parametrize("case, code", [
+    ("flow_spef_whole.spef", 1),
+    (None, 0),
+    ("flow_spef_garbled.spef", 0),
+])
+def test_failed_or_unreadable_extraction_fails(tmp_path, monkeypatch, case, code):
+    places, env = fake_extraction(tmp_path, monkeypatch, case, code)
+    with pytest.raises(run.FlowError):
+        run.extract("d2d_rx", places, tmp_path, env)
+
+
+def test_old_spef_is_not_taken_for_a_new_one(tmp_path, monkeypatch):
+    places, env = fake_extraction(tmp_path, monkeypatch)
+    shutil.copy(CASES / "flow_spef_whole.spef", tmp_path / "d2d_rx_final.spef")
+    with pytest.raises(run.FlowError):
+        run.extract("d2d_rx", places, tmp_path, env)
+
+
+def test_split_net_fails_the_bench_without_figures(tmp_path, monkeypatch, capsys):
+    def extract(top, places, work, env):
+        raise run.FlowError(f"{top}: {top}_final.spef: 1 of 4 nets are not whole: net2433 is in 2 pieces")
+
+    def time_corner(top, corner, places, work, env, rate):
+        raise AssertionError("timed without parasitics")
+
+    fake_flow(tmp_path, monkeypatch, time_corner)
+    monkeypatch.setattr(run, "extract", extract)
+    assert run.main() != 0
+    captured = capsys.readouterr()
+    assert all(line.startswith("cpu_s") for line in captured.out.splitlines())
+    assert "net2433" in captured.err
