@@ -34,8 +34,8 @@ POSITION_ERROR_PS = {"tt": 6.3, "slow": 6.3, "fast": 7.5}
 SA_APERTURE_PS = {"tt": 18.5, "slow": 26.5, "fast": 14.2}
 # deskew bench, CI: largest trim step
 TRIM_STEP_PS = {"tt": 31.5, "slow": 36.0, "fast": 32.4}
-# dll bench at slow, five mismatch samples, schematic: worst phase error
-DLL_PHASE_ERROR_DEG = 3.19
+# dll bench at slow, five mismatch samples, CI, schematic: worst phase error
+DLL_PHASE_ERROR_DEG = 3.27
 # sa_clocks bench at slow, five mismatch samples, CI: worst spread of a lane's four SA clocks at one code
 TRIM_SPREAD_PS = 46.8
 # make noise at each corner, schematic pair: rms jitter of one route and of the SA clock path (P3 tap)

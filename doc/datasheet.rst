@@ -872,7 +872,7 @@ Rows of the specification
    * - DLL phase step error
      - at most 8 degrees at slow
      - 0.65 degrees, nominal devices (sim dll tt)
-     - 0.58 to 3.19 degrees, 5 samples
+     - 0.55 to 3.27 degrees, 5 samples
      - 0.31 degrees, nominal devices (sim dll fast)
      - schematic
      - CI at slow
@@ -893,7 +893,7 @@ Rows of the specification
    * - SA clock spread of a lane at trim 31 (the project's own row)
      - at most 80 ps at slow
      -
-     - 20.5 to 46.4 ps, 5 samples
+     - 10.7 to 46.8 ps, 5 samples
      -
      - schematic
      - CI
@@ -997,9 +997,9 @@ their runs are in "Link budget", section "Budget". Figures in ps:
      - 37.6
      - lane bench, CI, extracted pair
    * - sampling-side terms, linear sum
-     - 172.3
-     - 180.2
-     - 179.8
+     - 172.8
+     - 180.8
+     - 180.4
      - lane, DLL, deskew, sa_clocks and rx_sa benches (CI), model tables
    * - random jitter, sigma
      - 3.23
@@ -1007,14 +1007,14 @@ their runs are in "Link budget", section "Budget". Figures in ps:
      - 3.46
      - ``make noise``, hand runs, schematic pair
    * - eye left
-     - 349.7
-     - 308.9
-     - 358.9
+     - 349.1
+     - 308.4
+     - 358.3
      - ``benches/budget.py`` terms, CI figures
    * - margin against 0.55 UI (344 ps)
-     - +6.0
-     - -34.8
-     - +15.1
+     - +5.4
+     - -35.4
+     - +14.6
      - ``benches/budget.py`` terms, CI figures
 
 The linear sum leaves less than 0.55 UI at slow. The largest sampling terms are the spread of a
@@ -1088,7 +1088,8 @@ ask for no routing violation and no negative setup or hold slack.
 The flow script is ``flow/run.py`` (``make flow``), with the clocks, crossings and port delays in
 ``flow/d2d_tx.sdc`` and ``flow/d2d_rx.sdc`` ("Logic implementation flow"). The kit's Liberty at
 1.08 V and 125 C stands for the slow corner and at 1.32 V and -40 C for the fast one. Figures from
-a clean-clone CI run with the flow inside, routed and extracted layout, final timing one corner at a time. The cells at the
+the clean-clone CI run on an idle machine, routed layout extracted again by the flow bench with every
+net checked whole, final timing one corner at a time. The cells at the
 floorplan are those left once the flow has removed the synthesis buffers.
 
 .. list-table::
@@ -1109,18 +1110,18 @@ floorplan are those left once the flow has removed the synthesis buffers.
      - 1.806 / 2.833
      - 0.227 / 0.066
    * - ``d2d_rx``
-     - 17,478
-     - 22,194
-     - 441,529
+     - 17,324
+     - 22,050
+     - 440,065
      - 0
-     - 0.337 / 2.133
-     - 0.185 / 0.049
+     - 0.476 / 2.098
+     - 0.181 / 0.046
 
 ``d2d_rx`` sits in a core of 900 by 900 um. Its lanes keep only line-rate work, and the centring
 runs in the controller one lane after another ("Wake-up and training logic"). It is still above
-the 15,000 cells planned at the floorplan (open), with the run tracker (232 cells a lane) and the
+the 15,000 cells planned at the floorplan (17,324, open), with the run tracker (232 cells a lane) and the
 marker count (153) its largest parts. At the 2.0 Gb/s clocks (250 and 125 MHz), which no row reads
-yet, ``d2d_tx`` keeps 0.806 ns of setup slack at slow and ``d2d_rx`` misses by 1.427 ns at slow
+yet, ``d2d_tx`` keeps 0.806 ns of setup slack at slow and ``d2d_rx`` misses by 1.342 ns at slow
 ("Logic implementation flow").
 
 Stretch rate of 2.0 Gb/s
@@ -1162,8 +1163,8 @@ carries PRBS7 on the codes that it finds. No block was resized for it.
      - 595 ps (1.2 UI)
      - schematic
 
-The figures come from the ``lane_stretch`` bench of the last clean-clone CI run (2291 CPU-s, on 8
-loaded cores), the DLL and trim figures from the model tables that it characterised. The trained
+The figures come from the ``lane_stretch`` bench of the clean-clone CI run (1495 CPU-s, idle
+machine), the DLL and trim figures from the model tables that it characterised. The trained
 code's SA clock edges sit +2.9 ps from the model's, with 212.4 and 206.7 ps of early and late margin.
 
 CPU time
@@ -1171,61 +1172,77 @@ CPU time
 
 Each figure is the CPU time that the bench prints: ngspice's own user and system time (read from the
 run's resource usage), with Icarus and Python for the logic and OpenROAD for the flow. All come from
-the last clean-clone CI run, in which the 8 cores were loaded throughout (the flow's threads beside
-the lane benches, and for about the last half hour one core of a budget run), so a run on an idle
-machine may cost less. In that run the flow bench stopped on a ``d2d_rx`` net without parasitics
-(see "What is not verified"), so its figure is the CPU time up to there. No run on an idle machine
-has been made with this measurement.
+one ``.ci/run`` on a clean clone with an empty HOME and nothing else running on the machine. The
+budgets are the architecture's, for one run each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 16 38
+   :widths: 40 14 30 16
 
    * - Bench
      - Corner
      - CPU time
+     - Budget
    * - lane (characterisation, the logic on the model, DLL start, whole lane)
      - tt, slow, fast
-     - 2495, 2148, 2946 s (whole lane 1552, 1185, 1955 s), 1,358 to 1,975 s planned
+     - 1643, 1409, 1988 s (whole lane 1091, 854, 1398 s)
+     - 1,600 s
    * - lane_stretch (2.0 Gb/s)
      - tt
-     - 2291 s, 1,548 s planned
+     - 1495 s
+     - 1,300 s
    * - model (characterisation and the logic on the model)
      - tt, slow, fast
-     - 627, 693, 726 s, 373 to 378 s planned
+     - 491, 468, 496 s
+     - 400 s
    * - dll, one sample
      - slow
-     - 273 to 430 s
+     - 165 to 294 s
+     - 250 s
    * - deskew, all 128 codes in one transient
      - tt, slow, fast
-     - 570, 457, 753 s, 393 to 610 s planned
+     - 414, 343, 540 s
+     - 450 s
    * - sa_clocks, one sample
      - slow
-     - 76 to 81 s
+     - 44 to 46 s
+     - 40 s
    * - rx_sa, aperture and trips
      - slow
-     - 112 s
+     - 62 s
+     - 60 s
    * - skew, one sample
      - slow
-     - 73 to 87 s
+     - 36 to 42 s
+     - 40 s
    * - pair_skew (the pair's own configuration), one sample
      - slow
-     - 75 to 87 s
+     - 36 to 42 s
+     - 40 s
    * - logic, 19 cases
      - once
-     - 321 s
+     - 192 s
+     - 200 s
    * - flow, both tops on 8 threads
      - once
-     - 8,934 s up to the stop (``d2d_tx`` 566), 2,400 s planned
+     - 5,548 s (``d2d_rx`` 5,172, ``d2d_tx`` 376)
+     - 4,200 s
+   * - faults (model at three corners, skew, logic)
+     - once
+     - 1,498, 209, 208 s
+     - 1,500 s
    * - dll_start (not in CI, no row uses it)
      - slow, fast
      - 410, 448 s (sim dll_start, before the pair was drawn)
+     - 700 s
 
 Four planted faults rerun their checks in CI and each is caught: the swapped charge pump on the
-model bench at every corner (736 to 806 s each), the surfing inverters at half width on the skew
-bench's five samples (62 to 69 s each), the sweep credit one word late on the logic cases (322 s)
-and the open landing via on the pair's LVS. The bench runs came to 29,005 CPU-s (28,616 for the
-slice and 389 for the pair), and the whole CI took 4,390 s of wall time on 8 cores.
+model bench at every corner, the surfing inverters at half width on the skew bench's five samples,
+the sweep credit one word late on the logic cases and the open landing via on the pair's LVS. The
+bench runs came to 18,785 CPU-s (18,599 for the slice and 186 for the pair) against 16,000, and the
+whole CI took 2,775 s of wall time on 8 cores against the 35 minutes wanted. The lane bench at fast
+and the pump fault's model runs after the rows set the wall time, and the flow's 8 threads ran beside
+the lane decks for about ten minutes of it.
 
 What is not verified
 --------------------
@@ -1252,20 +1269,15 @@ The items below are open, with the best figure that was run.
   slow_cold on the schematic. The skew and eye rows are met with it.
 - **Trim span at fast.** ``rx_trim`` spans 693 ps at fast (685 to 702 ps over the four phases)
   against its 700 to 900 ps budget. The deskew rows are met there.
-- **Trim bias.** ``vbias`` ripples by 14.8 to 17.2 mV peak to peak with 64 trims on each
+- **Trim bias.** ``vbias`` ripples by 14.8 to 20.6 mV peak to peak with 64 trims on each
   ``dll_bias`` replica, and it sits 105 mV below ``vctl`` at slow (17 mV at tt), so the trim does not
   track the DLL stage as a replica should (deskew bench, schematic).
-- **SA clock spread and ripple.** A lane's four SA clock paths differ by up to 46.4 ps at trim 31 at
+- **SA clock spread and ripple.** A lane's four SA clock paths differ by up to 46.8 ps at trim 31 at
   slow (five samples), against the 20 ps that the margin plan asks, and the SA clock path moves
   1.47 ps/mV with the supply at slow (44 ps for 2 x 15 mV, 20 ps asked).
-- **Receive logic flow.** In the last CI run, after N's reset value went from 24 to 27, the flow
-  stopped at ``d2d_rx``'s final timing, which found five pins of one net without parasitics (our
-  flow's own check): the net is routed in two pieces, repeatably, and the router's DRC count does
-  not show it. Why is not found, and the routing figures below are from the CI run before that
-  change.
 - **Logic size and rate.** Both tops route clean and meet setup and hold at slow and fast, but
-  ``d2d_rx`` keeps 17,478 cells at the floorplan against the 15,000 planned, and it misses setup by
-  1.427 ns at slow at the 2.0 Gb/s clocks, which no row reads yet.
+  ``d2d_rx`` keeps 17,324 cells at the floorplan against the 15,000 planned, and it misses setup by
+  1.342 ns at slow at the 2.0 Gb/s clocks, which no row reads yet.
 - **Random jitter on the extracted pair.** The ``.noise`` runs use the schematic repeater pair, and the
   route's own supply sensitivity was not measured.
 - **DLL and deskew on the schematic.** Only the repeater pair is drawn and extracted. The DLL, the
@@ -1281,8 +1293,6 @@ The items below are open, with the best figure that was run.
   and wake case on the slow and fast tables. The clock-domain crossings are exercised at one
   ``clk_local`` period and offset, not proven. Whether the 160 ns wait after lock covers the DLL's
   settling at slow_cold was not checked.
-- **Bench cost.** The lane bench at fast (1903 CPU-s against 1,800) and the deskew bench (372 to
-  571 CPU-s against 300) are over their planned CPU time.
-- **Bench decks.** The tx deck's 20-80 % edge count pairs the wrong edges at slow and slow_cold, so
-  its crossed-corner figures come from a copy that starts the count half a UI later. One setup
-  bisection of the dlatch deck stops with a time step too small at fast and fast_wcs.
+- **Bench cost.** Most benches cost more CPU time than the architecture's budgets in the CI run on
+  an idle machine (CPU time, above), the flow (5,548 s against 4,200) and the lane at fast (1,988 s
+  against 1,600) most, and CI took 46 minutes against 35.

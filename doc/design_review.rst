@@ -362,8 +362,10 @@ and the part stands in ``signoff/pending``.
      - The CI time and the CPU figures came from runs that shared the machine.
      - serious
      - CI and every bench's CPU time are taken from one ``.ci/run`` on a clean clone with nothing
-       else running, and the CPU rows of the pending list are rewritten from it.
-     - ``.ci/run`` on a clean clone on an idle machine (README, CPU time).
+       else running (2,775 s, 18,785 CPU-s of bench runs), and the CPU rows of the pending list are
+       rewritten from it. CI is still over its 35 minutes, and most benches over their budgets.
+     - ``.ci/run`` on a clean clone on an idle machine (README, CPU time); pending ``ci-time``,
+       ``lane-cpu``, ``model-cpu``, ``deskew-cpu``, ``flow-cpu``, ``bench-cpu``.
    * - S3
      - Bits are lost after the SA at trim 31 on phase code 0 at slow, a code that training may
        choose.

@@ -158,23 +158,27 @@ Figures
 
 All figures come from the schematic. The ``dll`` row (``dll_phase``, at most 8 degrees at slow with five
 mismatch samples) is met. The design target of each Pk within 4 degrees of k x 90 from P0 is met too,
-the largest ``cumulative_error_deg`` being 3.19 degrees.
+the largest ``cumulative_error_deg`` being 3.27 degrees.
 
-``signoff sim signoff/pirwave.toml dll --corner slow --samples 5`` gave:
+The clean-clone CI run with the slice's loads as ``rx_lane`` puts them (bench ``dll`` at slow, five
+samples, on an idle machine) gave:
 
 ======  ===============  ====================  ===================  =====================  ======================  =======
 Sample  phase error      cumulative error      tap steps d0..d4     line against 2500 ps   spine steps P0..P3..P0  CPU
 ======  ===============  ====================  ===================  =====================  ======================  =======
-1       0.58 deg         0.68 deg              624, 623, 626, 626   -1.1 ps                624, 621, 629, 626      283 s
-2       1.24 deg         0.91 deg              625, 625, 625, 616   -10.3 ps               627, 616, 625, 631      308 s
-3       1.96 deg         1.66 deg              636, 612, 622, 621   -9.9 ps                637, 612, 621, 631      268 s
-4       1.11 deg         1.11 deg              628, 622, 619, 628   -2.5 ps                626, 620, 621, 633      237 s
-5       3.19 deg         3.19 deg              611, 625, 617, 615   -31.9 ps               614, 621, 619, 647      168 s
+1       0.55 deg         0.76 deg              624, 623, 626, 626   -1.3 ps                624, 621, 628, 627      231 s
+2       0.81 deg         0.75 deg              625, 625, 625, 616   -10.1 ps               626, 619, 625, 630      294 s
+3       2.06 deg         1.71 deg              636, 612, 623, 620   -9.8 ps                637, 611, 622, 631      250 s
+4       1.10 deg         1.10 deg              628, 623, 620, 628   -2.0 ps                626, 621, 621, 632      241 s
+5       3.27 deg         3.27 deg              611, 626, 617, 615   -32.3 ps               613, 621, 618, 648      165 s
 ======  ===============  ====================  ===================  =====================  ======================  =======
 
-Steps are in ps. Each spine's delay from its tap was 184 to 195 ps. The worst sample is set by the
-static offset of its detector and pump, which left the line 32 ps short of one period, and the next by
-the mismatch of single stages (636 and 612 ps in sample 3).
+Steps are in ps. Each spine's delay from its tap was 162 to 170 ps, and vbias rippled by 0.63 to 1.40
+mV. With the former load (one ``rx_phsel`` and one ``rx_trim`` of m=16 on each phase, 64 select
+inputs on each spine) the same samples gave 0.58 to 3.19 degrees, 184 to 195 ps from tap to spine and
+about 12 mV of ripple. The worst sample is set by the static offset of its detector and pump, which
+leaves the line 32 ps short of one period, and the next by the mismatch of single stages (636 and
+612 ps in sample 3).
 
 At the other corners ``signoff sim signoff/pirwave.toml dll --corner tt --samples 0`` (and ``--corner
 fast``) gave, with nominal devices:

@@ -354,13 +354,13 @@ final timing with one corner's Liberty, the derate and the flow's SPEF.
      - 1.806, 2.833
      - 0.227, 0.066
    * - ``d2d_rx``
-     - 17,478
-     - 22,194
-     - 441,529
+     - 17,324
+     - 22,050
+     - 440,065
      - 810,000
      - 0
-     - 0.337, 2.133
-     - 0.185, 0.049
+     - 0.476, 2.098
+     - 0.181, 0.046
 
 At the 2.0 Gb/s clocks the same routed tops give these slacks (no row reads them yet).
 
@@ -374,10 +374,10 @@ At the 2.0 Gb/s clocks the same routed tops give these slacks (no row reads them
      - 0.806, 2.083
      - 0.227, 0.066
    * - ``d2d_rx``
-     - -1.427, 1.633
-     - 0.185, 0.049
+     - -1.342, 1.598
+     - 0.181, 0.046
 
-``d2d_rx`` misses setup at 2.0 Gb/s at the slow corner by 1.43 ns, on the path from a lane's
+``d2d_rx`` misses setup at 2.0 Gb/s at the slow corner by 1.34 ns, on the path from a lane's
 marker bookkeeping through the word alignment into another lane's ``delay`` register, with 325
 failing endpoints; the rate mode must shorten that path before it can run at 2.0 Gb/s.
 
@@ -428,7 +428,8 @@ which adds diodes and routes once more. CPU time is the flow's processes, user a
      - ``d2d_rx``: 5,213, 1,134, 782, 0; antennas on 18 nets: 237, 20, 15, 0; ``d2d_tx``: 579, 51,
        67, 0
      - 8,824 and 758
-     - clean, the figures of the table above
+     - clean, setup 0.337 / 2.133, hold 0.185 / 0.049 ns (``d2d_rx``, 17,478 cells at the
+       floorplan)
    * - first CI run
      - both tops side by side
      - 6 and 2
@@ -448,6 +449,12 @@ which adds diodes and routes once more. CPU time is the flow's processes, user a
      - 4,103
      - clean, but the flow's SPEF cut ``net2433`` (see Extraction). On our extraction, setup
        0.476 / 2.098 and hold 0.181 / 0.046 ns at 1.6 Gb/s, setup -1.342 / 1.598 ns at 2.0 Gb/s
+   * - CI run on a clean clone, idle machine
+     - our own extraction and SPEF check, timing sessions side by side
+     - 7 and 1
+     - not read
+     - 5,172 and 376
+     - clean, the figures of the tables above
 
 Before the lean logic, ``d2d_rx`` had 45,186 cells and never routed clean: its detailed router left
 19,439, 10,348 and 10,101 violations after the first pass in three runs (layer adjustment and
@@ -457,8 +464,10 @@ notes).
 CPU time
 --------
 
-The plan gives this bench 2,400 CPU-s for both tops on at most four threads. It takes 9,600 to
-10,400 (10,362 in a clean-clone CI run, on 8 threads with the lane benches beside it). The detailed router is 6,590 CPU-s of ``d2d_rx`` in the second run, and its pin access costs
+The architecture gives this bench 4,200 CPU-s. In the clean-clone CI run on an idle machine it took
+5,548 (``d2d_rx`` 5,172, ``d2d_tx`` 376), on 8 threads with the lane decks beside it for about ten
+minutes, and a hand run of ``d2d_rx`` alone took 4,103. Earlier runs took 9,600 to 10,400 on loaded
+machines. The detailed router is 6,590 CPU-s of ``d2d_rx`` in the second run, and its pin access costs
 700 to 830 CPU-s each time it runs, which is three times for ``d2d_rx``: before global routing, at the
 start of detailed routing, and again after the router's antenna repair. Global routing takes 1,085
 CPU-s, of which 713 are that first pin access. The final timing at both rates takes about 120 CPU-s.

@@ -47,10 +47,10 @@ tables of ``make budget`` (run on the same cells), and the rows are those of ``t
      - 12.6
      - 15.0
      - lane bench, CI, extracted pair (+6.3 / +6.3 / +7.5 ps)
-   * - DLL phase error (3.19 degrees)
-     - 22.2
-     - 22.2
-     - 22.2
+   * - DLL phase error (3.27 degrees)
+     - 22.7
+     - 22.7
+     - 22.7
      - dll bench at slow, 5 mismatch samples, CI, schematic
    * - Trim quantisation (half the largest step)
      - 15.8
@@ -73,9 +73,9 @@ tables of ``make budget`` (run on the same cells), and the rows are those of ``t
      - 17.1
      - model tables of ``make budget``, trim deck, schematic
    * - **Deterministic, linear sum**
-     - **229.9**
-     - **269.7**
-     - **217.4**
+     - **230.4**
+     - **270.3**
+     - **218.0**
      -
    * - Random jitter, sigma (two routes and the clock path, RSS)
      - 3.23
@@ -88,30 +88,31 @@ tables of ``make budget`` (run on the same cells), and the rows are those of ``t
      - **48.7**
      -
    * - **Total closure**
-     - **275.3**
-     - **316.1**
-     - **266.1**
+     - **275.9**
+     - **316.6**
+     - **266.7**
      -
    * - Eye left
-     - 349.7
-     - 308.9
-     - 358.9
+     - 349.1
+     - 308.4
+     - 358.3
      -
    * - **Margin against 0.55 UI (344 ps)**
-     - **+6.0**
-     - **-34.8**
-     - **+15.1**
+     - **+5.4**
+     - **-35.4**
+     - **+14.6**
      -
 
 With every term at its worst and added linearly, the eye left is above 0.55 UI at tt and fast and
-34.8 ps short at slow (-100.6 ps before the shield, the mended model and the boosted SA, with
+35.4 ps short at slow (-100.6 ps before the shield, the mended model and the boosted SA, with
 centred sampling assumed). The two terms that miss their targets in the architecture's margin plan
 are the trim mismatch (46.8 ps against 20) and the ripple on the clock path (44.1 ps against 20);
-met together they would give +16.1 ps at slow. The other sampling terms meet theirs: the clock
+met together they would give +15.5 ps at slow. The other sampling terms meet theirs: the clock
 wander (10.1 ps against 20), the sampling place (12.6 ps against 20) and the aperture (26.5 ps
 against 30). At tt and fast the clock wander is larger than at slow (30.6 and 48.4 ps) and enters
 between P0 and the SA clocks (P0 wanders 9.3 and 12.2 ps there). The trim mismatch and the DLL
-phase error are the worst of five samples at slow, used at every corner because those benches run
+phase error are the worst of five samples at slow (the DLL's from the ``dll`` bench with the slice's
+loads, 3.27 degrees, where the former load of m=16 gave 3.19 and the margins 0.6 ps more), used at every corner because those benches run
 at slow only, and the random jitter integrates flicker noise from 1 kHz with no credit for the
 DLL's loop. The specification's eye row is the data eye at the SA input, which is met (535.5 ps at
 slow in CI).
@@ -314,7 +315,9 @@ term, the DLL phase error and the trim mismatch: 87.0, 90.2 and 82.6 ps), and ke
 comes to 1e-405 at tt, 1e-293 at slow and 1e-685 at fast. These are estimates that assume Gaussian
 jitter of 3.2 to 3.5 ps rms with nothing beyond it, the ripple as a bounded shift, and no other noise.
 They only say that the Gaussian tail does not reach the walls. Our transistor lane carried 132 bits a
-corner, which proves no low error rate.
+corner, which proves no low error rate. The plot and these estimates were made with the DLL term
+of 3.19 degrees, before the ``dll`` bench took the slice's loads (3.27 degrees, 0.6 ps more on each
+wall), and have not been made again.
 
 The trained codes on the model are phase 0 with trim 11, 17 and 23 at tt, slow and fast. They came
 from a Python copy of the window rule when these figures were made; ``make budget`` now takes each

@@ -363,7 +363,8 @@ against 0.804 V settled), in the lane bench's model pass at slow, and the commit
 the DLL cells before their rework, gave 0, 618, 1236 and 1854 ps. The lock cell asserts once the
 line is within 0.82 to 1.2 periods, which at slow comes about 100 ns before the end of the loop's
 slow tail, so the line was still short and every step short alike. The settled steps at slow lie within
-0.2 degrees of 90 (the ``dll`` bench gives 0.58 to 3.19 degrees over five mismatch samples). The deck now also carries 160 fF of spine wire
+0.2 degrees of 90 (the ``dll`` bench gave 0.58 to 3.19 degrees over five mismatch samples then, and 0.55 to 3.27
+degrees once it carried the slice's loads). The deck now also carries 160 fF of spine wire
 on each phase, as the ``dll`` bench does, which the earlier deck left out. The two changes were not
 run apart.
 

@@ -18,7 +18,8 @@ error, at the typical, slow and fast corners. The model places every SA's sampli
 the forwarded clock runs on a segment of its own with a grounded line on either side. The surfing repeater pair is drawn (`layout/rep_pair.py`),
 passes the kit's DRC and LVS, and its extracted netlist stands in all sixteen pair places of the lane
 deck; every other block is simulated from its schematic. Both logic tops go through the kit's stock
-OpenROAD flow (`flow/run.py`) in the sign-off, routed with no violation and timed at slow and fast;
+OpenROAD flow (`flow/run.py`) in the sign-off, routed with no violation, extracted again with
+every net checked whole, and timed at slow and fast;
 the receive logic keeps only line-rate work in its lanes so that it routes. The same
 lane runs at 2.0 Gb/s with a 125 MHz word clock as the stretch bench, and the link budget
 (`doc/link_budget.rst`) states the crosstalk, random jitter and supply ripple that the transistor
@@ -56,7 +57,7 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 | training from reset | training, at most 20 us | tt, slow, fast | 13.53, 13.50, 13.52 us | model | CI |
 | T-to-C skew launched | skew_launched, at least 60 ps | slow, 5 samples | 89.7 to 93.9 ps | extracted pair | CI |
 | T-to-C skew after four pairs | skew, at most 20 ps | slow, 5 samples | 9.1 to 10.0 ps (the same in the pair's own configuration, pair_skew) | extracted pair | CI |
-| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.58 to 3.19 degrees (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast before the layout) | schematic | CI |
+| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.55 to 3.27 degrees (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast before the layout and with the former trim load) | schematic | CI |
 | deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, slow, fast | 1004 / 1594 (tt), 1056 / 1651 (slow), 998.5 / 1585.1 (fast) | schematic | CI |
 | largest deskew step | deskew_step, at most 40 ps at slow | slow | 36.0 ps (31.5 at tt, 32.4 at fast) | schematic | CI |
 | logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 19 | model (schematic tables) and RTL | CI |
@@ -66,15 +67,15 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 | SA clock wander against the data, peak to peak, worst SA (own row) | clock_wander, at most 20 ps at slow | slow | 10.1 ps (30.6 at tt, 48.4 at fast, no row there) | extracted pair | CI |
 | SA aperture, 10 to 90 % (own row) | sa_aperture, at most 30 ps at slow | slow | 26.5 ps (18.5 at tt, 14.2 at fast, 27.5 at worst over the crossings) | schematic | CI, `make rx_sa` by hand at the other corners |
 | PRBS7 bit errors at 2.0 Gb/s, 125 MHz word clock, on the logic's codes | stretch_2g0, 0 (stretch row, gates nothing) | tt | 0 of 132 bits (codes 0/4), eye 442.9 ps, model 435.4 ps, position error +2.9 ps | extracted pair | CI, and sim lane_stretch tt |
-| route violations, setup and hold slack of the logic | flow_violations 0, flow_setup and flow_hold at least 0 ns | slow, fast | d2d_tx: 0 violations, setup 1.806 / 2.833 ns, hold 0.227 / 0.066 ns; d2d_rx: 0 violations, setup 0.337 / 2.133 ns, hold 0.185 / 0.049 ns (slow / fast, 5 % derate) | routed layout | the CI run before N's reset value changed; in the last CI run the flow stopped on a `d2d_rx` net without parasitics (open, `signoff/pending`) |
+| route violations, setup and hold slack of the logic | flow_violations 0, flow_setup and flow_hold at least 0 ns | slow, fast | d2d_tx: 0 violations, setup 1.806 / 2.833 ns, hold 0.227 / 0.066 ns; d2d_rx: 0 violations, setup 0.476 / 2.098 ns, hold 0.181 / 0.046 ns (slow / fast, 5 % derate) | routed layout, our own extraction | CI |
 
 ### Link budget
 
 The link budget (`doc/link_budget.rst`, `make budget`) adds every sampling-side term at its worst to
 the data eye that the transistor lane measured, with the lane's own clock wander and sampling place
 (CI), random jitter from `.noise` runs (3.2 to 3.5 ps rms, mostly the SA clock path) and a stated
-supply ripple of +-15 mV on every supply. The linear sum leaves 349.7 / 308.9 / 358.9 ps of the UI
-at tt / slow / fast, against 0.55 UI (344 ps), so the margin is +6.0 / -34.8 / +15.1 ps (open at
+supply ripple of +-15 mV on every supply. The linear sum leaves 349.1 / 308.4 / 358.3 ps of the UI
+at tt / slow / fast, against 0.55 UI (344 ps), so the margin is +5.4 / -35.4 / +14.6 ps (open at
 slow). The two terms over the margin plan are the spread of a lane's four SA clocks (46.8 ps) and
 the ripple on the clock path (44.1 ps at slow), each against 20 ps. With the ripple on every supply
 the transistor lane at tt still carried 132 bits without error, its eye 554.1 ps against 567.4 ps
@@ -103,9 +104,9 @@ error rate.
 | dll_stage | vctl for 625 ps | 0.650 V (tt), 0.804 V (slow), 0.558 V (fast) | `make stage` |
 | rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | deskew bench in CI |
 | training logic | local cycles from reset / wake | 1296 of 2000, 140 of 200 | `doc/training.rst`, logic bench |
-| d2d_rx | cells at the floorplan (synthesis buffers removed) / after routing, area | 17,478 (15,000 planned, open) / 22,194 cells, 441,529 um2 | CI, flow bench |
+| d2d_rx | cells at the floorplan (synthesis buffers removed) / after routing, area | 17,324 (15,000 planned, open) / 22,050 cells, 440,065 um2 | CI, flow bench |
 | d2d_tx | cells at the floorplan / after routing, area | 1,876 / 2,846 cells, 61,632 um2 | CI, flow bench |
-| d2d_tx, d2d_rx | worst setup / hold slack at the 2.0 Gb/s clocks (250 and 125 MHz), no row yet | d2d_tx 0.806 / 0.066 ns; d2d_rx -1.427 (slow) / 0.049 ns (open) | CI, flow bench |
+| d2d_tx, d2d_rx | worst setup / hold slack at the 2.0 Gb/s clocks (250 and 125 MHz), no row yet | d2d_tx 0.806 / 0.066 ns; d2d_rx -1.342 (slow) / 0.046 ns (open) | CI, flow bench |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
 run by hand on each block's shortest bench and are in `doc/crossed_corners.rst`. The TX driver and
@@ -140,33 +141,37 @@ the skew moved by 0.13 ps at most (`doc/layout.rst`). The slowest edge at slow s
 
 Each figure is the CPU time of one bench run as the bench prints it: ngspice's own user and system
 time (read from the run's resource usage, since ngspice's `rusage` prints wall time), plus Icarus and
-Python for the logic and OpenROAD for the flow. The figures come from a clean-clone CI run with the flow inside, in which the
-8 cores were loaded throughout (the flow's 8 threads ran beside the lane benches, and design runs at
-the lowest priority shared the machine), so each may be above what the same run costs on an idle
-machine. No run on an idle machine has been made with this measurement.
+Python for the logic and OpenROAD for the flow. The figures come from one `.ci/run` on a clean clone
+with an empty HOME and nothing else running on the machine. The budgets are the architecture's, each
+for one run.
 
-| bench | corner | CPU time, CI | planned |
+| bench | corner | CPU time, CI | budget |
 |---|---|---|---|
-| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 2556, 2058, 2997 s (whole lane 1864, 1309, 2286 s) | 1,358 to 1,975 (over, open) |
-| lane_stretch (2.0 Gb/s) | tt | 2267 s | 1,548 |
-| model (characterisation and the logic on the model) | tt, slow, fast | 607, 547, 656 s | 373 to 378 |
-| dll, one sample | slow | 308 to 465 s | 189 to 337 |
-| deskew, all 128 codes in one transient | tt, slow, fast | 675, 541, 873 s | 393 to 610 (open) |
-| sa_clocks, one sample | slow | 78 to 90 s | 44 to 55 |
-| skew, one sample | slow | 78 to 88 s | 37 to 50 |
-| pair_skew (the pair's own configuration), one sample | slow | 76 to 89 s | 37 to 50 |
-| logic, 19 cases | once | 391 s | 203 |
-| flow, both tops, 8 threads | once | 10,362 s (d2d_rx 9,696, d2d_tx 666) | 2,400 (over, open) |
+| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 1643, 1409, 1988 s (whole lane 1091, 854, 1398 s) | 1,600 (over at tt and fast, open) |
+| lane_stretch (2.0 Gb/s) | tt | 1495 s | 1,300 (over, open) |
+| model (characterisation and the logic on the model) | tt, slow, fast | 491, 468, 496 s | 400 (over, open) |
+| dll, one sample | slow | 165 to 294 s | 250 (over in one sample, open) |
+| deskew, all 128 codes in one transient | tt, slow, fast | 414, 343, 540 s | 450 (over at fast, open) |
+| sa_clocks, one sample | slow | 44 to 46 s | 40 (over, open) |
+| rx_sa, aperture and trips | slow | 62 s | 60 (over, open) |
+| skew, one sample | slow | 36 to 42 s | 40 (over in one sample, open) |
+| pair_skew (the pair's own configuration), one sample | slow | 36 to 42 s | 40 (over in one sample, open) |
+| logic, 19 cases | once | 192 s | 200 |
+| flow, both tops, 8 threads | once | 5,548 s (d2d_rx 5,172, d2d_tx 376) | 4,200 (over, open) |
+| faults: model at three corners, skew, logic | - | 1,498, 209, 208 s | 1,500 (over, open) |
 | dll_start (not in CI, no row uses it) | slow, fast | 410, 448 s (sim dll_start, before the layout) | 700 |
 
-The faults reran their checks after the rows: the model bench at tt, slow and fast under the pump
-fault (531 to 750 s each), the skew bench's five samples under the half-width surfing fault (52 to 66
-s each), the logic cases under the credit fault (337 s), and the pair's LVS under the open landing
-via. The bench runs came to 30,186 CPU-s (29,789 for the slice, 397 for the pair), and `.ci/run`
-took 4,983 s of wall time on 8 cores in a clean clone with an empty HOME (424 tests passed; `SIGNOFF
-PASS` for the slice and for the drawn pair, every fault caught), against the 45 minutes wanted
-(open). The two configurations run side by side, and the flow starts only once the lane benches have
-been dispatched, so the flow's 10,362 CPU-s and the lane benches' share the cores for most of the run.
+The faults reran their checks after the rows, and the pair's LVS ran under the open landing via. The
+bench runs came to 18,785 CPU-s (18,599 for the slice, 186 for the pair) against 16,000, and
+`.ci/run` took 2,775 s of wall time on 8 cores (526 tests passed; `SIGNOFF PASS` for the slice and
+for the drawn pair, every fault caught), against the 35 minutes wanted (open). At this CPU total 8
+cores need at least 39 minutes however the benches are packed. The critical path is the lane bench
+at fast (1,988 CPU-s, its whole-lane deck alone 1,398) followed by the model runs of the pump fault,
+which start once every row is judged. The flow bench started about 20 minutes in, beside the four
+lane decks, with its 8 threads, and the machine held 10 to 11 runnable threads on 8 cores for about
+ten minutes. Every bench cost 20 to 30 % more CPU time than in the earlier idle-machine run whose
+figures the architecture's budgets come from (the whole-lane decks 659 to 1,083 s there), and the
+share of that due to the flow's threads was not separated.
 
 ## Commands
 
