@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import stage_char  # noqa: E402
 from pirwave import phase, spice  # noqa: E402
+from pirwave.characterise import PB_WIRE_FF, SPINE_WIRE_FF  # noqa: E402
 
 PERIOD = 2.5e-9
 EDGE = 40e-12
@@ -17,10 +18,8 @@ LANES = 16
 STEP = "20p"
 TAPS = 5
 
-# Spine loads of rx_lane: 160 fF of spine wire, and on each lane's buffered phase 12 fF of wire,
-# eight rx_phsel inputs, an inv_4 and an inv_2, which come to about 36 fF.
-SPINE_WIRE_FF = 160
-PB_WIRE_FF = 12
+# Each other lane's buffered phase carries its wire, eight rx_phsel inputs, an inv_4 and an inv_2,
+# which come to about 36 fF.
 OTHER_PB_FF = 36
 
 # lane 0's trims at the reset code; four starvers in every trim
