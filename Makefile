@@ -3,13 +3,13 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: layout layout-png pair test lane model logic skew dll dll_start dll-offsets deskew sa_clocks rx_sa channel rx stage logical-effort deck crossed lint flow stretch lane-ripple noise budget trace signoff ci clean
+.PHONY: layout layout-png pair test lane model logic skew dll dll_start dll-offsets deskew sa_clocks ncal rx_sa channel rx stage logical-effort deck crossed lint flow stretch lane-ripple code-scan noise budget trace signoff ci clean
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # command benches, e.g. make skew CORNER=slow
-lane skew dll deskew sa_clocks rx_sa channel rx:
+lane skew dll deskew sa_clocks ncal rx_sa channel rx:
 	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/$@.py
 
 # the drawn repeater pair: GDS under build/layout (never committed), and the committed picture of it
@@ -38,6 +38,11 @@ stretch:
 # the transistor lane at typical with the link budget's seeded ripple on every supply
 lane-ripple:
 	PIRWAVE_CORNER=tt $(PYTHON) benches/lane.py --ripple --folder build/lane_ripple
+
+# every trim of phase 0 and across into phase 1 on the whole transistor lane, its code stepped as the
+# sweep steps it, beside the model: eight decks side by side, 14,915 CPU-s at slow
+code-scan:
+	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/code_scan.py --folder build/runs/code_scan/$(CORNER)
 
 # random jitter: .noise of the repeater chain and the SA clock path, e.g. make noise CORNER=slow
 noise:

@@ -115,10 +115,11 @@ def loads(real, cells):
                   f"Xsd{k} sd{k} pb{k} vdd 0 sg13g2_inv_2",
                   f"Xwd{k} sd{k} 0 cparasitic c=1f"]
 
-    # The other 15 lanes' spine buffers. A kit cell takes m safely, because its transistors carry m=1.
+    # The other 15 lanes' spine buffers and the calibration replica's, which buffers each spine as a
+    # lane does. A kit cell takes m safely, because its transistors carry m=1.
     for k in range(4):
-        lines += [f"Xsp{k} sp{k} p{k} vdd 0 sg13g2_buf_4 m={LANES - 1}",
-                  f"Xws{k} sp{k} 0 cparasitic c={OTHER_PB_FF * (LANES - 1)}f"]
+        lines += [f"Xsp{k} sp{k} p{k} vdd 0 sg13g2_buf_4 m={LANES}",
+                  f"Xws{k} sp{k} 0 cparasitic c={OTHER_PB_FF * LANES}f"]
 
     # lane 0's SA clock paths, SA j on phase j
     bits = " ".join("vdd" if CODE >> i & 1 else "0" for i in range(5))
@@ -139,12 +140,14 @@ def vbias_loads(ui=PERIOD / 4):
     """vbias with the charge of the slice's 64 trims, their kicks spread evenly over the UI.
 
     Lane 0's four trims sit on a quiet copy of vbias, so the current drawn through Vsn is their kick
-    alone. vbias itself carries the 256 starver gates at rest and LANES copies of that kick, lane L
-    delayed by L / LANES of a UI.
+    alone. vbias itself carries the starver gates of the 64 trims and the calibration replica's two
+    at rest, and LANES copies of that kick, lane L delayed by L / LANES of a UI. The replica's trims
+    switch only while N is measured, so they add no kick.
     """
     step = ui / LANES
     lines = ["Xvw vbias 0 cparasitic c=100f",
-             f"Xvg 0 vbias 0 0 sg13_lv_nmos w=3.6u l=0.25u ng=2 m={STARVERS * 4 * LANES}",
+             # the lanes' trims and the calibration replica's two
+             f"Xvg 0 vbias 0 0 sg13_lv_nmos w=3.6u l=0.25u ng=2 m={STARVERS * (4 * LANES + 2)}",
              # 5 ns low-pass: follows vctl's settling, passes 2 % of the ripple at 1.6 GHz
              "Gvl 0 vbl vbias 0 1m", "Rvl vbl 0 1k", "Cvl vbl 0 5p",
              "Evf vbf 0 vbl 0 1",

@@ -18,8 +18,9 @@ sys.path.insert(0, str(ROOT))
 from pirwave import rxorder, spice  # noqa: E402
 from pirwave.characterise import SPINE_WIRE_FF, Progress  # noqa: E402
 from pirwave.lane_measure import (SUPPLY_PARTS, align, clock_spacing, energy, eye_opening,  # noqa: E402
-                                  lane_energy, level_drift, model_error_pct, pair_spacing, position_error,
-                                  rising_edges, sa_positions, sample_words, time_below)
+                                  lane_energy, level_drift, model_error_pct, pair_spacing, phase_offsets,
+                                  position_error, rising_edges, sa_positions, sample_words, settled_offsets,
+                                  settling_time, spacing_errors, time_below)
 from pirwave.prbs import prbs7, prbs9  # noqa: E402
 from pirwave.ripple import RIPPLE_MV, RIPPLE_SEED, RIPPLE_STEP_PS, pwl_source  # noqa: E402
 from pirwave.waves import crossings, read_wrdata  # noqa: E402
@@ -40,16 +41,27 @@ PRBS_SEED = 0x33
 NEIGHBOUR_SEED = 0x1FF
 CLOCK_NEIGHBOUR_SEED = 0x0A5
 
-# The DLL starts with its delay line empty and the detector not yet armed, as after start. The
-# clock lane's first pulse leads the next one by five UI instead of four, so the first feedback edge
-# arrives a UI ahead of the next reference edge, with time to arm the detector. Its dn pulse is
-# taken up by starting vctl that much higher, found on the DLL alone.
+# The DLL starts as after idle: settled on the DLL alone, its reference then stopped low until the
+# delay line emptied, and its detector not yet armed. The clock lane's first pulse leads the next one
+# by five UI instead of four, so the first feedback edge arrives a UI ahead of the next reference
+# edge, with time to arm the detector. Its dn pulse is taken up by starting vctl that much higher,
+# found on the DLL alone.
 CLOCK_WORD = (1, 1, 0, 0, 1, 1, 0, 0)
 CLOCK_FIRST_WORD = (0, 0, 0, 1, 1, 0, 0, 0)
 # the detector's storage nodes: not armed, neither flop set
-DETECTOR_STATE = {"xdll.xpd.aqb": 1.0, "xdll.xpd.arm": 0.0, "xdll.xpd.uqb": 1.0, "xdll.up": 0.0,
-                  "xdll.xpd.dqb": 1.0, "xdll.dn": 0.0}
+DETECTOR_STATE = {"xdll.xpd.aqb": 1.0, "xdll.xpd.arm": 0.0, "xdll.xpd.rstu": 1.0, "xdll.xpd.un": 0.0,
+                  "xdll.xpd.uqb": 1.0, "xdll.up": 0.0, "xdll.xpd.dnn": 1.0, "xdll.xpd.dqb": 1.0, "xdll.dn": 0.0}
 SPINE_LOAD = 340e-15
+
+# reference periods of the DLL-alone run; its last SETTLED_EDGES edges give the settled spacing
+SETTLE_PERIODS = 32
+SETTLED_EDGES = 8
+# A phase offset counts as settled within 5 ps of its settled value. What is left at the first
+# checked edge adds straight to the SA clock wander, whose row is 20 ps and which is about 6 ps
+# once the DLL has settled.
+SETTLE_TOLERANCE = 5e-12
+# DLL-alone runs from the handed state that look for the vctl offset taking up the first dn pulse
+RESTARTS = 5
 
 # whole words of idle zeros on the clock lane before the lane starts
 IDLE_WORDS = 2
@@ -82,7 +94,9 @@ class Timing:
         self.word = 8 * self.ui
         self.launch_stop = 32 * self.ui
         self.launch_settle = 10 * self.ui
-        self.check_start = 24 * self.ui
+        # The first dn pulse after the start ramps vctl down while the second reference edge crosses
+        # the line, so that edge's SA clocks come out 10 to 44 ps early; checks begin a period after it.
+        self.check_start = 28 * self.ui
         self.first_period = 5 * self.ui
 
 
@@ -332,6 +346,156 @@ def start_vctl(folder, locked, volts, timing):
     return start, check, cpu_low + cpu_high + cpu_check
 
 
+def dll_node(name):
+    """A DLL node that .ic can set; the inner nodes of the kit's transistor models (with #) can't be."""
+    return "#" not in name and (name.startswith("xdll.") or name in ("vctl", "vbias", "lock", "p0", "p1", "p2", "p3"))
+
+
+def loop_node(name):
+    """The loop filter, pump and bias nodes, which the handed state takes from the running DLL."""
+    return name in ("vctl", "vbias") or name.startswith(("xdll.xcp.", "xdll.xbi."))
+
+
+def settle_times(timing):
+    """First and last reference edge, quiet instant and end of the DLL-alone run, in seconds."""
+    first = timing.period
+    last = first + timing.first_period + (SETTLE_PERIODS - 1) * timing.period
+    quiet = last + 3 * timing.ui
+    return first, last, quiet, quiet + 2 * timing.period
+
+
+def dll_settle(folder, start, volts, timing):
+    """The DLL alone from START until its phases settle, then with its reference stopped low.
+
+    Returns its settling figures (time after the first reference edge, settled offsets of the phases
+    from P0 and vctl over the settled periods), the loop's nodes at a quiet instant after the last
+    edge, every other DLL node once that edge has left the line, the bench's reference nodes then,
+    and the CPU time.
+    """
+    rest, cpu_rest = dll_state(folder, start, volts, timing)
+    first, last, quiet, end = settle_times(timing)
+    step = 2 * timing.period
+    if abs(quiet / step - round(quiet / step)) > 1e-6:
+        raise LaneError("the DLL-alone run's quiet instant is not a written point")
+    probes = [f"v(p{k})" for k in range(4)] + ["v(vctl)", "v(xdll.up)", "v(xdll.dn)"]
+    lines = dll_alone(volts, first, last + EDGE, timing) + ic_lines(rest)
+    # Every node is written only every two periods, which puts points on the quiet instant and the
+    # end; the 20 ps largest step is given, as ngspice would take the output step otherwise.
+    lines += [".option klu", ".control", "set num_threads=1", f"tran {step:.6g} {end:.6g} 0 20p uic",
+              f"wrdata dll_settle.dat {' '.join(probes)}", "linearize", "set filetype=ascii",
+              "write dll_settle.raw", "rusage", ".endc"]
+    log = spice.run("pirwave lane, the DLL alone until its phases settle, then its reference stopped",
+                    "\n".join(lines), folder, "dll_settle")
+    waves = read_wrdata(Path(folder) / "dll_settle.dat", probes)
+    time = waves["time"]
+    if time[-1] < end * 0.999:
+        raise LaneError(f"the DLL-alone run stopped at {time[-1]:.3g} s")
+
+    # settling of the phase offsets
+    spines = [rising_edges(time, waves[f"v(p{k})"], volts / 2) for k in range(4)]
+    try:
+        edges, offsets = phase_offsets(spines, first, last + 2 * timing.period, timing.period)
+        settled = settled_offsets(offsets, SETTLED_EDGES)
+        settled_at = settling_time(edges, spacing_errors(offsets, settled), SETTLE_TOLERANCE)
+    except ValueError as failed:
+        raise LaneError(f"the DLL alone does not settle: {failed}") from None
+    if edges.size < 2 * SETTLED_EDGES or settled_at > edges[-2 * SETTLED_EDGES]:
+        raise LaneError(f"the DLL alone settles only {(settled_at - first) * 1e9:.1f} ns after its first edge")
+    span = np.linspace(edges[-SETTLED_EDGES], edges[-1], 4000)
+    figures = {"settle_s": settled_at - first, "offsets": settled,
+               "vctl": float(np.mean(np.interp(span, time, waves["v(vctl)"])))}
+
+    # loop nodes at the quiet instant, the rest once the line is empty
+    near = (time > quiet - timing.ui / 2) & (time < quiet + timing.ui / 2)
+    if max(waves["v(xdll.up)"][near].max(), waves["v(xdll.dn)"][near].max()) > volts / 2:
+        raise LaneError("the DLL's pump is not idle three UI after the last reference edge")
+    raw = (Path(folder) / "dll_settle.raw").read_text()
+    loop = {name: value for name, value in raw_point(raw, quiet).items() if dll_node(name) and loop_node(name)}
+    final = raw_point(raw, end)
+    line = {name: value for name, value in final.items() if dll_node(name) and not loop_node(name)}
+    bench = {name: value for name, value in final.items()
+             if "#" not in name and (name in ("ref", "refr") or name.startswith("xref."))}
+    taps = [f"xdll.d{k}" for k in range(6)] + [f"p{k}" for k in range(4)]
+    if "xdll.xcp.xc.1" not in loop or any(line.get(name, volts) > volts / 10 for name in taps):
+        raise LaneError("the DLL-alone run ends without its loop capacitor or with its line not empty")
+    return figures, loop, line, bench, cpu_rest + spice.cpu_seconds(log)
+
+
+def dll_restart(folder, state, bench, delta, settled, volts, timing, name):
+    """The DLL alone from the handed STATE with vctl DELTA higher, on the clock lane's first edges.
+
+    Returns, for the first edge after the early one, the spine phases' worst and mean offset errors
+    against SETTLED and vctl's mean over the period after its P0, and the CPU time.
+    """
+    # about where the clock lane's first pulse reaches the DLL; a nanosecond either way moves the
+    # landing by about 0.1 mV
+    first = timing.word
+    second = first + timing.first_period
+    stop = second + 3 * timing.period
+    handed = dict(state)
+    for node in ("vctl", "xdll.xcp.xc.1"):
+        handed[node] += delta
+    probes = [f"v(p{k})" for k in range(4)] + ["v(vctl)"]
+    lines = dll_alone(volts, first, second + timing.period + EDGE, timing) + ic_lines({**bench, **handed})
+    lines.append(control(stop, probes, f"{name}.dat"))
+    log = spice.run("pirwave lane, the DLL alone from its handed state", "\n".join(lines), folder, name)
+    waves = read_wrdata(Path(folder) / f"{name}.dat", probes)
+    time = waves["time"]
+    if time[-1] < stop * 0.999:
+        raise LaneError(f"the DLL's restart stopped at {time[-1]:.3g} s")
+    spines = [rising_edges(time, waves[f"v(p{k})"], volts / 2) for k in range(4)]
+    try:
+        edges, offsets = phase_offsets(spines, second, stop, timing.period)
+    except ValueError as failed:
+        raise LaneError(f"the DLL's restart: {failed}") from None
+    errors = offsets[0] - settled["offsets"]
+    span = np.linspace(edges[0], edges[0] + timing.period, 1000)
+    return {"error": float(spacing_errors(offsets[:1], settled["offsets"])[0]), "mean_error": float(np.mean(errors)),
+            "vctl": float(np.mean(np.interp(span, time, waves["v(vctl)"]))), "delta": delta}, spice.cpu_seconds(log)
+
+
+def dll_start(folder, vctl, volts, timing):
+    """The DLL's start figures and its state for the whole deck, with their CPU time.
+
+    The DLL alone starts near lock (from start_vctl), runs until its phases settle and stops. The
+    whole deck gets that state with the detector not armed and vctl raised by what the start's charge
+    sharing and the first dn pulse take, found by restarting the DLL alone from it.
+    """
+    start, _, cpu_start = start_vctl(folder, vctl, volts, timing)
+    folder = Path(folder) / "dll_start"
+    settled, loop, line, bench, cpu = dll_settle(folder, start, volts, timing)
+    cpu += cpu_start
+    state = {**line, **loop, **{name: share * volts for name, share in DETECTOR_STATE.items()}}
+
+    # secant on vctl's offset, from the start's own offset and a first slope of 3 ps a mV
+    tried = []
+    delta = start - settled["vctl"]
+    for attempt in range(RESTARTS):
+        result, used = dll_restart(folder, state, bench, delta, settled, volts, timing, f"restart_{attempt}")
+        cpu += used
+        tried.append(result)
+        if abs(result["mean_error"]) < 0.5e-12:
+            break
+        if len(tried) == 1:
+            delta += float(np.clip(result["mean_error"] / 3e-9, -0.03, 0.03))
+        else:
+            before, now = tried[-2], tried[-1]
+            slope = (now["mean_error"] - before["mean_error"]) / (now["delta"] - before["delta"])
+            if not slope < 0:
+                raise LaneError("the DLL's first edges do not follow its start vctl")
+            delta = now["delta"] - now["mean_error"] / slope
+    best = min(tried, key=lambda result: abs(result["mean_error"]))
+    if abs(best["error"]) > SETTLE_TOLERANCE:
+        raise LaneError(f"the DLL alone, restarted from its handed state, is {best['error'] * 1e12:+.1f} ps off "
+                        f"its settled spacing after the first pulse")
+    state["vctl"] += best["delta"]
+    state["xdll.xcp.xc.1"] += best["delta"]
+    figures = {"vctl_settled_v": settled["vctl"], "vctl_start_v": state["vctl"],
+               "vctl_after_first_pulse_v": best["vctl"], "dll_settle_ns": settled["settle_s"] * 1e9,
+               "dll_restart_spacing_error_ps": best["error"] * 1e12}
+    return (figures, state), cpu
+
+
 # clock lane
 
 def clock_lane(stop, shift, volts, timing):
@@ -410,7 +574,22 @@ def _first_level(source_line):
 
 def last_point(raw_text):
     """Node voltages at the last point of an ngspice ASCII raw file, by lower-case node name."""
-    names, values, count = {}, [], None
+    names, points = raw_points(raw_text)
+    return {name: float(points[-1, index]) for index, name in names.items()}
+
+
+def raw_point(raw_text, at):
+    """Node voltages at the point of an ngspice ASCII raw file written at AT seconds."""
+    names, points = raw_points(raw_text)
+    row = int(np.argmin(np.abs(points[:, 0] - at)))
+    if abs(points[row, 0] - at) > 1e-15 + 1e-9 * at:
+        raise LaneError(f"the raw file has no point at {at:.4g} s")
+    return {name: float(points[row, index]) for index, name in names.items()}
+
+
+def raw_points(raw_text):
+    """Node names by column, and every point (time first) of an ngspice ASCII raw file."""
+    names, count = {}, None
     lines = raw_text.splitlines()
     try:
         count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
@@ -426,18 +605,18 @@ def last_point(raw_text):
     numbers = [float(field) for line in lines[body + 1:] for field in line.split()[-1:] if field]
     if count is None or len(numbers) < count or len(numbers) % count:
         raise LaneError("the raw file ends inside a point")
-    values = numbers[-count:]
     if not names:
         raise LaneError("the raw file holds no node voltage")
-    return {name: values[index] for index, name in names.items()}
+    return names, np.array(numbers).reshape(-1, count)
 
 
 # whole lane
 
-def lane_deck(includes, probes, phase, trim, stop, state, shift, volts, output, timing, ripple=False):
+def lane_deck(includes, probes, phase, trim, stop, state, shift, volts, output, timing, ripple=False, code=None):
     words = sent_bits(stop, timing).reshape(-1, 8)
     clock = clock_words(words.shape[0])
-    select, trims = code_nets(phase, trim, "vrx")
+    # CODE, when given, names the nets of the four selects and five trim bits, which the caller drives
+    select, trims = code or code_nets(phase, trim, "vrx")
 
     lines = list(includes)
     lines.append("* supplies: counted apart; vbench, vagg and vspine are not counted")
@@ -472,8 +651,9 @@ def lane_deck(includes, probes, phase, trim, stop, state, shift, volts, output, 
     lines.append("\n* DLL at rest, line empty and detector not armed, start low throughout")
     lines.append("Xdll ref 0 p0 p1 p2 p3 vctl vbias lock vdl 0 dll")
     # The whole lane's operating point does not converge, so the run starts under uic. Every DLL
-    # node gets its resting value, or the line settles from 0 V and sends the detector an edge, and
-    # so does every node of the clock lane, whose route otherwise settles through a false clock pulse.
+    # node gets the value the DLL alone left it at, or the line settles from 0 V and sends the
+    # detector an edge, and so does every node of the clock lane, whose route otherwise settles
+    # through a false clock pulse.
     lines += ic_lines(state)
 
     # rx_lane meets each phase with one buf_4, so the other lanes load the spines with 15 of them;
@@ -483,6 +663,10 @@ def lane_deck(includes, probes, phase, trim, stop, state, shift, volts, output, 
         lines.append(f"Xspine{k} spine{k} p{k} vspine 0 sg13g2_buf_4 m={SPINE_LANES}")
         lines.append(f"Xwspine{k} spine{k} 0 cparasitic c={36 * SPINE_LANES}f")
         lines.append(f"Xwphase{k} p{k} 0 cparasitic c={SPINE_WIRE_FF}f")
+    # the calibration replica buffers each spine as a lane does, with its two selects behind it
+    for k in range(4):
+        lines.append(f"Xspiner{k} spiner{k} p{k} vspine 0 sg13g2_buf_4")
+        lines.append(f"Xwspiner{k} spiner{k} 0 cparasitic c=18f")
     lines.append("Xwbias vbias 0 cparasitic c=100f")
 
     lets = ["let eye = v(rxt) - v(rxc)"] + [f"let i{name} = -i(v{name})" for name in SUPPLIES]
@@ -565,13 +749,6 @@ def plot_eye(waves, start, stop, width, title, paths, timing):
     plt.close(figure)
 
 
-def dll_start(folder, vctl, volts, timing):
-    """Start vctl, vctl after the first pulse, and the DLL's resting nodes for the lane, with their CPU time."""
-    start, after, cpu_start = start_vctl(folder, vctl, volts, timing)
-    state, cpu_rest = dll_state(folder / "dll_start", start, volts, timing)
-    return (start, after, state), cpu_start + cpu_rest
-
-
 def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, progress=None, tables=None):
     """The whole transistor deck on PHASE and TRIM: bits, eye, energy, DLL, and their CPU time.
 
@@ -585,7 +762,7 @@ def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, pr
     clocks = sense_clocks()
 
     shift, cpu_launch = progress.step("launch pass", neighbour_shift, folder, includes, volts, timing)
-    (start, after, state), cpu_start = progress.step("DLL start decks", dll_start, folder, vctl, volts, timing)
+    (dll, state), cpu_start = progress.step("DLL start decks", dll_start, folder, vctl, volts, timing)
     stop = timing.check_start + CHECK_WORDS * timing.word
     rest, cpu_rest = progress.step("clock lane at rest", clock_state, folder, includes, stop, shift, volts, timing)
     state = {**rest, **state}
@@ -628,6 +805,10 @@ def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, pr
     sense_steps = pair_spacing(sense, eye_start, eye_stop)
     spines = [rising_edges(time, full[f"p{k}"], volts / 2) for k in range(4)]
     spine_steps = pair_spacing(spines, eye_start, eye_stop)
+    unsettled = {}
+    for name, phases in (("spine", spines), ("sa_clock", sense)):
+        edges, offsets = phase_offsets(phases, eye_start, eye_stop, timing.period)
+        unsettled[name] = (edges[0], spacing_errors(offsets, settled_offsets(offsets, SETTLED_EDGES))[0])
     lock_rises = time[1:][(full["lock"][1:] > volts / 2) & (full["lock"][:-1] <= volts / 2)]
     placed = sampling_place(time, full["eye"], sense, spines[0], phase, trim, eye_start, eye_stop, timing, tables)
 
@@ -659,6 +840,8 @@ def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, pr
         f"neighbour shift: {shift:.4e} s\nwrong received bits: {' '.join(str(int(j)) for j in wrong)}\n"
         + "".join(f"energy from {name}: {value:.5e} J\n" for name, value in drawn.items())
         + (f"line rate: {timing.rate:g} Gb/s, UI {timing.ui_ps:g} ps\n")
+        + "".join(f"{name} spacing error at the first checked edge ({at:.4e} s): {error * 1e12:+.2f} ps\n"
+                  for name, (at, error) in unsettled.items())
         + ("".join(f"ripple seed of {name}: {seed}\n" for name, seed in ripple_seeds(SUPPLIES + UNCOUNTED).items())
            if ripple else ""))
 
@@ -674,8 +857,9 @@ def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, pr
         "energy_clock_pj_per_bit": share["clock"] * 1e12,
         "energy_bits": bits,
         "vctl_locked_v": vctl,
-        "vctl_start_v": start,
-        "vctl_after_first_pulse_v": after,
+        **dll,
+        "dll_spacing_error_ps": unsettled["spine"][1] * 1e12,
+        "sa_clock_spacing_error_ps": unsettled["sa_clock"][1] * 1e12,
         "vctl_drift_mv": drift * 1e3,
         "vctl_span_mv": span * 1e3,
         "lock_low_ui": lock_low / timing.ui,
@@ -703,6 +887,13 @@ def transistor_lane(folder, phase, trim, vctl, command, timing, ripple=False, pr
     if lock_rises.size:
         figures["lock_rise_ui"] = lock_rises[0] / timing.ui
     figures.update(placed)
+    # The DLL's own phases are checked. The SA clocks carry them through paths that move from edge
+    # to edge by 2 to 5 ps, so their spacing is stated only.
+    at, error = unsettled["spine"]
+    if abs(error) > SETTLE_TOLERANCE:
+        raise LaneError(f"the DLL's phase spacing at the first checked edge ({at * 1e9:.2f} ns) is "
+                        f"{error * 1e12:+.1f} ps off its settled value, beyond {SETTLE_TOLERANCE * 1e12:g} ps "
+                        f"(the DLL alone settles in {dll['dll_settle_ns']:.1f} ns)")
     return figures, {"cpu_s_launch": cpu_launch, "cpu_s_dll_start": cpu_start, "cpu_s_clock_rest": cpu_rest,
                      "cpu_s_full": cpu_full}
 
@@ -781,6 +972,10 @@ def model_run(folder, timing, progress=None):
         "lanes_failed": len(result["failed_lanes"]),
         "logic_case_failed": 0 if result["passed"] else 1,
     }
+    # N as the logic measured it on the model's replica, absent when training never got that far
+    if result.get("steps") is not None:
+        figures["steps_measured"] = int(result["steps"])
+        figures["measure_cycles"] = int(result["measure_cycles"])
     cpu = {f"cpu_s_model_{name}": float(value) for name, value in tables["cpu_s_parts"].items()}
     cpu["cpu_s_logic"] = float(result["cpu_s"])
     # The stages' own 625 ps point, not the model DLL deck's vctl at lock, which at slow is taken

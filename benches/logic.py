@@ -65,6 +65,13 @@ def main():
     print(f"unknown_outputs = {reset}")
     print(f"train_us = {times['train_us']}")
     print(f"wake_us = {times['wake_us']}")
+
+    # N measured on the replica and the training from reset, on each corner's tables
+    for case, tag in (("reset_training", "_tt"), ("reset_training_slow", "_slow"), ("reset_training_fast", "_fast")):
+        figures = reports[case].get("figures", {})
+        for name in ("steps", "measure_cycles", "train_cycles", "train_us", "centre_error_ps"):
+            if name in figures:
+                print(f"{name}{tag} = {figures[name]}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""rx_sa bench: aperture from two unequal input steps, the input that overturns the last decision,
-the offset of mismatched SAs, and the SA's load and energy."""
+"""rx_sa bench: aperture from two unequal input steps, the input that overturns the last decision
+and the boost's junction current, the offset of mismatched SAs, and the SA's load and energy."""
 
 import argparse
 import os
@@ -45,6 +45,10 @@ FIRST = 0.1
 TRIP_WINDOW = (-0.012, 0.030)
 TRIP_ROUNDS = (6, 7, 5)
 
+# junction current: one SA on full-swing data that turns over at each decision, its mean taken over
+# the second decision's clock period
+JUNCTION_WINDOW = (CLOCK + 3 * PERIOD / 4, CLOCK + 7 * PERIOD / 4)
+
 # offset: SAMPLES mismatched SAs, each halved HALVINGS times from +-LIMIT. An SA may stay unresolved
 # on its midpoint only once its bracket is NARROW or less, and at most SPARE of them a halving: a
 # healthy SA resolves a few millivolts well inside READ.
@@ -65,14 +69,14 @@ def say(text):
     print(f"rx_sa: {text}", file=sys.stderr, flush=True)
 
 
-def sa_with_load(name, inp, clock):
+def sa_with_load(name, inp, clock, reference="cm"):
     """One SA clocked as in the lane, q into the retime latch.
 
-    An inv_4 stands in for the trim's output stage, then the SA's own buf_4. inn takes cm through
-    the same 100 ohm as inp takes its source, because the pair's kickback into one stiff input and
-    one resistive input reads as an offset of several millivolts.
+    An inv_4 stands in for the trim's output stage, then the SA's own buf_4. inn takes its reference
+    (cm) through the same 100 ohm as inp takes its source, because the pair's kickback into one stiff
+    input and one resistive input reads as an offset of several millivolts.
     """
-    return [f"Rn{name} cm inn{name} 100",
+    return [f"Rn{name} {reference} inn{name} 100",
             f"Xdr{name} ct{name} {clock} vdd 0 sg13g2_inv_4",
             f"Xcb{name} ck{name} ct{name} vdd 0 sg13g2_buf_4",
             f"Xwck{name} ck{name} 0 cparasitic c=3f",
@@ -216,6 +220,81 @@ def trips(folder):
     return float(np.mean(brackets["l"])), -float(np.mean(brackets["h"])), cpu
 
 
+# junction current
+
+def junction_devices(netlist_text):
+    """Instance names of the NMOS in rx_sa, lower case, from the netlist that the decks include."""
+    text = re.sub(r"\n\s*\+", " ", netlist_text)
+    cell = re.search(r"^\s*\.subckt\s+rx_sa\s.*?^\s*\.ends", text, re.I | re.M | re.S)
+    if not cell:
+        raise ValueError("the netlist has no subcircuit rx_sa")
+    devices = []
+    for line in cell.group(0).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "xX" and "sg13_lv_nmos" in (w.lower() for w in words):
+            devices.append(words[0].lower())
+    if not devices:
+        raise ValueError("rx_sa holds no sg13_lv_nmos")
+    return devices
+
+
+def junction_vectors(devices, sa="xsaj"):
+    return [f"@n.{sa}.{device}.nsg13_lv_nmos[{pin}]" for device in devices for pin in ("ijs", "ijd")]
+
+
+def junction_deck(devices):
+    """One SA as in the lane deciding low and then high on complementary full-swing inputs, as between
+    data crossings; its vt and the source and drain junction currents of every NMOS it holds."""
+    vdd = spice.vdd()
+    flip, end = JUNCTION_WINDOW
+    lines = supplies(pulses=2)
+    for source, first in (("ij", 0.0), ("nj", vdd)):
+        lines.append(f"V{source} {source} 0 pwl(0 {first:.4f} {flip:.4e} {first:.4f} {flip + EDGE:.4e} "
+                     f"{vdd - first:.4f})")
+    lines += ["Rij ij inpj 100", *sa_with_load("j", "inpj", "cks", reference="nj")]
+    vectors = " ".join(junction_vectors(devices))
+    # Taken from PSP's ijs and ijd, each device's DC source and drain junction currents (positive when
+    # forward). The bulk pin's current is mostly capacitive charge, tens of uA on an edge against nA.
+    lines += [".control", "set num_threads=1", f"save ckj qj xsaj.vt {vectors}",
+              f"tran 1p {end + TMAX:.4e} 0 {TMAX:.1e}", "rusage",
+              "wrdata waves.dat v(ckj) v(qj)", f"wrdata junction_currents.dat v(xsaj.vt) {vectors}", ".endc"]
+    return "\n".join(lines)
+
+
+def mean_over(time, value, begin, end):
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.concatenate(([np.interp(begin, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.trapezoid(values, points)) / (end - begin)
+
+
+def junction_figures(path, devices):
+    """Lowest vt in volts, and the peak and the mean over JUNCTION_WINDOW of the forward current summed
+    over every junction of the SA's NMOS, in uA. A reverse-biased junction's leakage is left out, so
+    that it does not cancel forward current elsewhere."""
+    vectors = junction_vectors(devices)
+    waves = read_wrdata(path, ["vt"] + vectors)
+    time = waves["time"]
+    if not all(np.all(np.isfinite(waves[name])) for name in waves):
+        raise ValueError(f"{path}: a junction waveform is not finite")
+    if time[-1] < JUNCTION_WINDOW[1]:
+        raise ValueError(f"{path}: the run ends before the clock period of the mean")
+    forward = sum(np.clip(waves[name], 0, None) for name in vectors)
+    return {"vt_min_v": float(np.min(waves["vt"])), "junction_peak_ua": float(np.max(forward)) * 1e6,
+            "junction_mean_ua": mean_over(time, forward, *JUNCTION_WINDOW) * 1e6}
+
+
+def junction(folder):
+    """The junction figures and the CPU seconds."""
+    devices = junction_devices(spice.netlist(folder).read_text())
+    say(f"junction current of the boost, {len(devices)} NMOS")
+    log = spice.run("rx_sa junction current of the boost", junction_deck(devices), folder, "junction")
+    _, rows = decisions(folder, "junction", ["j"], 2)
+    if [int(row[0]) for row in rows] != [0, 1]:
+        raise ValueError(f"the junction deck's SA decided {[int(row[0]) for row in rows]}, not [0, 1]")
+    return junction_figures(folder / "junction_currents.dat", devices), spice.cpu_seconds(log)
+
+
 # offset
 
 @contextmanager
@@ -354,6 +433,9 @@ def main():
             after_low, after_high, spent = trips(folder)
             figures.update(sa_trip_after_low_mv=after_low * 1e3, sa_trip_after_high_mv=after_high * 1e3)
             cpu += spent
+            found, spent = junction(folder)
+            figures.update(found)
+            cpu += spent
         if "offset" in parts:
             found, spent = offset_figures(folder / "offset")
             figures.update(sa_offset_sigma_mv=sigma(found) * 1e3, sa_offset_mean_mv=float(np.mean(found)) * 1e3,
@@ -368,8 +450,9 @@ def main():
         print(f"rx_sa bench failed: {problem}", file=sys.stderr)
         return 1
     figures["cpu_s"] = cpu
+    # the junction currents run from fA when cold to nA when hot, so they keep significant digits
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.4g}" if name.startswith("junction_") else f"{name} = {value:.3f}")
     return 0
 
 

@@ -205,6 +205,27 @@ Pins of d2d_rx
      - 1
      - ``clk_local``
      - ``start`` of the DLL, high from reset and in idle
+   * - ``cal_reference``, ``cal_scan``
+     - out
+     - 4, 4
+     - ``clk_local``
+     - one-hot phase selects of the calibration replica's reference and scanned paths, all low
+       except while N is measured
+   * - ``cal_code``
+     - out
+     - 5
+     - ``clk_local``
+     - trim code of the replica's scanned path, 0 except while N is measured
+   * - ``cal_decision``
+     - in
+     - 1
+     - async
+     - the replica latch's level, 1 when the reference path's edge came before the scanned path's
+   * - ``cal_toggle``
+     - in
+     - 1
+     - async
+     - the replica's scanned clock divided by 16
    * - ``phase``
      - out
      - 32
@@ -549,7 +570,7 @@ register at the addresses given.
    * - ``0x02``
      - events
      - R/W1C
-     - bits 6..0 sticky events, a 1 written clears the bit
+     - bits 7..0 sticky events, a 1 written clears the bit
      - 0
      - yes
    * - ``0x03``
@@ -562,8 +583,8 @@ register at the addresses given.
    * - ``0x04``
      - N
      - R/W
-     - bits 5..0 trim steps per UI, 16 to 32
-     - 24
+     - bits 5..0 trim steps per UI, 16 to 32, measured in every full training
+     - 27
      - yes
    * - ``0x05``
      - lane-failed mask
@@ -575,6 +596,20 @@ register at the addresses given.
      - sequence time
      - R
      - bits 15..0 local cycles of the last training or wake, from its start to ``link_up``
+     - 0
+     - yes
+   * - ``0x07``
+     - N measurement
+     - R
+     - bits 2..0 outcome (0 not run, 1 running, 2 measured, 3 out of range, 4 a scan never
+       flipped, 5 replica toggle time-out), bits 6..4 the scan it ended in, bits 15..8 the rounded
+       result (signed), bits 31..16 local cycles of the measurement
+     - 0
+     - yes
+   * - ``0x08``
+     - scan codes
+     - R
+     - t0 to t4, six bits each from bit 0; 32 for a scan that never flipped
      - 0
      - yes
    * - ``0x10 + l``
@@ -604,9 +639,11 @@ Only ``rst_n`` resets the registers and the lane codes, so the codes found by tr
 force through idle and wake applies them. Wake finds the slip and word delay again, because the
 restarted dividers move the word boundary.
 
-N must hold the number of whole trim steps in one UI. The characterisation of the blocks gives 27
-at tt, 23 at slow and 27 at fast (schematic, the fast figure from an earlier run, "Link model",
-"Results"), and the reset value of 24 lies between them.
+N is the number of trim steps in one UI. Every full training measures it on the calibration replica
+as N = round((t1 + t2 + t3 + t4) / 4 - t0), with halves rounded up ("Wake-up and training logic",
+"Measurement of N"). The model's replica gives 26 on the tt tables, 23 on the slow and 27 on the
+fast (model, schematic tables). A measurement whose scan never flips, whose result lies outside 16
+to 32 or whose replica clock stops keeps the N there was, sets event 7 and lets training go on.
 
 Status codes
 ~~~~~~~~~~~~
@@ -661,6 +698,8 @@ Events and time-outs
      - a write went to an address that is not writable
    * - 6
      - a wait timed out (register ``0x03`` names it)
+   * - 7
+     - the measurement of N failed and N kept its value (register ``0x07`` says why)
 
 .. list-table::
    :header-rows: 1
@@ -690,6 +729,9 @@ Events and time-outs
    * - 7
      - check of the centred codes
      - 64
+   * - 8
+     - a change of the replica's ``cal_toggle`` while N is measured
+     - 8 from the last reading
 
 After a time-out or a failed step the controller parks in idle with ``dll_start`` high and the
 sideband at idle, and waits for a write to the control register. A wake that was started by a lost
@@ -713,24 +755,26 @@ starts it again.
    the forwarded clock, and releases ``dll_start`` 16 cycles later.
 2. It waits for ``dll_lock`` (at most 1000 cycles) and then 16 cycles more, because at slow the lock
    cell asserts about 100 ns before the loop has settled.
-3. All 16 lanes sweep the 128 codes together. The code changes every 9 word cycles, one word is
+3. It measures N on the calibration replica with five binary scans of its 32 trim codes, each
+   answer a majority of eight fresh readings of the replica's latch.
+4. All 16 lanes sweep the 128 codes together. The code changes every 9 word cycles, one word is
    dropped and eight (128 bits a lane) are checked by the PRBS7 checker.
-4. Each code gets the position phase x N + trim, with N from register ``0x04``. A position passes
+5. Each code gets the position phase x N + trim, with N from register ``0x04``. A position passes
    with no bit error and a non-zero seed, which also gives 16 to 48 ones in each 64 bits. Each lane
    takes the centre of its widest run of passing positions, and the controller checks those codes
    once more on every lane at once; a lane whose code fails takes the other code of that position.
    A lane with no passing position is flagged, keeps the reset code and drops out.
-5. The sideband goes to framing. After 16 cycles each lane finds its bit slip from the marked word,
+6. The sideband goes to framing. After 16 cycles each lane finds its bit slip from the marked word,
    and every lane is delayed by whole words to the latest one.
-6. A verify compares 16 words of every good lane with the counter words across all 256 bits.
-7. The sideband goes to data, and ``link_up`` and ``rx_valid`` rise with the first data word.
+7. A verify compares 16 words of every good lane with the counter words across all 256 bits.
+8. The sideband goes to data, and ``link_up`` and ``rx_valid`` rise with the first data word.
 
 Wake from idle
 ~~~~~~~~~~~~~~
 
 A write of bit 1 to the control register puts the link in idle, which raises ``dll_start`` (it also
 clears ``lock``) and stops the forwarded clock. A write of bit 2 wakes it. Wake runs steps 1 and 2
-above, applies the kept codes, and then runs steps 5 to 7. In data mode the controller watches the
+above, keeps N, applies the kept codes, and then runs steps 6 to 8. In data mode the controller watches the
 synchronised ``dll_lock`` and a heartbeat from the datapath. When either is lost it drops
 ``link_up`` and ``rx_valid``, sets status 10 and runs the same wake with the kept codes.
 
@@ -740,7 +784,10 @@ Times
 The times come from the link model, with the real ``d2d_tx`` and ``d2d_rx`` in Icarus under cocotb
 and the model's tables characterised from block simulations at the same corner, in the ``model`` and
 ``lane`` benches of the CI run. Each is counted to ``link_up``, training from the training request
-that follows the write of the corner's N and wake from the wake request.
+that follows the write of the corner's N and wake from the wake request. These CI figures predate
+the measurement of N on chip. With it, training from reset needs no write of N and takes 16.77,
+16.77 and 16.70 us on the tt, slow and fast tables in the logic bench (model, a run by hand), 317
+to 325 local cycles of it for the measurement, and wake is unchanged at 1.41 us on the tt tables.
 
 .. list-table::
    :header-rows: 1
@@ -767,7 +814,8 @@ that follows the write of the corner's N and wake from the wake request.
 The budget in word cycles of 10 ns is below. The logic's counts come from one run of both tops on
 the link model with typed-in tt tables (DLL lock after 100 ns), with the 8 cycles of the settling
 wait added afterwards, before the lanes kept only line-rate work ("Wake-up and training logic",
-"Time budget"); the parts were not counted again for the present logic.
+"Time budget"); the parts were not counted again for the present logic. The measurement and the
+whole training from reset are the logic bench's, on the tt, slow and fast tables.
 
 .. list-table::
    :header-rows: 1
@@ -782,6 +830,11 @@ wait added afterwards, before the lanes kept only line-rate work ("Wake-up and t
      - 58
      - 110
      - 58
+   * - N measured on the replica, five scans
+     - 275
+     - 317 to 325
+     -
+     -
    * - code sweep with its latency and hand-over
      - 1152
      - 1163
@@ -798,8 +851,8 @@ wait added afterwards, before the lanes kept only line-rate work ("Wake-up and t
      - 70
      - 76
    * - total, against 2000 and 200
-     - 1372
-     - 1296
+     - 1647
+     - 1666 to 1673
      - 180
      - 140
 
@@ -1261,7 +1314,11 @@ The items below are open, with the best figure that was run.
 - **SA boost.** ``rx_sa`` meets its aperture by taking the tail's source to about -0.3 V while it
   decides. A pair device then sees up to 1.38 V from gate to source, inside the 1.6 V checks of the
   kit's model card, but the kit's lifetime rating was not read. The diffusions on that node are
-  forward biased by up to 0.32 V and want a guard ring in a drawn SA, and the boost's kick on the
+  forward biased by 0.26 to 0.33 V over the seven corners. Their junctions carry at most 2.36 nA at
+  peak and 26.5 pA on average over a clock period at slow, 0.44 nA and 3.0 pA at fast_hot_low and
+  femtoamperes at the cold corners (the model card's junction currents, rx_sa bench, trips part,
+  schematic). That is small beside the SA's switching current, but a drawn SA still wants a guard
+  ring round those diffusions, to keep the injected carriers from its neighbours, and the boost's kick on the
   inputs turns into an offset if inp and inn see unequal source impedances (90 ps of aperture at
   slow with one input held stiff, rx_sa bench by hand).
 - **Segment delay at slow.** A segment plus the drawn pair takes 122.9 to 125.2 ps on its slowest edge
@@ -1289,8 +1346,11 @@ The items below are open, with the best figure that was run.
 - **Model inputs.** The model eye compared with the transistors uses no random jitter, no supply
   noise and no per-SA trim offset. The crossed-corner runs find the SA setup and hold that the model
   takes from the SA deck not valid at the slow corners, where the aperture is wider.
-- **Logic.** The logic bench ran its 19 cases with one seed on the tt tables, and only the training
-  and wake case on the slow and fast tables. The clock-domain crossings are exercised at one
+- **Logic.** The logic bench ran its 19 cases with one seed on the tt tables in CI, and only the
+  training and wake case on the slow and fast tables. Since then N is measured on the calibration
+  replica, and the bench has 25 cases, five of them on the slow tables and one on the fast, which all
+  passed in a run by hand (model and RTL). The replica exists only in the model so far, with a latch
+  offset of 25 ps taken as a design target. The clock-domain crossings are exercised at one
   ``clk_local`` period and offset, not proven. Whether the 160 ns wait after lock covers the DLL's
   settling at slow_cold was not checked.
 - **Bench cost.** Most benches cost more CPU time than the architecture's budgets in the CI run on

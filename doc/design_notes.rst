@@ -141,6 +141,23 @@ SA aperture above 40 ps (closed by a later note)
       were kept.
    :Status: Closed by the boosted tail ("Sampling where the eye is").
 
+Falling decisions missed by the retime at trim 31
+   :Symptom: ``benches/rx.py`` at slow on phase code 0 and trim 31 (24 bits of PRBS7, vctl ratio
+      0.7053) lost 6 bits with the boosted and with the unboosted SA, while every SA decision agreed
+      with its input at its clock edge. The bench's retime setup read 215 ps.
+   :Cause: The retime flops missed every falling decision and took it a period late. The SA's SR
+      latch lets a falling decision out a gate after a rising one (254 against 154 ps after the SA
+      clock), with a 127 ps edge from 20 to 80 %. A retime master that closes on crn needs 221 to
+      236 ps of that edge before crn falls, against 150 to 152 ps for a rising decision (a hand deck
+      of SAs into retime flops with the retime clock stepped by 15 ps, run ``retime_setup_slow_c``).
+      The bench's 100 ps limit on the retime setup and the model's 193 ps (the open master's d to q)
+      both lie below that, so neither flagged it, and the model passes trim 31 with 24 ps to spare.
+   :Fix: The retime master closes on crd, an inv_1 after crt, so it keeps pulling its output down
+      while the slave opens. On the same deck a falling decision then needs 98 to 113 ps and a rising
+      one 157 to 158 ps. The same rx.py run gave 0 errors in 24 bits (run ``rx_slow_fixed``, retime
+      setup 213 ps, P2 flop setup 227 ps against 259 ps before, because the late decision now
+      passes through both latches). The model's trim deck has the same retime clock path.
+
 Delay elements and trim
 -----------------------
 
@@ -433,6 +450,16 @@ The sweep credit leans on the model's early code change (closed by a later note)
    :Fix: Open. The model would take the code in force at each sampling instant (it is called at
       every ``clk_dp`` edge, so it can keep the history), and the credit latency would then be set
       again with a margin that covers the spread.
+
+Reset case still busy once N was measured
+   :Symptom: With the measurement of N in training, ``reset_unknown_outputs`` failed: 15 us after
+      the reset release, with the datapath clocks stopped, the controller was still busy (status 1),
+      where the case wants it parked with a lock or time-out status.
+   :Cause: The replica runs on the DLL's phases, not on the datapath clocks, so the measurement
+      completes and adds about 325 local cycles before the sweep, whose time-out (1400 cycles) then
+      ends near 17.8 us.
+   :Fix: The case samples every output for 2000 local cycles after the release, past the sweep's
+      time-out. All 25 cases then passed, and no output was ever unknown.
 
 Link model characterisation
 ---------------------------
@@ -1008,6 +1035,76 @@ SA clock spacing in the lane (closed)
 
       Steps are means over the checked bits in ps, with the smallest and largest in parentheses.
 
+DLL still settling over the first checked bits (closed)
+   :Symptom: The SA clock wander was 30.6 ps at tt and 48.4 ps at fast. Read edge by edge, the SA
+      clock offsets decayed over the first three to eight periods of the checked window (at fast SA3's
+      offset from P0 of its own edge fell by 49 ps over six periods), whatever the data.
+   :Cause: The DLL-alone decks gave the lane an operating point with ``vctl`` held, not a running
+      loop. The pump's follower output (``xdll.xcp.dump``) and ``vbias`` then started far from their
+      running values, the start aimed at the stages' 625 ps point instead of the loop's own lock, and
+      the first pulse was found with the reference starting at 1 ns, not where the clock lane's first
+      pulse arrives. At fast ``vctl`` landed 3 mV low, and the loop took five periods to pull it back.
+   :Fix: The DLL alone now runs on for 32 reference periods from the old start, and its settling time
+      is taken from the spine phases' offsets from P0 (within 5 ps of their mean over the last eight
+      edges). Its reference then stops low. The last feedback edge has no reference edge to pair with,
+      so ``dn`` stays on and drains ``vctl`` by about 27 mV a ns at fast, and the state is taken at two
+      instants: the loop's own nodes (``vctl``, ``vbias``, ``xdll.xcp.*`` and ``xdll.xbi.*``) three UI
+      after the last reference edge, when the pump is idle, and every other DLL node once the line is
+      empty. The detector is then set not armed. ``vctl`` and the loop capacitor's inner node are raised
+      by what the start takes: about 60 mV at the first time point (the kit transistors' inner gate
+      nodes, which ``.ic`` can't reach) and the first ``dn`` pulse. The offset is found by a secant over
+      two or three runs of the DLL alone from that state, with the reference's first edge one word in,
+      so that P1 to P3 of the first edge after the early one sit at their settled offsets from P0. The
+      bench fails if the DLL's phase spacing at the first checked edge is more than 5 ps off its mean
+      over the last eight checked edges, and it prints the settling time, that error and the SA clocks'
+      own spacing error. The DLL start decks take 71 to 88 CPU-s instead of 21 to 31.
+   :Result: Hand runs of ``benches/lane.py --folder`` gave:
+
+      ====================================  ==================  ==================  ==================
+      Figure                                slow                tt                  fast
+      ====================================  ==================  ==================  ==================
+      codes (phase, trim)                   1, 21               0, 13               0, 23
+      ``bit_errors`` in ``bits_checked``    0 in 132            0 in 132            0 in 132
+      ``eye_width_ps``                      535.5               567.9               587.2
+      ``clock_wander_ps`` (before)          11.2 (10.1)         28.6 (30.6)         59.2 (48.4)
+      ``p0_wander_ps`` (before)             2.7 (3.4)           3.4 (9.3)           8.5 (12.2)
+      ``position_error_ps``                 2.10                -2.36               3.11
+      ``dll_settle_ns``                     4.1                 16.5                16.5
+      ``dll_spacing_error_ps``              -1.5                -1.5                -3.4
+      ``sa_clock_spacing_error_ps``         6.0                 6.7                 -9.1
+      ``vctl_settled_v``                    0.8044              0.6505              0.5577
+      ``vctl_start_v``                      0.9126              0.7444              0.6583
+      ``vctl_after_first_pulse_v``          0.8049              0.6507              0.5581
+      ``cpu_s_full`` (before)               750 (854)           974 (1091)          1299 (1398)
+      ====================================  ==================  ==================  ==================
+
+      The figures before are from the CI run, with ``rx_lane`` before its master latch took ``crd``
+      and with the codes trained then (0, 17 at slow and 0, 12 at tt). A first fast run on that
+      ``rx_lane`` gave 58.1 ps of wander, -2.3 ps of spacing error and 1245 CPU-s. The spine steps now
+      stay within about 5 ps of their mean from the first checked edge on. The wander row still fails
+      at tt and fast, for the reason in the next note.
+
+First checked SA clocks early after the first dn pulse
+   :Symptom: With the DLL settled, the SA clock wander was 59.2 ps at fast and 28.6 ps at tt. Every
+      SA clock of the first checked reference edge was about 40 ps early at fast and 24 ps early at
+      tt, and every later edge lay within about 5 ps of the rest.
+   :Cause: The clock lane's first pulse leaves a UI early, so the first pairing holds ``dn`` for about
+      a UI, from the first feedback edge to the second reference edge past the shaping stage ``Xs0``.
+      That second edge crosses ``Xs0`` while ``vctl`` ramps down by the pulse's charge, which is
+      the pump current times a UI over the loop capacitor whatever the start, so that edge and every
+      SA clock it makes are early. The DLL alone, started from its handed state, gives the same shift
+      (44, 22 and 10 ps at fast, tt and slow), and at fast and tt that edge's SA clocks lay inside the
+      checked window. The spine check at the first checked edge did not see it, because the whole
+      edge moves and the check compares P1 to P3 with P0 of the same edge.
+   :Fix: The checked window starts one reference period later (28 UI instead of 24), so its first SA
+      clocks come from the third reference edge. The deck runs 2.5 ns longer, 2.5 % of its length,
+      which the settled start more than pays for. Hand runs of ``benches/lane.py --folder`` with the
+      calibration replica's spine buffers in the deck (runs ``integrate/lane_<corner>``, every block
+      schematic, the pair too) gave 11.1, 6.5 and 16.7 ps of wander at slow, tt and fast,
+      0 errors in 132 bits at each, eyes of 535.4, 567.8 and 587.3 ps, position errors of +3.6, +2.1
+      and +5.3 ps, and whole decks of 775, 1,071 and 1,300 CPU-s beside other runs. The wander row
+      now covers every corner.
+
 
 Receive clocking at the crossed corners
 ---------------------------------------
@@ -1051,6 +1148,28 @@ Deskew gaps between phases at fast_hot_low (open)
       fast_hot_low while the largest step at slow_cold stays under 40 ps, where it is 39.3 ps now.
       The span's spread over the corners (575 to 917 ps) must shrink, not only move, and the deskew
       bench must then run again at all seven corners.
+
+Code scan
+---------
+
+Figures in this section come from ``benches/code_scan.py`` at slow (``make code-scan CORNER=slow``,
+schematic lane).
+
+Window counted from the clk200 edge instead of its P0 edge
+   :Symptom: The first measurement of the slow scan counted 1 error in 33 bits at phase 1 trim 4, in
+      the middle of the model's window, where the model counts none.
+   :Cause: The bench counted each code's bits from the clk200 edge that sets it, 0.65 ns after its
+      P0 edge at slow, so every window ended a bit later than the sweep's credit. Its last bit was
+      launched 3 UI before the next code's P0 edge, on SA 0 in slot 1. That bit is relatched on P2
+      and captured a period later, and by then the next code (phase 0 trim 27) had switched SA 0's
+      data select to the retimed bit, so the capture took a later decision. The SA's own decision
+      was right (its input stood at -1.14 V at the clock edge).
+   :Fix: Each window counts from the P0 edge under the clk200 edge, as the credit counts its
+      history bits (bits 44 to 171 of the 33 to 175 a code holds), which leaves 32 bits a code. The
+      same decks then give no error inside the model's window. The bits that a change of phase can
+      spoil, launched within 3 UI before the next code's P0 edge, lie among the four that the credit
+      leaves unchecked. Note that at slow the code reaches the selects 1.15 ns after its P0 edge, so
+      P1's edge after it still takes the old code as well.
 
 Repeater pair layout
 --------------------
@@ -1609,3 +1728,65 @@ Receive logic net without parasitics after the reset N change
       ns and hold 0.181 / 0.046 ns (slow / fast, 1.6 Gb/s) with every driver annotated (hand run
       of the timing sessions). A typed route of four cells (``tests/cases/flow_split_route.def``)
       splits on one extraction and is whole on the second (``tests/test_flow_extract.py``).
+
+Calibration replica
+-------------------
+
+Figures in this section come from ``benches/ncal.py`` and from hand decks of a few replicas or one SA
+clock path in its run folder, all on the schematic.
+
+Latch pair too slow to compare two clock edges
+   :Symptom: Two ``dlatch`` cells as a master-slave flop, with the reference SA clock on d through
+      two inverters and the scanned SA clock on the clocks, still read 0 with the reference edge
+      90 ps ahead at tt and at slow. The comparator's offset may be at most three trim steps (about
+      70 ps at fast and 80 ps at slow).
+   :Cause: The dlatch's setup is its d-to-q delay plus the keeper's turn, over 90 ps even with a
+      light q (see Long setup of the dlatch).
+   :Fix: None in the dlatch. The scanned path's own SA became the comparator (below).
+
+SA reading a full-swing clock tap
+   :Symptom: The scanned path's ``rx_sa`` with the reference tap's true and complement on its inputs
+      read 0 with the reference edge 60 ps ahead at tt.
+   :Cause: Both inputs swing rail to rail just after the reference edge, and the StrongARM
+      integrates until it regenerates, so inputs that reverse inside its evaluation overturn it.
+   :Fix: Each SA takes the reference tap on one input and the scanned tap on the other. Both rise
+      after the SA's own clock, so the SA waits for them and the first to rise wins. With alike taps
+      it flips between 5 and 10 ps of lead at tt. An extra inv_4 input on the reference tap's first node
+      sets the offset at 30 to 40 ps at tt, 40 to 54 ps at slow and about 23 ps at fast, one to two
+      trim steps.
+
+First edge after a trim code change
+   :Symptom: With one SA clock path whose code changed every two or three periods (slow), the first
+      edge after a change came up to 66 ps late (code 0 after 31: 1088 ps against 1022 ps settled),
+      and a change made while the scanned edge was still in the trim moved that edge by up to 370 ps.
+   :Cause: A unit cell switched off while its node is high keeps its bottom plate at 0 V. The node's
+      next fall drives the plate below ground, the switch conducts it back, and the cell loads that
+      fall nearly as if it were on. A cell switched off while its node is low leaves no charge, but
+      at the top codes at slow the trim's rising edge outlasts the half period (code 31 ends 1.86 ns
+      after the spine edge, the trim input falls at 1.66 ns), so no moment of the cycle is clean.
+   :Fix: The bench reads a code that switches any cell off on the second edge after the change,
+      which is within 1 ps of the settled delay (2.4 ps for 0 to 31), and a code that only switches
+      cells on on the next edge. In the chip, a reading must likewise come from the second scanned
+      edge after a code change or later.
+
+Five replicas side by side under mismatch
+   :Symptom: With one replica for each scan in one transient, mismatch seed 3 at slow gave N = 22
+      against 24 from the rule on the table, with t0 = 3 where seed 2 gave t0 = 2 and the same
+      boundary scans.
+   :Cause: The rule cancels an offset that the five scans share. Five replicas each carry their
+      own mismatch between the reference and the scanned path, so t0's offset was not the
+      boundaries'.
+   :Fix: One replica runs the five scans one after another, as the controller does (65 to 80 ns
+      of transient, 14 to 17 readings).
+
+Reading the replica before its decision settled
+   :Symptom: At slow the one-replica bench found t1 = 29 where the five-replica bench had found 25,
+      and code 28 read 0 although its scanned edge came 132 ps after the reference edge.
+   :Cause: The decision follows the scanned SA edge by about 350 ps at slow: the taps rise 150 to
+      220 ps after the SA clocks, and the SA's NAND latch and the output buffer take about 170 ps
+      more. At code 28 the SA edge comes 1.83 ns after the spine edge, so a reading 2.1 ns after it
+      still saw the previous code's 0.
+   :Fix: The bench reads 2.4 ns after the spine edge and fails a reading whose decision still moves
+      300 ps later, unless it is next to the flip, where the SA resolves an edge pair at its own
+      offset (one such reading in three of the five mismatch samples at slow). The controller's
+      synchronised readings come many nanoseconds later.

@@ -383,8 +383,11 @@ and the part stands in ``signoff/pending``.
    * - S5
      - Training at slow and fast relies on an N that the benches write from the corner's tables.
      - serious
-     - Not built yet: N measured on chip on a calibration replica.
-     - Pending (``n-calibration``).
+     - Every full training measures N on a calibration replica (``rtl/d2d_rx_cal.sv``), and the model
+       answers for the replica by the same rule; no bench writes N. The replica in transistors is
+       not built yet.
+     - Logic bench ``reset_training``, ``reset_training_slow`` and ``reset_training_fast``; the
+       ``model`` bench at each corner; the transistor replica pending (``n-calibration``).
    * - S6
      - The boosted tail forward-biases the n+ diffusions on it, with no current stated.
      - minor
@@ -423,8 +426,9 @@ and the part stands in ``signoff/pending``.
      - With N at its reset value of 27 where the trim gives 23 steps per UI (slow), a window is
        centred two codes off, 108 ps of eye.
      - serious
-     - Not built yet: N measured at training on a calibration replica.
-     - Pending (``n-calibration``).
+     - As S5. On the slow tables training measures 23 and centres every lane within 2.5 ps of the
+       model's centre.
+     - As S5.
    * - Q5
      - The plan's CPU targets didn't add up.
      - serious
@@ -434,20 +438,26 @@ and the part stands in ``signoff/pending``.
    * - N1
      - Static offsets of the replica's comparator and paths go straight into N.
      - serious
-     - Not built yet: a zero scan on one phase, the four boundaries averaged, the replica run under
-       the mismatch samples.
-     - Pending (``n-calibration``).
+     - A zero scan with both paths on P0 gives the offset's code t0, and the four boundary scans are
+       averaged. Noise is settled by a majority of eight readings. The replica's run under the
+       mismatch samples is not built yet.
+     - ``tests/test_replica.py`` (the offset cancels, unequal steps average out); logic bench
+       ``replica_flickers``; the mismatch run pending (``n-calibration``).
    * - N2
      - The first code above one UI is a ceiling where the position map needs the nearest N.
      - serious
-     - Not built yet: N rounded from the averaged scans; cases judge the centre in ps.
-     - Pending (``n-calibration``).
+     - N = round((t1 + t2 + t3 + t4) / 4 - t0), halves rounded up, and the cases judge each chosen
+       code's delay in ps against the model's centre, not in positions built with the same N.
+     - Logic bench ``reset_training`` at tt, slow and fast; ``tests/test_replica.py``.
    * - N3
      - A replica with no clock gives N = 0 or a false fault.
      - serious
-     - Not built yet: measured after a fresh lock, each reading a fresh decision with a time-out, a
-       result outside 16 to 32 kept out.
-     - Pending (``n-calibration``).
+     - Measured only in a full training, after a fresh lock and the DLL's settling wait. Every reading
+       waits for a change of the replica's divided clock, with a time-out of 8 local cycles. A time-out,
+       a scan that never flips or a result outside 16 to 32 keeps the previous N, sets event 7 and
+       lets training go on. Wake keeps N.
+     - Logic bench ``replica_clock_stops``, ``replica_never_flips``, ``replica_out_of_range`` and
+       ``wake_retained``; ``tests/test_replica.py`` (the RTL on a replica of set codes).
    * - N4
      - A later checked window breaks the lane deck's CPU budget.
      - minor
@@ -456,8 +466,9 @@ and the part stands in ``signoff/pending``.
    * - N5
      - 130 local cycles is too few for a linear scan.
      - minor
-     - Not built yet: five binary scans, about 275 cycles.
-     - Pending (``n-calibration``).
+     - Five binary scans, which take 317 to 325 local cycles at 1.6 Gb/s, and training from reset
+       1,666 to 1,673 of its 2,000.
+     - Logic bench ``reset_training`` at tt, slow and fast (checked against 375 and 1,724 cycles).
    * - N6
      - Many receive lanes on one route end would change the eye being scanned.
      - minor

@@ -377,6 +377,10 @@ At the 2.0 Gb/s clocks the same routed tops give these slacks (no row reads them
      - -1.342, 1.598
      - 0.181, 0.046
 
+The measurement of N on the calibration replica came after that run. A hand run of ``d2d_rx`` with it
+(Runs, the last row) routes clean with 18,499 cells at the floorplan and 0.317 ns of setup slack at
+slow.
+
 ``d2d_rx`` misses setup at 2.0 Gb/s at the slow corner by 1.34 ns, on the path from a lane's
 marker bookkeeping through the word alignment into another lane's ``delay`` register, with 325
 failing endpoints; the rate mode must shorten that path before it can run at 2.0 Gb/s.
@@ -455,6 +459,15 @@ which adds diodes and routes once more. CPU time is the flow's processes, user a
      - not read
      - 5,172 and 376
      - clean, the figures of the tables above
+   * - ``d2d_rx`` alone by ``flow/run.py``
+     - N measured on the calibration replica: five ports and the measurement block (18,499 cells at
+       the floorplan, 23,491 routed, 458,566 um2)
+     - 7
+     - 5,393, 1,172, 955, 4, 0; antennas on 12 nets: 108, 6, 4, 0
+     - 5,814 (load average 5 to 8 from other runs)
+     - clean, and every net of our SPEF whole. Setup 0.317 / 2.042 and hold 0.199 / 0.050 ns at
+       1.6 Gb/s, setup -1.320 / 1.542 ns at 2.0 Gb/s. The worst setup path is the datapath's
+       reset into a lane's history, as before
 
 Before the lean logic, ``d2d_rx`` had 45,186 cells and never routed clean: its detailed router left
 19,439, 10,348 and 10,101 violations after the first pass in three runs (layer adjustment and

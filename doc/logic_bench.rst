@@ -81,8 +81,13 @@ raised again).
 The bench finds the codes that training should choose on the model alone (``tb/reference.py``).
 Each of the 128 codes is held for 24 words of PRBS7 on a fresh lane model, and it passes when 128
 bits after the first six words match the sequence at one alignment, with at least 16 ones and 16
-zeros. Passing codes are placed at ``phase x N + trim``, and positions wrap at 4 N, because phase 3
-one UI later is phase 0 one period later.
+zeros.
+
+The chosen codes are judged in ps, not in positions. Positions are built with the N that training
+uses, so a wrong N would move the reference's centres along with the logic's. Each code is placed at
+its sampling delay after P0, the DLL phase plus the trim delay of the tables, taken round one period
+(four UI), and the passing codes form runs in that order. Codes of two phases at about the same delay
+interleave there, and a run is judged by delay alone.
 
 A code at the edge of a window passes or fails with the pattern, because the model pushes only
 the edges that meet an aggressor edge or end a given run, and it gives a random bit where it can't
@@ -90,23 +95,35 @@ vouch for one. So the sweep is made with six PRBS7 starts, and a code is sure wh
 every one and possible when it passes with any. A window that training measures lies between the
 sure run and the possible run around it, so its centre lies in a span from (possible start + sure
 end) / 2 to (sure start + possible end) / 2. The chosen code must be possible and lie within one
-position of such a span of a widest run (runs of equal width are a tie that training may break
-either way). The one position covers the centre rounded down in an even-width window. For example,
-with sure trims 10 to 19 and possible trims 8 to 20 of phase 0, the span runs from 13.5 to 15.0, and
-trims 13 to 16 are accepted. The single-code windows of ``one_code_window`` and ``all_phase_codes``
-have no uncertain edge and are checked exactly.
+trim step (the largest step of the table) of such a span of a widest run. Runs whose widths differ
+by less than that step count as equally wide, because training measures widths in whole positions
+and may break such a tie either way. The one step covers the centre rounded down in an even-width
+window and an N that is one step from the nearest. For example, with sure delays 100 to 190 ps and
+possible delays 80 to 200 ps, the span runs from 135 to 150 ps, and at 25 ps a step a code from 110
+to 175 ps is accepted. The single-code windows of ``one_code_window`` and ``all_phase_codes`` have
+no uncertain edge and are checked exactly.
 
-The reset case samples all twelve outputs of both tops (``tx_bits``, ``fwd_bits``, ``tx_mode``,
-``dll_start``, ``phase``, ``trim``, ``sideband``, ``rx_data``, ``rx_valid``, ``reg_rdata``,
-``link_up``, ``busy``) at every ``clk_local`` falling edge from the fourth cycle of reset on. An
-output counts once in ``unknown_outputs`` if any bit of any sample is not 0 or 1.
+The model's calibration replica (Link model, "Calibration replica") is clocked by the bench at every
+P0 edge while both of its selects are on. The bench reads ``cal_reference``, ``cal_scan`` and
+``cal_code`` once a ``clk_tx`` cycle and drives ``cal_decision`` and ``cal_toggle`` as the replica
+gives them. The N that training must measure comes from the same replica by the controller's rule
+(``pirwave.model.measured_steps``), on the noise-free decision.
+
+The reset case samples all fifteen outputs of both tops (``tx_bits``, ``fwd_bits``, ``tx_mode``,
+``dll_start``, ``cal_reference``, ``cal_scan``, ``cal_code``, ``phase``, ``trim``, ``sideband``,
+``rx_data``, ``rx_valid``, ``reg_rdata``, ``link_up``, ``busy``) at every ``clk_local`` falling edge
+from the fourth cycle of reset on. An output counts once in ``unknown_outputs`` if any bit of any
+sample is not 0 or 1.
 
 Cases
 -----
 
 Unless a case says otherwise, the tables are ``tests/cases/model_tables_tt.json``, the seed is 1,
 the TX start state is 0 and the dividers start at (0, 0). "Trained" means that ``link_up`` rose
-within 20 us of the reset release, no lane was flagged, and 64 valid words passed the checker.
+within 20 us of the reset release, no lane was flagged, and 64 valid words passed the checker. No
+case writes N to stand in for its measurement. The slow and fast tables are
+``tests/cases/model_tables_slow.json`` and ``model_tables_fast.json``, from the model bench of a
+clean-clone signoff run on the present cells.
 
 .. list-table::
    :header-rows: 1
@@ -115,24 +132,26 @@ within 20 us of the reset release, no lane was flagged, and 64 valid words passe
    * - Case
      - Set-up and checks
      - Review
-   * - ``reset_training``
-     - Trained; every lane's code matches the model's centre; phase and trim outputs equal the code
-       registers.
-     - R7, R13
+   * - ``reset_training``, ``reset_training_slow``, ``reset_training_fast``
+     - On the tt, slow and fast tables. Trained; N measured, the five scans' codes and N equal the
+       model rule's, within 375 local cycles, with the replica's selects low afterwards; training
+       within 1,724 local cycles (register ``0x06``); every lane's code matches the model's centre
+       in ps; phase and trim outputs equal the code registers.
+     - R7, R13, S5, N2
    * - ``wake_retained``
-     - TX state 1, dividers (1, 1) then (0, 1). Trained, then idle for 2 us (no P0 edge,
-       ``dll_start`` high, ``link_up`` low), then wake by register; ``link_up`` within 2 us of the
-       request, codes unchanged, 64 valid words after the wake. The codes are checked against the
-       model's centres as in ``reset_training``. Gives ``train_us`` and ``wake_us``, and it is the
+     - TX state 1, dividers (1, 1) then (0, 1). Trained with N measured as in ``reset_training``,
+       then idle for 2 us (no P0 edge, ``dll_start`` high, ``link_up`` low), then wake by register;
+       ``link_up`` within 2 us of the request, codes and N unchanged, the replica not clocked during
+       the wake, 64 valid words after the wake. Gives ``train_us`` and ``wake_us``, and it is the
        case that the runner's ``train`` runs.
-     - R2, R12
+     - R2, R12, N3
    * - ``lane_no_window``
      - Lane 6 has no passing code. Training ends, the lane mask holds lane 6 alone, its status says
        no window, the link comes up with the other 15 lanes and their data pass.
      - case that can't calibrate
    * - ``reset_unknown_outputs``
-     - ``clk_dp`` and ``clk_dw`` never run. 16 cycles of reset and 1500 cycles after it; no output
-       is ever unknown, ``link_up`` and ``rx_valid`` stay low, and the controller ends with a lock or
+     - ``clk_dp`` and ``clk_dw`` never run. 16 cycles of reset and 2000 cycles after it, which
+       covers the measurement of N and the sweep's time-out; no output is ever unknown, ``link_up`` and ``rx_valid`` stay low, and the controller ends with a lock or
        time-out status, not busy.
      - H2
    * - ``lane_stuck0``, ``lane_stuck1``, ``lane_silent``
@@ -150,8 +169,9 @@ within 20 us of the reset release, no lane was flagged, and 64 valid words passe
      - R7
    * - ``eye_on_phase_boundary``
      - Lane 7's eye is moved by the model's offset so that its widest run is centred on the boundary
-       between phase 0 trim 23 and phase 1 trim 0 (the model's own centre is checked within 1.5
-       positions of it). Trained, and lane 7's code matches the moved centre.
+       between phase 0 trim N - 1 and phase 1 trim 0, with N as the replica measures it (the
+       model's own centre is checked within 1.5 positions of it). Trained with that N, and lane 7's
+       code matches the moved centre in ps.
      - R11, R13
    * - ``all_phase_codes``
      - Lanes 0 to 3 each pass at one code only, at phases 0, 1, 2 and 3 (the middle passing trim).
@@ -178,9 +198,31 @@ within 20 us of the reset release, no lane was flagged, and 64 valid words passe
      - As ``dropped_clock_cycle`` with the forwarded clock stopped for 1 us.
      - H3
    * - ``register_write_in_training``
-     - N is written to 20 3 us after reset release. Training still chooses the model's centre with
-       N = 27, and afterwards N reads 20 and the events hold the held write.
+     - N is written to 20 3 us after reset release, while N is measured. Training still chooses the
+       model's centre with the measured N, and afterwards N reads 20 and the events hold the held
+       write.
      - training rules
+   * - ``replica_never_flips``
+     - Slow tables, the replica's trim at half its span, so the scan of the P0 to P1 step reads 0 up
+       to code 31. Register ``0x07`` says never flipped in scan 1, event 7 is set, N keeps 27, the
+       selects are low, and training goes on to ``link_up`` with 64 valid words.
+     - N3, case that can't calibrate
+   * - ``replica_out_of_range``
+     - Slow tables, the replica's trim at twice its span, so N comes to 12 by the rule. Register
+       ``0x07`` says out of range with the refused 12, event 7 is set, N keeps 27, and the controller
+       goes on to the sweep.
+     - N3
+   * - ``replica_flickers``
+     - Slow tables, 12 ps of Gaussian noise (seeded) on every replica decision, so readings near each
+       scan's edge flicker. Some decisions differ from the noise-free rule, the measurement ends
+       measured, every scan's code and N lie within one of the rule's.
+     - N1
+   * - ``replica_clock_stops``
+     - Slow tables. The replica's clock stops in scan 1 while its latch holds a 1. The measurement
+       times out (register ``0x07`` outcome 5 in scan 1, time-out step 8, events 6 and 7), N keeps
+       27 rather than 0 or a value from the stale 1, and training goes on to ``link_up`` with 64
+       valid words.
+     - N3
 
 Runner
 ------
@@ -220,14 +262,16 @@ whenever it has figures::
    * - ``phase``, ``trim``, ``lane_status``, ``failed_lanes``
      - each lane's code and status register and the failed lanes, read at the end of training, or
        at the give-up when training missed (then the codes are those of reset or of a partial run)
+   * - ``steps``, ``measure_cycles``
+     - N (register ``0x04``) and the local cycles of its measurement (register ``0x07``), read at
+       the end of training or at the give-up when training missed
    * - ``words_checked``, ``word_errors``
      - valid words checked across 256 bits, and the wrong ones
    * - ``cpu_s``, ``python_cpu_s``, ``icarus_cpu_s``
      - CPU time in all, the part in the bench's own clock-edge work and the model, and the rest
        in Icarus and cocotb
 
-The case gives training 40 us from the reset release (or from the training request, below) to
-bring ``link_up``, and the wake 20 us from its request. A miss reports that wait as its time, so
+The case gives training 40 us from the reset release to bring ``link_up``, and the wake 20 us from its request. A miss reports that wait as its time, so
 ``train_us`` of 40 and ``wake_us`` of 20 mean "never", and both lie past their limits of 20 us and
 2 us. When training misses, the wake is not tried. On tables whose DLL never locks
 (``dll_lock_ns`` null, as the model carries a charge pump fault), ``train`` returns 40 and 20,
@@ -235,32 +279,30 @@ bring ``link_up``, and the wake 20 us from its request. A miss reports that wait
 ``train`` raises ``BenchError`` only when the bench itself can't run: Icarus missing, a failed
 build, a crash inside the case, or no report.
 
-When the tables give another N than the register's reset value (24), ``train`` writes N after the
-first training and asks for training again, and ``train_us`` then runs from that request.
+Training from reset measures N on the model's replica at every corner, so ``train`` never writes N.
 
 Cost
 ----
 
-Every case simulates 11 to 58 us. The bench's Python costs about 3 ms of CPU per 10 ns word cycle
-on average over the simulated time of all cases (4 ms in ``reset_training``, where the link runs
-throughout), most of it in the model's ``send`` and ``receive`` for 16 lanes (two ``clk_tx`` and
-two ``clk_dp`` edges a word cycle) and the rest in the clock loop, signal access and checks.
-Icarus and cocotb's scheduler take a little more again. In the run below the whole bench with the
-build and the reference sweeps took 210 CPU-s against 300 CPU-s planned, of which the reference
-sweeps over six patterns take about 3 CPU-s in each of the four cases that check centres. Two
-earlier runs with one pattern took 193 and 234 CPU-s (174 and 213 CPU-s in the simulator processes,
-89 and 108 CPU-s of it in the bench's own Python). Before the lanes took the code in force per bit, which makes every bit search the lane's
-recent codes, the Python took 65 to 75 CPU-s and the whole bench 165 to 193 CPU-s. The machine's
-load average was 6 to 7 on 8 cores at the time, which raises every figure.
+Every case simulates 4 to 62 us. The bench's Python costs about 3 ms of CPU per 10 ns word cycle
+on average over the simulated time of all cases, most of it in the model's ``send`` and ``receive``
+for 16 lanes (two ``clk_tx`` and two ``clk_dp`` edges a word cycle) and the rest in the clock loop,
+signal access and checks. Icarus and cocotb's scheduler take a little more again. The replica adds
+one call a P0 edge during the measurement only. In the run below the whole bench with the build and
+the reference sweeps took 277 CPU-s, against 200 CPU-s in the plan and 192 CPU-s in the last CI run
+of 19 cases. The six cases added with the measurement of N cost 42 CPU-s in the simulator, and every
+training from reset is 3.3 us longer. The machine's load average was about 5 on 8 cores during the
+run, from other simulations, which raises every figure, so the bench's cost alone is not known from
+this run.
 
 Results
 -------
 
-Run with ``signoff sim signoff/pirwave.toml logic --corner tt -j 1``, which runs ``benches/logic.py``
-on ``tests/cases/model_tables_tt.json`` (the tt tables of ``pirwave.characterise`` with the DLL
-phases taken once the loop has settled, N = 27), seed 1, with the code taken in force per bit, the
-settling wait after lock, the centre spans over six patterns, no jitter and no supply noise in the
-model. The times come from the link model, not from transistors.
+Run by hand with ``PYTHONPATH=. python3 benches/logic.py`` (run folder set by ``SIGNOFF_DIR``),
+which runs every case on ``tests/cases/model_tables_tt.json`` and, where a case names them, on the
+slow and fast tables, seed 1, with the code taken in force per bit, the settling wait after lock,
+the centre spans over six patterns, the replica's offset of 25 ps, no jitter and no supply noise in
+the model. The times come from the link model, not from transistors.
 
 .. list-table::
    :header-rows: 1
@@ -268,83 +310,54 @@ model. The times come from the link model, not from transistors.
    * - Figure
      - Value
    * - cases run, failed
-     - 17, 0
+     - 25, 0
    * - unknown outputs through and after reset, datapath clocks stopped
-     - 0 of 12
-   * - training to ``link_up`` (``wake_retained``, from the request after N is written)
-     - 12.97 us (20 us allowed)
+     - 0 of 15
+   * - N measured from reset on the tt, slow and fast tables (the model's rule)
+     - 26, 23, 27 (26, 23, 27)
+   * - local cycles of the measurement, tt, slow, fast
+     - 323, 325, 317 (375 allowed)
+   * - training from reset to ``link_up``, tt, slow, fast
+     - 16.77, 16.77, 16.70 us; 1,673, 1,673, 1,666 local cycles (1,724 allowed)
+   * - worst distance of a chosen code from the model's centre span, tt, slow, fast
+     - 9.7, 2.5, 9.2 ps (one step allowed: 25.4, 30.7, 24.2 ps)
    * - wake request to ``link_up`` (``wake_retained``)
-     - 1.40 us (2 us allowed)
+     - 1.41 us (2 us allowed)
    * - wakes from divider states (0, 1), (1, 0), (1, 1) (``divider_states``)
-     - 1.42, 1.41, 1.42 us
+     - 1.40, 1.42, 1.41 us
    * - ``link_up`` down after a dropped clock cycle, a 1 us gap, a dead clock
-     - 30 ns each
+     - 33, 33 and 41 ns
    * - back up after a dropped clock cycle and after a 1 us gap
-     - 1.43 us and 2.14 us from the loss
+     - 1.42 us and 2.14 us from the loss
    * - valid words checked across 256 bits per case, wrong words
-     - 138 to 329 in the cases that reach data mode, 0 wrong
-   * - codes chosen on the tt tables
-     - trim 11 or 12 at phases 0 to 3, within one position of the centre spans (38.0 to 38.5 and
-       every 27 positions on) of the model's 22-position windows
+     - 72 to 329 in the cases that reach data mode, 0 wrong
+   * - replica that never flips, slow tables
+     - never flipped in scan 1 after 141 cycles, N kept at 27, trained in 14.93 us
+   * - replica out of range, slow tables
+     - result 12 refused after 325 cycles, N kept at 27, sweep under way
+   * - replica readings with 12 ps of noise, slow tables
+     - 107 decisions against the noise-free rule; codes 1, 25, 25, 25, 25 against 2, 25, 25, 25, 25,
+       N = 24 against 23
+   * - replica clock stopped in scan 1 with its latch at 1, slow tables
+     - time-out after 82 cycles, N kept at 27, trained in 14.34 us
    * - CPU time
-     - 210 CPU-s for the bench (load average 7 to 8 on 8 cores)
+     - 277 CPU-s for the bench (load average about 5 on 8 cores)
 
-No case failed in this run, so the list of misses in ``cases.log`` (in the bench's run folder) is
-empty. In a run just before it, with the centre taken from one PRBS7 start, ``eye_on_phase_boundary``
-failed: lane 7 chose position 54 where that start put the centre at 55.5, while its window measured
-by the logic (22 positions from 44) matched the one that another start gives, centred at 54.5
-(Design notes, "Centre of the self-check taken from one pattern"). Earlier runs, before the serial
-order in the RX followed the phase that the bits were sampled with and before the sweep credit was
-set for the code in force per bit, failed 4 and 6 of the cases (Design notes, "Windows cut at every
-phase change of the sweep" and "Sweep credit set for a code applied to the whole word").
-
-The runner's ``train`` on the slow tables of ``pirwave.characterise``, with the phases settled
-(``python3 -m tb.runner --tables build/work/model2/tables_slow.json``), and an earlier run on fast
-tables (``build/work/model/tables_fast.json``, phases taken at lock, before the settling wait), with
-training run again after N was written:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Tables
-     - N
-     - ``train_us``
-     - ``wake_us``
-     - valid words, wrong
-     - codes chosen
-     - CPU time
-   * - slow
-     - 23
-     - 12.95
-     - 1.37
-     - 289, 0
-     - trim 17 or 18 at phase 0, 1 or 2
-     - 26 CPU-s
-   * - fast (earlier run)
-     - 27
-     - 12.88
-     - 1.31
-     - 289, 0
-     - trim 23 or 24 at phase 0, 1 or 2
-     - 23 CPU-s
-
-On the slow tables whose phases were taken 12.5 ns after lock (0, 566, 1134 and 1701 ps after P0),
-the same case failed its self-check in the lane bench's model pass: five lanes chose codes 1.5
-positions from the centre found on lane 0. Those phases put the four phase codes about 2 trim steps
-apart in position, so windows were 10 to 13 positions wide with edges that moved with the lane and
-the pattern.
-
-On tables whose DLL never locks, ``train`` returned ``train_us`` 40, ``wake_us`` 20, ``trained`` 0,
-status 4 and the reset codes, in 7.5 CPU-s. These were the tt tables with ``dll_lock_ns`` and
-``dll_phase_ps`` null (``tests/test_rtl.py``) and the fast tables with the DLL of the charge pump
-fault (``python3 -m tb.runner``).
+The codes chosen on the tt tables are trim 13 at phases 0 to 3, on the slow tables trim 21 at any
+phase, and on the fast tables phase 0, trim 23. With N = 26 at tt, one step below the 26.8 steps a
+UI of the tables, the chosen codes still lie within 9.7 ps of the centre span in ps.
 
 The logic fault (``tests/faults/logic_credit_latency.patch``, the seed loaded one word cycle late)
 applies to the present RTL without offset or fuzz. In a copy of the tree with it, ``benches/logic.py``
-failed 6 of 17 cases: ``reset_training``, ``wake_retained``, ``one_code_window``,
-``eye_on_phase_boundary``, ``all_phase_codes`` and ``register_write_in_training``, with the centre
-spans over six patterns and with the centre of one pattern alike.
+failed 9 of 25 cases: ``reset_training`` at tt, slow and fast (codes up to 122 ps from the centre
+span), ``wake_retained``, ``one_code_window``, ``one_code_window_phase_before``,
+``eye_on_phase_boundary``, ``all_phase_codes`` and ``register_write_in_training``.
 
-Not run: other seeds, the model's jitter and supply-noise options, and the whole bench on the slow
-and fast tables (only ``train`` was run on those, and on fast not since the settling wait). The
-clock-domain crossings are exercised at one ``clk_local`` period and offset, not proven.
+On tables whose DLL never locks, ``train`` returns ``train_us`` 40, ``wake_us`` 20, ``trained`` 0,
+status 4 and the reset codes (``tests/test_rtl.py``, the tt tables with ``dll_lock_ns`` and
+``dll_phase_ps`` null).
+
+Not run: other seeds, the model's jitter and supply-noise options, the replica's offset at other
+values in the bench (``tests/test_replica.py`` checks that the rule's N does not follow it), and the
+2.0 Gb/s rate, which has no register yet. The clock-domain crossings are exercised at one
+``clk_local`` period and offset, not proven.

@@ -129,6 +129,44 @@ compared with the transistors, because ngspice's devices are silent in transient
 For example, a lane with evenly spaced launches, no ISI, no crosstalk and no band has an eye of
 625 ps minus ``|rise_fall_ps|``.
 
+Calibration replica
+-------------------
+
+``ReplicaModel`` answers the logic's measurement of N (Wake-up and training logic, "Measurement of
+N") from the same tables as the lanes. Its reference path takes DLL phase ``r`` and trim code 0, and
+its scanned path phase ``s`` and trim code ``c``. The latch samples the reference clock at the
+scanned edge, so it reads 1 when
+
+   ``trim_ps[c] - trim_ps[0] - ((dll_phase_ps[r] - dll_phase_ps[s]) mod period) - offset``
+
+lies between 0 and half a period, taken round the period. The offset is ``REPLICA_OFFSET_PS``,
+25 ps. It stands for the latch's setup, the two paths' mismatch and the fixed skew in the reference
+path, and is a design target (about one trim step, positive and under three) until the drawn
+replica has a bench of its own. The measured N does not depend on it, only the codes do.
+
+The bench calls ``edge`` at every P0 edge while both selects are on, which gives a fresh decision
+and advances the toggle, one change every eight edges (the scanned clock divided by 16). Without P0
+edges, as in idle or with the forwarded clock stopped, the replica has no clock and its toggle stands
+still. Before the DLL's phases have settled the decision is random. Two options feed the logic's
+cases: ``noise_ps`` adds a seeded Gaussian to every decision, so that readings near a scan's edge
+flicker, and the fault ``("trim_scale", k)`` scales the replica trim's delay above code 0, which
+makes the boundary scans never flip (k = 0.5) or gives an N out of range (k = 2).
+
+``measured_steps`` runs the controller's five binary searches on the noise-free decision and its
+rounding rule (``steps_from_scans``), and gives the N that the logic must measure:
+
+==========  ===================  ====================  ==============  ================
+tables      codes t0 to t4       N by the rule         UI / mean step  ``trim_steps_per_ui``
+==========  ===================  ====================  ==============  ================
+tt          2, 28, 28, 28, 29    26                    26.8            27
+slow        2, 25, 25, 25, 25    23                    23.2            23
+fast        2, 29, 29, 29, 29    27                    27.3            27
+==========  ===================  ====================  ==============  ================
+
+Each code is the first one past its threshold, so the rule's N can be one step from the nearest
+N. At tt the offset of 25 ps puts t0 at 2, and thresholds of 648 to 657 ps put the boundary scans at
+28 and 29, which gives 26.25 and N = 26 where the trim has 26.8 steps a UI.
+
 Tables
 ------
 
@@ -154,7 +192,8 @@ add up to less than zero. ``characterise`` adds ``cpu_s`` (ngspice CPU seconds i
        as in the slice, each with a ``dll_bias`` of its own at the stage vctl, second clock edge
      - 866 to 1597 ps
    * - ``trim_steps_per_ui``
-     - N, whole trim steps in a UI from the mean step
+     - whole trim steps in a UI from the mean step, for comparison only: training measures its N
+       on the model's calibration replica
      - trim deck
      - 27
    * - ``trim_supply_ps_per_mv``
@@ -482,6 +521,77 @@ early. The lane bench now carries the wire too. The clock route deck and the spl
 take the first three rows. What is left has the lane later by 6 to 12 ps; on the unshielded route
 the deck's mean over eight edges and the lane's over 33 meet different pushes from the neighbour
 (62 ps peak to peak at slow), which is of that size, and the shielded route takes that away.
+
+Code scan on the transistor lane
+--------------------------------
+
+The training takes the model's verdict on every code it sweeps, so ``benches/code_scan.py`` (``make
+code-scan CORNER=c``) runs the lane bench's whole transistor deck with the code stepped as the sweep
+steps it, and puts each code's bits and errors beside the model's verdict. It scans every trim of
+phase 0 and then at least eight trims of phase 1, on until the model's window has ended there (three
+failing trims in a row, or a failing run that passes again), in the sweep's own order. That is each
+position's canonical code and then the code of the phase before when that trim exists, so past trim
+N - 1 the scan alternates between the two phases. The codes are cut into eight runs in that order,
+one deck each, run side by side in folders of their own with one ngspice thread each. Each deck
+starts on the code before its first one. The code register is nine kit flops on ``clk200``, as the
+datapath's code flops are on the word clock, so all four SAs of the lane change code together, and
+their inputs switch half a period away from its edges.
+
+Every deck carries one receive lane on the route end, as the lane bench does. Many lanes on one route
+end would load it with about 2.4 pF of SA inputs against the lane's own 210 fF and change the eye
+being scanned.
+
+==================  ==============================================  ===================================
+figure              value                                           reason
+==================  ==============================================  ===================================
+first change        32 UI after the deck starts                     the lane deck's own settling
+code held           48 UI, three word-clock cycles                  the sweep holds nine; 48 UI keep a
+                                                                    deck near 2,000 CPU-s at slow
+bits checked        launched 12 UI after the P0 edge under the      the sweep's credit: bits 44 to 171
+                    ``clk200`` edge that sets the code, up to the   of the 33 to 175 a code holds
+                    fourth before the last bit it holds: 32 a code
+errors              against the PRBS7 sent, at the best offset      the sweep's checker takes any
+                    within half its period                          latency
+model's verdict     ``code_errors`` on the run's own tables         380 bits a code
+==================  ==============================================  ===================================
+
+The settling allowance is the credit's own. At slow a code reaches the phase selects and trims 1.15 ns
+after its P0 edge, so P1's edge after it still takes the old code and its sample is taken by 2.6 ns
+(1.9 ns of trim at trim 31). The first checked bit is launched 7.5 ns after the P0 edge. A lane that
+needed longer to settle would show errors at the start of each code, as the sweep would see them.
+
+Results at slow (run ``code_scan/slow``, N = 23 from the run's tables, 43 codes, every bit count 32
+on the lane and 380 in the model):
+
+===============================================  =============  ==============
+codes                                            lane errors    model errors
+===============================================  =============  ==============
+phase 0, trims 0 to 7                            0              0
+phase 0, trims 8 to 10                           3 to 5         9 to 49
+phase 0, trim 11                                 0              40
+phase 0, trims 12 to 30, and phase 1, 0 to 7     0              0
+phase 0, trim 31                                 3              4
+phase 1, trims 8 to 10                           4 to 5         11 to 49
+===============================================  =============  ==============
+
+Every code that fails on the transistors fails in the model. The model's window is one code narrower
+at its early edge (phase 0 trim 11), which costs the training a code rather than giving it a false
+one. Phase 0 trim 31 samples where phase 1 trim 8 does, and both fail on the eye's crossing, not on
+the retime. The 16 bits checked on each deck's first code before its first change were all right.
+The scan took 14,915 CPU-s: 446 for the model, 135 for the launch pass, the DLL start and the clock
+lane at rest, and 1,682 to 1,971 for each deck of five or six codes (2,887 s with other runs sharing
+the machine).
+
+At tt (run ``code_scan/tt``, N = 27, 40 codes) the lane and the model agree on every code. Both fail
+phase 0 trims 0, 1 and 26 to 28 and phase 1 trims 0 and 1, which sample on the same crossing, with
+1 to 8 errors in 32 bits on the lane and 20 to 75 of 380 in the model, and both pass the rest. That
+scan took 18,067 CPU-s (445 for the model, 114 for the start decks and 2,161 to 2,207 for each deck
+of five codes).
+
+.. figure:: plots/code_scan.png
+
+   Bits checked and errors on every code of the slow scan in sweep order, with the lane's and the
+   model's verdicts above.
 
 Fault
 -----

@@ -19,6 +19,13 @@ P((k + phase + 3) mod 4). The clock reaches this flop through a second ``rx_phse
 follows the code. The SA decision must arrive before that edge, which is the latency limit of the
 trim, and the next decision comes at least one UI after it.
 
+The master latch of the retime flop closes on ``crd``, an ``inv_1`` after ``crt``, while the slave
+opens on ``crt`` as usual. The SA lets a falling decision out of its SR latch a gate after a rising
+one, and with the master closing on ``crn`` it needed 221 to 236 ps of setup at slow, more than
+trim 31 leaves. With the later close it needs 98 to 113 ps, and 157 to 158 ps for a rising decision
+(design notes, "Falling decisions missed by the retime at trim 31"). The overlap of the two latches
+costs no hold, because the next decision comes a period later.
+
 A bit retimed on P0 changes right after the P0 edge that also clocks ``clkdiv2``, so it would race
 the capture. Bits retimed on P0 or P1 therefore go through one more flop on P2. A third
 ``rx_phsel`` per SA, wired as a data select, takes either the retimed bit or the P2 copy according
@@ -130,6 +137,32 @@ which would give the lifetime rating, was not read. The plain deck ``benches/rx_
 prints these figures at any corner (``make deck DECK=benches/rx_sa_boost.sp CORNER=fast``, runs
 ``boost_final_<corner>``, schematic).
 
+The forward-biased junctions conduct little. The trips part of the rx_sa bench runs one more SA,
+which decides low and then high on complementary full-swing inputs, and sums the forward current of
+the source and drain junctions of every NMOS in the SA. The current is the model's own DC junction
+current (PSP's ``ijs`` and ``ijd`` of each device), because the bulk pins carry mostly the charge
+of the junction and gate-bulk capacitances. On the three devices on vt that charge reaches 57 uA on
+the clock edges at slow (run ``sa_junction/explore/bulk_slow``). At the hot corners 90 % or more of
+the junction current flows in those three devices. The rest flows in the pair, latch and NAND
+devices, whose nodes (tail, xn, xp, outn, outp and r1) follow vt to between -0.2 and -0.25 V at
+slow. The mean is taken over the second decision's 2.5 ns clock period (runs
+``sa_junction/<corner>``):
+
+============  =========  ============  ============
+corner        lowest vt  peak current  mean current
+============  =========  ============  ============
+tt            -0.306 V   0.30 pA       3.1 fA
+slow          -0.319 V   2.36 nA       26.5 pA
+fast          -0.295 V   0.82 fA       0.004 fA
+slow_cold     -0.326 V   1.6 fA        0.026 fA
+fast_hot_low  -0.260 V   0.44 nA       3.0 pA
+slow_bcs      -0.280 V   0.77 nA       7.6 pA
+fast_wcs      -0.333 V   2.1 fA        0.014 fA
+============  =========  ============  ============
+
+The current follows the temperature far more than the depth of vt, so the three 125 C corners
+carry nearly all of it.
+
 The boost's fast edge also kicks both inputs through the pair's gate capacitance. The kick is the
 same on both sides only if inp and inn see the same source impedance. With inn held stiff and inp
 through 100 ohm, the aperture part at slow gave 90.0 ps starting 33 ps before the SA clock (run
@@ -173,7 +206,8 @@ part       what it measures
 =========  ==================================================================================
 aperture   10 and 90 % points after the SA clock pin, from input steps of cm - 180 mV to
            cm + 20 mV and of cm - 20 mV to cm + 180 mV
-trips      the input that overturns the previous decision, after a low and after a high one
+trips      the input that overturns the previous decision, after a low and after a high one,
+           and the boost's junction current with full-swing inputs
 offset     offset of 32 SAs with the kit's mismatch models
 load       capacitance of inp, of the SA clock pin and of the buffer input, and the energy
            of a decision
@@ -202,7 +236,8 @@ inputs that alternate by +-50 mV.
 The time step is limited to 5 ps. The input steps and the clock are breakpoints of their sources,
 and at slow a 1 ps limit gave the same aperture to 0.02 ps for three times the CPU time (runs
 ``tmax1_slow`` and ``final_slow``). At slow the four parts cost 53, 47, 172 and 13 CPU-s, so the
-aperture and trips parts together cost about 100 CPU-s.
+aperture and trips parts together cost about 100 CPU-s. The junction deck of the trips part
+costs 0.7 to 1.2 CPU-s at any corner.
 
 Sense amplifier results
 -----------------------
@@ -277,7 +312,9 @@ The boost takes 21 ps off the clock-to-q at slow, because a large input now also
 given, schematic), gave a worst retime slack of 214.9 ps with this cell (run ``rx_slow_final2``) and
 207.8 ps with the unboosted cell (run ``rx_slow_unboosted``). Both runs count 6 bit errors of 24,
 while every SA decision in the boosted run agrees with the input at its clock edge, so the errors
-arise after the SA and do not come from the boost. Trims 24 to 30 were not run. The bench's own
+arise after the SA and do not come from the boost. They were falling decisions that the retime
+master missed, and with the master closing later (above) the same run gives 0 errors in 24 (run
+``rx_slow_fixed``). Trims 24 to 30 were not run. The bench's own
 aperture deck drives inn stiff and inp through 100 ohm, so because of the boost's kick it gives 96.2 ps at
 slow for this cell (39.0 ps for the unboosted one), and its decisions are now read 1.45 ns after the
 clock source, because a late step can take more than 300 ps to resolve at slow.

@@ -146,6 +146,28 @@ Ports of ``d2d_rx``
      - 1
      - ``clk_local``
      - ``start`` of the DLL; set by reset and in idle
+   * - ``cal_reference``, ``cal_scan``
+     - out
+     - 4, 4
+     - ``clk_local``
+     - one-hot phase selects of the calibration replica's reference and scanned paths, all low
+       except while N is measured
+   * - ``cal_code``
+     - out
+     - 5
+     - ``clk_local``
+     - trim code of the replica's scanned path (its reference path sits at code 0), 0 except while N
+       is measured
+   * - ``cal_decision``
+     - in
+     - 1
+     - async
+     - the replica latch's level, 1 when the reference path's edge came before the scanned path's
+   * - ``cal_toggle``
+     - in
+     - 1
+     - async
+     - the replica's scanned clock divided by 16 (a change every 20 ns at 1.6 Gb/s)
    * - ``phase``
      - out
      - 32
@@ -202,7 +224,9 @@ the transistor lane. The model also says when
 ``clk_dp`` and ``clk_dw`` edges happen (the forwarded clock delayed by the route and the DLL, with a
 divider state that the bench chooses), and drives ``dll_lock`` a characterised time after
 ``dll_start`` falls, or never, or not at all when told that the DLL locked at two periods. Lane
-faults (stuck at 0, stuck at 1, silent TX, no passing window) are model options.
+faults (stuck at 0, stuck at 1, silent TX, no passing window) are model options. The model's
+calibration replica answers ``cal_decision`` and ``cal_toggle`` from the replica's selects and code
+(Measurement of N, below).
 
 Training from reset
 -------------------
@@ -210,24 +234,78 @@ Training from reset
 1. Reset holds ``dll_start``. The controller moves the sideband out of idle so that TX sends the
    forwarded clock, releases ``dll_start`` and waits for ``dll_lock`` (time-out 1000 local cycles),
    then 16 local cycles more for the DLL to settle (``DLL_SETTLE``, below).
-2. Sweep all 128 codes on all 16 lanes at once. The code changes every 9 word cycles; one word is
+2. Measure N, the number of trim steps per UI, on the calibration replica (below). A measurement
+   that fails keeps the N there was, and training goes on with it.
+3. Sweep all 128 codes on all 16 lanes at once. The code changes every 9 word cycles; one word is
    dropped and eight (128 bits a lane) are checked, and each count is credited to its code after the
    measured latency of the RX pipeline.
-3. Give each code the position ``phase x N + trim``, where N is the characterised number of trim steps
-   per UI, held in a register. Windows are ordered, joined across phases, measured and centred on
-   that position, never on the code's index, because the trim spans more than one UI and phases
-   overlap.
-4. A check window passes only with no error and at least 16 ones and 16 zeros in each 64 bits. The
+4. Give each code the position ``phase x N + trim``. Windows are ordered, joined across phases,
+   measured and centred on that position, never on the code's index, because the trim spans more
+   than one UI and phases overlap.
+5. A check window passes only with no error and at least 16 ones and 16 zeros in each 64 bits. The
    checker never seeds from all zeros.
-5. Put each lane at the centre of its widest passing window, check the codes once more and settle
+6. Put each lane at the centre of its widest passing window, check the codes once more and settle
    the lanes whose position has two codes. A lane with no passing window is flagged, training still
    ends, and the status says which lane failed.
-6. Align words with the framing sequence. Each lane finds its bit slip (0 to 15), and every lane is
+7. Align words with the framing sequence. Each lane finds its bit slip (0 to 15), and every lane is
    delayed by whole words (0 to 3) to the latest one, so that the marked word leaves all 16 lanes in
    the same ``clk_dw`` cycle. All arrivals lie within two words, so the latest lane is never
    ambiguous.
-7. Verify on counter words across all 256 bits, then step the sideband to data and assert
+8. Verify on counter words across all 256 bits, then step the sideband to data and assert
    ``rx_valid`` and ``link_up``.
+
+A training asked through the control register runs the same steps from the first, so it measures N
+again. This is the entry that the full training after a change of line rate will use, because N
+differs between the rates.
+
+Measurement of N
+----------------
+
+A chip does not know its corner, and the trim's step moves with it (23 steps a UI at slow, about 27
+at tt and fast), so N is measured in every full training on a calibration replica beside the DLL.
+The replica has a reference path (a phase select and a trim at code 0) and a scanned path (a phase
+select and a trim at ``cal_code``), loaded like a lane's SA clock path, and a latch that samples the
+reference at the scanned path's edge. ``cal_decision`` is 1 where the scanned path's trim passes the
+reference's, plus the step between their phases, plus the latch's own offset.
+
+``d2d_rx_cal`` runs five scans, each a binary search for the first code that reads 1:
+
+=====  ==============  ============  ===========================================
+scan   reference       scanned       flips where the trim passes
+=====  ==============  ============  ===========================================
+t0     P0              P0            the offset
+t1     P1              P0            the P0 to P1 step plus the offset
+t2     P2              P1            the P1 to P2 step plus the offset
+t3     P3              P2            the P2 to P3 step plus the offset
+t4     P0              P3            the P3 to P0 step plus the offset
+=====  ==============  ============  ===========================================
+
+The four steps add up to one period because the DLL locks them so, and the offset cancels:
+N = round((t1 + t2 + t3 + t4) / 4 - t0). In integer arithmetic this is
+``(t1 + t2 + t3 + t4 - 4 t0 + 2) >> 2`` (arithmetic shift), so halves are rounded up. For example,
+codes 2, 27, 27, 28 and 28 give 25.5, and N = 26.
+
+A search starts at code 15 and halves its interval with each answer, five answers a scan. It never
+probes code 31 on its way up, so a search that would end at 31 reads code 31 on its own first. A scan
+whose code 31 still reads 0 has never flipped.
+
+Each answer is a fresh decision of the replica. After every change of code or phase the controller
+waits 4 local cycles (``CAL_SETTLE``): the select and code outputs are flops, so the replica sees
+them a cycle later, and its decision needs two more cycles through the synchroniser. Then it takes a
+reading at every change of the synchronised ``cal_toggle`` (every 2 local cycles at 1.6 Gb/s). An
+answer is 1 when five of eight readings are 1, so the controller stops at the fifth 1 or the fourth
+0, and a tie of four against four reads 0. When ``cal_toggle`` does not change for 8 local cycles
+(``CAL_TOGGLE_LIMIT``), the measurement ends with a time-out. The replica's latch holds its last
+decision when its clock stops, so a reading without a toggle would take a stale answer, and an N of
+0 along with it.
+
+The selects and the code are low except during the measurement, so the replica has no clock in data
+mode. A wake keeps N. N is taken only when every scan flipped and the result lies from 16 to 32.
+Otherwise N keeps its value, event 7 is set, register ``0x07`` says why, and training goes on. A
+register write of N is still accepted, for tests, and holds until the next full training.
+
+At 1.6 Gb/s the five scans take 317 to 325 local cycles on the tt, slow and fast tables of the
+model.
 
 Idle and wake
 -------------
@@ -475,7 +553,7 @@ the queue and event 2 is set. A write to a full queue is lost and sets event 4.
    * - ``0x04``
      - N
      - R/W
-     - bits 5..0 trim steps per UI, 16 to 32
+     - bits 5..0 trim steps per UI, 16 to 32, measured in every full training
      - 27
    * - ``0x05``
      - lane-failed mask
@@ -486,6 +564,19 @@ the queue and event 2 is set. A write to a full queue is lost and sets event 4.
      - sequence time
      - R
      - bits 15..0 local cycles of the last training or wake, from its start to ``link_up``
+     - 0
+   * - ``0x07``
+     - N measurement
+     - R
+     - bits 2..0 outcome (below), bits 6..4 the scan it ended in (0 for t0 to 4 for t4), bits 15..8
+       the rounded result as a signed number, also when it was refused, bits 31..16 local cycles
+       from the start of the measurement to its end
+     - 0
+   * - ``0x08``
+     - scan codes
+     - R
+     - six bits a scan, t0 in bits 5..0 up to t4 in bits 29..24; 32 for a scan that never flipped,
+       0 for a scan not reached
      - 0
    * - ``0x10 + l``
      - code
@@ -540,7 +631,19 @@ event  set when
 4      a write was lost to a full queue
 5      a write went to an address that is not writable
 6      a wait timed out (register ``0x03`` says which)
+7      the measurement of N failed and N kept its value (register ``0x07`` says why)
 =====  ================================================================
+
+=======  ====================================================================
+outcome  measurement of N (register ``0x07``)
+=======  ====================================================================
+0        not run since reset
+1        running
+2        measured, N taken
+3        result outside 16 to 32, N kept
+4        a scan never flipped, N kept
+5        ``cal_toggle`` did not change for 8 local cycles, N kept
+=======  ====================================================================
 
 =====  ==================  ===============
 step   wait                limit (local cycles)
@@ -552,6 +655,7 @@ step   wait                limit (local cycles)
 5      verify              96
 6      first data word     64
 7      check of the codes  64
+8      ``cal_toggle``      8 from the last reading
 =====  ==================  ===============
 
 Time budget
@@ -575,26 +679,32 @@ phases. The same wait covers the datapath's reset release, which needed 8 cycles
 part, in cycles of 10 ns                       plan, reset  logic, reset  plan, wake  logic, wake
 =============================================  ===========  ============  ==========  ===========
 idle, clock start, DLL lock and settling       110          58            110         58
+N measured on the replica, five scans          275          317 to 325    -           -
 sweep with its latency and hand-over           1152         1163          -           -
 apply the kept codes                           -            -             -           6
 framing, alignment, verify, first data word    110          75            70          76
-total, against 2000 and 200                    1372         1296          180         140
+total, against 2000 and 200                    1647         1666 to 1673  180         140
 =============================================  ===========  ============  ==========  ===========
 
-The logic's figures come from one cocotb run of both tops on the link model with the typed-in tt
+The other parts come from one cocotb run of both tops on the link model with the typed-in tt
 tables (DLL lock 100 ns), counted in local cycles from the release of ``rst_n`` or from the wake
 write to ``link_up``, with the 8 cycles that the settling wait added since then. They were counted
-before the lanes kept only line-rate work, and the parts were not counted again for the present
-logic. Its whole times, from the ``model`` and ``lane`` benches of a clean-clone CI run with the flow inside on each corner's
-characterised tables, are 13.52, 13.50 and 13.51 us of training at tt, slow and fast and 1.40, 1.38
-and 1.39 us of wake, against 12.97 and 1.40 us at tt before. The wake spends more than the plan's
-70 cycles after lock, which the shorter lock wait covers.
+before the lanes kept only line-rate work, and were not counted again for the present logic. The
+measurement and the whole training from reset come from the logic bench's ``reset_training``
+cases on the tt, slow and fast tables (register ``0x07`` and ``0x06``), where training takes 1,673,
+1,673 and 1,666 local cycles (16.77, 16.77 and 16.70 us). That leaves 51 cycles of the 1,724 that
+training may spend. The wake does not measure N and is unchanged at 1.40 us on the tt tables. The
+wake spends more than the plan's 70 cycles after lock, which the shorter lock wait covers.
 
 Cases for the logic bench
 -------------------------
 
 - training from reset, and wake with retained codes, each checked on counter words across all 256
   bits, from every divider and gearbox starting state;
+- training from reset on the tt, slow and fast tables with no write of N, N as the model's replica
+  gives it, and the chosen codes judged in ps;
+- a replica that never flips, one whose result lies out of range, readings that flicker near the
+  edge, and a replica clock that stops during a scan;
 - a lane stuck at 0, a lane stuck at 1 and a silent TX, each flagged;
 - a one-code passing window at a known code, and an eye centred on a phase boundary;
 - a DLL that never locks, and one locked at two periods;

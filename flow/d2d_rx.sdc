@@ -47,9 +47,15 @@ set_output_delay -clock clk_dw -max [period_share 0.5 clk_dw] [get_ports {phase*
 set_output_delay -clock clk_dw -min 0.0 [get_ports {phase* trim*}]
 
 # Sideband to the transmitter and start to the DLL are sampled asynchronously at the far end:
-# a bound only.
+# a bound only. The calibration replica's selects and code are levels that the controller holds
+# for its settling wait before it reads the replica, so they get the same bound.
 set_output_delay -clock clk_local -max 5.0 [get_ports {sideband* dll_start}]
 set_output_delay -clock clk_local -min 0.0 [get_ports {sideband* dll_start}]
+set_output_delay -clock clk_local -max 5.0 [get_ports {cal_reference* cal_scan* cal_code*}]
+set_output_delay -clock clk_local -min 0.0 [get_ports {cal_reference* cal_scan* cal_code*}]
 
 # the DLL's lock and the reset, through synchronisers
 asynchronous_input clk_local [get_ports {dll_lock rst_n}]
+
+# the replica's decision and divided clock, through synchronisers
+asynchronous_input clk_local [get_ports {cal_decision cal_toggle}]

@@ -53,10 +53,15 @@ Xwd0 d0 vss cparasitic c=3f
 Xpr0 pb3 pb0 pb1 pb2 s0 s1 s2 s3 cr0 vdd vss rx_phsel
 Xri0 crn0 cr0 vdd vss sg13g2_inv_2
 Xrt0 crt0 crn0 vdd vss sg13g2_inv_2
-Xrm0 d0 crn0 crt0 m0 vdd vss dlatch
+Xrm0 d0 crd0 crt0 m0 vdd vss dlatch
 Xrs0 m0 crt0 crn0 r0 vdd vss dlatch
 Xwcr0 crn0 vss cparasitic c=2f
 Xwct0 crt0 vss cparasitic c=2f
+* The master closes on crd, an inv_1 after the slave opens. The SA's falling decision leaves its
+* SR latch a gate after the rising one, and at slow the master needs that inverter to take it at
+* trim 31. The next decision comes a period later, so the overlap costs no hold.
+Xrd0 crd0 crt0 vdd vss sg13g2_inv_1
+Xwcd0 crd0 vss cparasitic c=1f
 
 * second flop on P2, selected when the retime edge is P0 or P1
 Xlm0 r0 p2n p2t n0 vdd vss dlatch
@@ -87,10 +92,13 @@ Xwd1 d1 vss cparasitic c=3f
 Xpr1 pb0 pb1 pb2 pb3 s0 s1 s2 s3 cr1 vdd vss rx_phsel
 Xri1 crn1 cr1 vdd vss sg13g2_inv_2
 Xrt1 crt1 crn1 vdd vss sg13g2_inv_2
-Xrm1 d1 crn1 crt1 m1 vdd vss dlatch
+Xrm1 d1 crd1 crt1 m1 vdd vss dlatch
 Xrs1 m1 crt1 crn1 r1 vdd vss dlatch
 Xwcr1 crn1 vss cparasitic c=2f
 Xwct1 crt1 vss cparasitic c=2f
+* master's closing edge, as for SA 0
+Xrd1 crd1 crt1 vdd vss sg13g2_inv_1
+Xwcd1 crd1 vss cparasitic c=1f
 
 * second flop on P2, selected when the retime edge is P0 or P1
 Xlm1 r1 p2n p2t n1 vdd vss dlatch
@@ -121,10 +129,13 @@ Xwd2 d2 vss cparasitic c=3f
 Xpr2 pb1 pb2 pb3 pb0 s0 s1 s2 s3 cr2 vdd vss rx_phsel
 Xri2 crn2 cr2 vdd vss sg13g2_inv_2
 Xrt2 crt2 crn2 vdd vss sg13g2_inv_2
-Xrm2 d2 crn2 crt2 m2 vdd vss dlatch
+Xrm2 d2 crd2 crt2 m2 vdd vss dlatch
 Xrs2 m2 crt2 crn2 r2 vdd vss dlatch
 Xwcr2 crn2 vss cparasitic c=2f
 Xwct2 crt2 vss cparasitic c=2f
+* master's closing edge, as for SA 0
+Xrd2 crd2 crt2 vdd vss sg13g2_inv_1
+Xwcd2 crd2 vss cparasitic c=1f
 
 * second flop on P2, selected when the retime edge is P0 or P1
 Xlm2 r2 p2n p2t n2 vdd vss dlatch
@@ -155,10 +166,13 @@ Xwd3 d3 vss cparasitic c=3f
 Xpr3 pb2 pb3 pb0 pb1 s0 s1 s2 s3 cr3 vdd vss rx_phsel
 Xri3 crn3 cr3 vdd vss sg13g2_inv_2
 Xrt3 crt3 crn3 vdd vss sg13g2_inv_2
-Xrm3 d3 crn3 crt3 m3 vdd vss dlatch
+Xrm3 d3 crd3 crt3 m3 vdd vss dlatch
 Xrs3 m3 crt3 crn3 r3 vdd vss dlatch
 Xwcr3 crn3 vss cparasitic c=2f
 Xwct3 crt3 vss cparasitic c=2f
+* master's closing edge, as for SA 0
+Xrd3 crd3 crt3 vdd vss sg13g2_inv_1
+Xwcd3 crd3 vss cparasitic c=1f
 
 * second flop on P2, selected when the retime edge is P0 or P1
 Xlm3 r3 p2n p2t n3 vdd vss dlatch

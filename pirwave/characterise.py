@@ -418,7 +418,8 @@ def trim_deck(vctl, volts, ui=UI):
     lines += ["Xpbr pbr spine2 vdd 0 sg13g2_buf_4", *spine_loads("r", "vdd"),
               "Xpr pbr 0 0 0 vdd 0 0 0 cr vdd 0 rx_phsel",
               "Xri crn cr vdd 0 sg13g2_inv_2", "Xrt crt crn vdd 0 sg13g2_inv_2",
-              "Xrm 0 crn crt rm vdd 0 dlatch", "Xrs rm crt crn rr vdd 0 dlatch",
+              "Xrd crd crt vdd 0 sg13g2_inv_1", "Xwcd crd 0 cparasitic c=1f",
+              "Xrm 0 crd crt rm vdd 0 dlatch", "Xrs rm crt crn rr vdd 0 dlatch",
               "Xwcr crn 0 cparasitic c=2f", "Xwct crt 0 cparasitic c=2f"]
     probes = [f"v(spine{k})" for k in range(3)] + [f"v(ck{c})" for c in range(TRIMS)] + ["v(cks)", "v(crn)"]
     # stop once the slowest code has passed the measured edge (after its first pulse has ended),

@@ -221,6 +221,78 @@ def pair_spacing(edges, start, stop):
     return result
 
 
+def phase_offsets(edges, start, stop, period):
+    """Each later phase's offset from phase 0, one row for every phase-0 edge within START..STOP.
+
+    EDGES holds one array of rising edges per phase, phase 0 first. A later phase is taken at its
+    first edge after the phase-0 edge; a row is kept only if every later phase comes within PERIOD
+    of it and by STOP. Returns the phase-0 edge times and the offsets (rows by edge, columns by
+    phase 1 on), in seconds.
+    """
+    if len(edges) < 2:
+        raise ValueError("phase offsets need two phases or more")
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    phases = [np.sort(np.asarray(own, dtype=float)) for own in edges]
+    if not all(np.all(np.isfinite(own)) for own in phases):
+        raise ValueError("garbled phase edges")
+    times, rows = [], []
+    for at in phases[0][(phases[0] >= start) & (phases[0] <= stop)]:
+        row = []
+        for later in phases[1:]:
+            index = np.searchsorted(later, at, side="right")
+            if index == later.size or later[index] > min(at + period, stop):
+                break
+            row.append(later[index] - at)
+        if len(row) == len(phases) - 1:
+            times.append(at)
+            rows.append(row)
+    if not rows:
+        raise ValueError("no phase-0 edge in the window has every later phase after it")
+    return np.array(times), np.array(rows)
+
+
+def settled_offsets(offsets, count):
+    """Mean of the last COUNT rows of OFFSETS, which must hold more rows than that."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 2 or offsets.shape[1] < 1:
+        raise ValueError("offsets must be rows of one or more phases")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("garbled phase offsets")
+    if count < 1 or offsets.shape[0] <= count:
+        raise ValueError(f"{offsets.shape[0]} rows leave none before the last {count}")
+    return offsets[-count:].mean(axis=0)
+
+
+def spacing_errors(offsets, reference):
+    """For each row of OFFSETS, its largest difference from the REFERENCE row, with its sign."""
+    offsets = np.asarray(offsets, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if offsets.ndim != 2 or reference.shape != offsets.shape[1:] or offsets.shape[0] == 0:
+        raise ValueError("offsets must be rows as long as the reference")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(reference))):
+        raise ValueError("garbled phase offsets")
+    deviation = offsets - reference
+    worst = np.argmax(np.abs(deviation), axis=1)
+    return deviation[np.arange(offsets.shape[0]), worst]
+
+
+def settling_time(times, errors, tolerance):
+    """Time of the first row from which every error stays within TOLERANCE either way."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1 or times.size == 0:
+        raise ValueError("one time per error")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))) or np.any(np.diff(times) <= 0):
+        raise ValueError("garbled settling record")
+    if not tolerance > 0:
+        raise ValueError("the tolerance must be positive")
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        raise ValueError("the last row is still outside the tolerance")
+    return float(times[outside[-1] + 1] if outside.size else times[0])
+
+
 SUPPLY_PARTS = ("vtx", "vrep", "vrx", "vph", "vck", "vrk", "vcb", "vdl")
 
 

@@ -505,6 +505,154 @@ class ClockModel:
         return self.p0[low:high]
 
 
+# calibration replica
+
+# The replica latch reads 1 when the reference path's edge leads the scanned path's by more than
+# this. It is the sum of the arbiter's own skew, the two paths' mismatch and a fixed skew in the
+# reference path. The ncal bench puts it at 30 to 40 ps at tt, 40 to 54 ps at slow and about 23 ps
+# at fast on the schematic replica (one to two steps); the model keeps one figure near the low
+# end, which moves t0 and every boundary scan alike and so leaves N within a step.
+REPLICA_OFFSET_PS = 25.0
+# the toggle is the scanned clock divided by 16, so it changes every 8 edges
+REPLICA_EDGES_PER_TOGGLE = 8
+SCANS = 5
+
+
+def one_hot(select):
+    """Phase (0 to 3) of a 4-bit one-hot select, or None when it is all low."""
+    if isinstance(select, bool) or not isinstance(select, int) or not 0 <= select < 16:
+        raise ValueError(f"a phase select is 4 bits, not {select!r}")
+    if select == 0:
+        return None
+    if select & (select - 1):
+        raise ValueError(f"phase select {select:04b} has more than one phase on")
+    return select.bit_length() - 1
+
+
+def replica_phases(scan):
+    """(reference, scanned) phases of scan 0 to 4: both on P0 for t0, then the scanned path one
+    phase before the reference at P0 to P1, P1 to P2, P2 to P3 and P3 to P0."""
+    if not 0 <= scan < SCANS:
+        raise ValueError(f"there is no scan {scan!r}")
+    return (0, 0) if scan == 0 else (scan % PHASES, scan - 1)
+
+
+def first_flip(read):
+    """First code that READ(code) answers 1, by the controller's binary search, or None.
+
+    The search never probes code 31 on its way up, so it reads code 31 on its own before it
+    ends there, and a 0 at code 31 means the scan never flipped.
+    """
+    low, high, code = 0, TRIMS - 1, (TRIMS - 1) // 2
+    while True:
+        answer = read(code)
+        low_next, high_next = (low, code) if answer else (code + 1, high)
+        if low_next > high_next:
+            return None
+        top_unread = low_next == TRIMS - 1 and code != TRIMS - 1
+        if low_next == high_next and not top_unread:
+            return low_next
+        low, high = low_next, high_next
+        code = TRIMS - 1 if top_unread else (low + high) // 2
+
+
+def steps_from_scans(codes):
+    """N = round((t1 + t2 + t3 + t4) / 4 - t0) with halves rounded up, in integer arithmetic as the
+    controller does it; None when a scan never flipped."""
+    if not isinstance(codes, (list, tuple)) or len(codes) != SCANS:
+        raise ValueError(f"need the five scans' codes, got {codes!r}")
+    for code in codes:
+        if code is not None and (isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < TRIMS):
+            raise ValueError(f"a scan's code is 0 to 31 or None, not {code!r}")
+    if None in codes:
+        return None
+    return (sum(codes[1:]) - 4 * codes[0] + 2) // 4
+
+
+class ReplicaModel:
+    """The calibration replica: a reference path at trim 0 and a scanned path at trim CODE, each a
+    phase select and a trim, meeting at a latch that samples the reference at the scanned edge.
+
+    FAULT ("trim_scale", k) scales the replica trim's delay above code 0 by k, as a trim that
+    spans too little (k = 0.5, the boundary scans never flip) or too much (k = 2, N out of range).
+    NOISE_PS adds a seeded Gaussian to each decision, so that readings near the edge flicker.
+    """
+
+    def __init__(self, tables, clock=None, offset_ps=REPLICA_OFFSET_PS, noise_ps=0.0, seed=1, fault=None):
+        self.tables = tables if isinstance(tables, Tables) else check_tables(tables)
+        self.clock = clock
+        self.offset = float(offset_ps)
+        self.noise = float(noise_ps)
+        if self.noise < 0:
+            raise ValueError("the replica's noise must not be negative")
+        self.scale = 1.0
+        if fault is not None:
+            if not (isinstance(fault, (tuple, list)) and len(fault) == 2 and fault[0] == "trim_scale"
+                    and isinstance(fault[1], (int, float)) and fault[1] > 0):
+                raise ValueError(f"unknown replica fault {fault!r}")
+            self.scale = float(fault[1])
+        self.random = random.Random(seed * 104729 + 3)
+        self.edges = 0
+        self.level = 0
+        self.toggle = 0
+        self.stats = {"edges": 0, "against_rule": 0, "unsettled": 0}
+
+    def margin_ps(self, reference, scan, code):
+        """Scanned edge after the last reference edge, less the offset, within half a period either way.
+
+        The latch samples the reference clock's level at the scanned edge, so it reads 1 above 0:
+        the reference rose less than half a period before.
+        """
+        t = self.tables
+        if t["dll_phase_ps"] is None:
+            raise ValueError("the DLL never locked, so the replica has no phases")
+        if not (0 <= reference < PHASES and 0 <= scan < PHASES and 0 <= code < TRIMS):
+            raise ValueError(f"replica code out of range: reference {reference}, scan {scan}, code {code}")
+        period = period_ps(t)
+        step = (t["dll_phase_ps"][reference] - t["dll_phase_ps"][scan]) % period
+        trim = (t["trim_ps"][code] - t["trim_ps"][0]) * self.scale
+        return (trim - step - self.offset + period / 2) % period - period / 2
+
+    def decision(self, reference, scan, code):
+        return 1 if self.margin_ps(reference, scan, code) > 0 else 0
+
+    def edge(self, t_ps, reference, scan, code):
+        """One edge of the scanned clock at T_PS with the paths on these phases and CODE; returns the
+        latch's decision and the toggle after it.
+
+        Before the DLL has settled the phases are not the table's, so the decision is random.
+        """
+        rule = self.decision(reference, scan, code)
+        if self.clock is not None and not self.clock.phases_valid(t_ps):
+            self.level = self.random.getrandbits(1)
+            self.stats["unsettled"] += 1
+        elif self.noise:
+            self.level = 1 if self.margin_ps(reference, scan, code) + self.random.gauss(0.0, self.noise) > 0 else 0
+        else:
+            self.level = rule
+        self.stats["edges"] += 1
+        self.stats["against_rule"] += self.level != rule
+        self.edges += 1
+        if self.edges % REPLICA_EDGES_PER_TOGGLE == 0:
+            self.toggle ^= 1
+        return self.level, self.toggle
+
+    def scans(self):
+        """t0 to t4 by the controller's search on the noise-free decision, None where a scan never flips."""
+        found = []
+        for scan in range(SCANS):
+            reference, scanned = replica_phases(scan)
+            found.append(first_flip(lambda code: self.decision(reference, scanned, code)))
+        return found
+
+
+def measured_steps(tables, offset_ps=REPLICA_OFFSET_PS, fault=None):
+    """(codes, N) that the controller measures on the replica with these tables, N None when a
+    scan never flips."""
+    codes = ReplicaModel(tables, offset_ps=offset_ps, fault=fault).scans()
+    return codes, steps_from_scans(codes)
+
+
 # eye
 
 def edge_arrivals(tables, bits=254, seed=None, aggressor_seed=0x1FF):

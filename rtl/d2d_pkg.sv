@@ -37,10 +37,24 @@ package d2d_pkg;
   // N of the typical corner, so that training from reset comes up there without a write
   localparam logic [5:0] STEPS_RESET = 6'd27;
 
-  // Local cycles from the synchronised lock to the first command. At slow the DLL's lock cell
-  // asserts about 100 ns before the loop has settled (worst phase step still 18 degrees off), so
-  // the sweep and the framing wait 160 ns, which also covers the datapath's reset release.
+  // Local cycles from the synchronised lock to the measurement of N or the first command. At slow
+  // the DLL's lock cell asserts about 100 ns before the loop has settled (worst phase step still
+  // 18 degrees off), so the measurement, the sweep and the framing wait 160 ns, which also covers
+  // the datapath's reset release.
   localparam int DLL_SETTLE = 16;
+
+  // N measurement on the calibration replica: local cycles from a code change to the first
+  // reading, and without a change of the replica's toggle before the measurement gives up
+  localparam int CAL_SETTLE = 4;
+  localparam int CAL_TOGGLE_LIMIT = 8;
+
+  // outcome of the last measurement
+  localparam logic [2:0] CAL_NONE    = 3'd0;
+  localparam logic [2:0] CAL_RUNNING = 3'd1;
+  localparam logic [2:0] CAL_DONE    = 3'd2;
+  localparam logic [2:0] CAL_RANGE   = 3'd3;
+  localparam logic [2:0] CAL_NO_FLIP = 3'd4;
+  localparam logic [2:0] CAL_TIMEOUT = 3'd5;
 
   // datapath commands
   localparam logic [2:0] OP_APPLY  = 3'd0;

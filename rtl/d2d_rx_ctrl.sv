@@ -1,9 +1,10 @@
 // Training controller of the receiver on the always-on clk_local. It steps the sideband, drives
-// dll_start, waits for lock and runs the datapath's commands through a request toggle with held
-// data, timing out every wait so that a stopped forwarded clock never hangs it. After the sweep
-// it turns each lane's widest window into a code, one lane a cycle, and checks the codes on the
-// datapath. It also holds the registers, keeps the codes through idle, watches lock and a datapath
-// heartbeat in data mode and runs wake with the kept codes when either is lost.
+// dll_start, waits for lock, measures N on the calibration replica in a full training and runs the
+// datapath's commands through a request toggle with held data, timing out every wait so that a
+// stopped forwarded clock never hangs it. After the sweep it turns each lane's widest window into a
+// code, one lane a cycle, and checks the codes on the datapath. It also holds the registers, keeps
+// the codes through idle, watches lock and a datapath heartbeat in data mode and runs wake with the
+// kept codes when either is lost.
 module d2d_rx_ctrl
   import d2d_pkg::*;
 (
@@ -14,6 +15,13 @@ module d2d_rx_ctrl
     output logic [1:0]   sideband,
     output logic         link_up,
     output logic         busy,
+
+    // calibration replica
+    output logic [3:0]   cal_reference,
+    output logic [3:0]   cal_scan,
+    output logic [4:0]   cal_code,
+    input  logic         cal_decision,
+    input  logic         cal_toggle,
 
     input  logic [7:0]   reg_addr,
     input  logic [31:0]  reg_wdata,
@@ -68,6 +76,7 @@ module d2d_rx_ctrl
   localparam int EV_WRITE_LOST  = 4;
   localparam int EV_BAD_ADDRESS = 5;
   localparam int EV_TIMEOUT     = 6;
+  localparam int EV_CAL         = 7;
 
   // waits in local cycles
   localparam int IDLE_WAIT     = 8;
@@ -91,6 +100,7 @@ module d2d_rx_ctrl
   localparam logic [3:0] TO_VERIFY = 4'd5;
   localparam logic [3:0] TO_DATA   = 4'd6;
   localparam logic [3:0] TO_CHECK  = 4'd7;
+  localparam logic [3:0] TO_CAL    = 4'd8;
 
   logic rst_local_n;
 
@@ -114,7 +124,8 @@ module d2d_rx_ctrl
     C_CHOOSE,
     C_FRAME,
     C_DATA_STEP,
-    C_DATA
+    C_DATA,
+    C_MEASURE
   } state_t;
 
   state_t      state;
@@ -125,10 +136,34 @@ module d2d_rx_ctrl
   logic [15:0] sequence_cycles, last_sequence_cycles;
   logic [10:0] lock_cycles;
   logic [3:0]  status;
-  logic [6:0]  events;
+  logic [7:0]  events;
   logic [3:0]  timeout_step;
   logic        heartbeat_last;
   logic [15:0] lane_no_window, lane_align_bad, lane_verify_bad;
+
+  // N measured on the replica while the controller waits in C_MEASURE
+  logic        measure_done;
+  logic [2:0]  measure_outcome, measure_scan;
+  logic [7:0]  measure_result;
+  logic [29:0] measure_codes;
+  logic [15:0] measure_cycles;
+
+  d2d_rx_cal calibration (
+      .clk          (clk_local),
+      .rst_n        (rst_local_n),
+      .run          (state == C_MEASURE),
+      .done         (measure_done),
+      .outcome      (measure_outcome),
+      .scan         (measure_scan),
+      .result       (measure_result),
+      .found        (measure_codes),
+      .cycles       (measure_cycles),
+      .cal_reference(cal_reference),
+      .cal_scan     (cal_scan),
+      .cal_code     (cal_code),
+      .cal_decision (cal_decision),
+      .cal_toggle   (cal_toggle)
+  );
 
   // Held writes, four deep. Every writable field lies in bits 15..0, so an entry keeps those and
   // one flag for any bit set above them.
@@ -409,13 +444,38 @@ module d2d_rx_ctrl
           end
         end
 
+        // a wake keeps N, and a full training measures it before the sweep
         C_RUN: begin
           if (timer >= 11'(DLL_SETTLE)) begin
-            state   <= C_COMMAND;
-            op      <= waking ? OP_APPLY : OP_SWEEP;
-            request <= ~request;
-            timer   <= '0;
-            if (!waking) lane_mask <= '0;
+            timer <= '0;
+            if (waking) begin
+              state   <= C_COMMAND;
+              op      <= OP_APPLY;
+              request <= ~request;
+            end else begin
+              state <= C_MEASURE;
+            end
+          end
+        end
+
+        // A failed measurement keeps the N there was and training goes on with it. The toggle
+        // time-out is also a wait that timed out.
+        C_MEASURE: begin
+          if (measure_done) begin
+            if (measure_outcome == CAL_DONE) begin
+              steps <= measure_result[5:0];
+            end else begin
+              events[EV_CAL] <= 1'b1;
+              if (measure_outcome == CAL_TIMEOUT) begin
+                timeout_step       <= TO_CAL;
+                events[EV_TIMEOUT] <= 1'b1;
+              end
+            end
+            state     <= C_COMMAND;
+            op        <= OP_SWEEP;
+            request   <= ~request;
+            timer     <= '0;
+            lane_mask <= '0;
           end
         end
 
@@ -591,7 +651,7 @@ module d2d_rx_ctrl
           run             <= 1'b0;
         end
       end else if (write_now && pending_addr == 8'h02) begin
-        events <= events & ~pending_data[6:0];
+        events <= events & ~pending_data[7:0];
       end else if (write_now && pending_addr == 8'h04) begin
         if (!pending_high && pending_data[15:6] == '0 && pending_data[5:0] >= STEPS_MIN
             && pending_data[5:0] <= STEPS_MAX)
@@ -627,11 +687,13 @@ module d2d_rx_ctrl
         case (lane)
           4'h0: read_value = {26'b0, sideband, 1'b0, waking && busy, state == C_IDLE, !waking && busy};
           4'h1: read_value = {26'b0, busy, link_up, status};
-          4'h2: read_value = {25'b0, events};
+          4'h2: read_value = {24'b0, events};
           4'h3: read_value = {5'b0, lock_cycles, 12'b0, timeout_step};
           4'h4: read_value = {26'b0, steps};
           4'h5: read_value = {16'b0, lane_mask};
           4'h6: read_value = {16'b0, last_sequence_cycles};
+          4'h7: read_value = {measure_cycles, measure_result, 1'b0, measure_scan, 1'b0, measure_outcome};
+          4'h8: read_value = {2'b0, measure_codes};
           default: read_value = '0;
         endcase
       end

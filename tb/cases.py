@@ -10,7 +10,11 @@ from cocotb.triggers import FallingEdge, Timer, with_timeout
 
 from tb import reference
 from tb.link import OUTPUTS, Link, now_ps
-from tb.measure import LANES, TRAIN_WAIT_US, WAKE_WAIT_US, sideband_errors, span_us, unknown_outputs
+from tb.measure import (LANES, TRAIN_WAIT_US, WAKE_WAIT_US, calibration_fields, scan_codes, sideband_errors, span_us,
+                        unknown_outputs)
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+CORNER_TABLES = {corner: CASES / f"model_tables_{corner}.json" for corner in ("slow", "fast")}
 
 # registers
 CONTROL = 0x00
@@ -19,6 +23,9 @@ EVENTS = 0x02
 TIMEOUT = 0x03
 STEPS = 0x04
 LANE_MASK = 0x05
+SEQUENCE = 0x06
+CALIBRATION = 0x07
+CALIBRATION_CODES = 0x08
 LANE_CODE = 0x10
 LANE_ALIGN = 0x20
 LANE_STATUS = 0x30
@@ -33,13 +40,20 @@ STATUS_UP_LANES = 3
 STATUS_LOCK = 4
 STATUS_TIMEOUT = 5
 
+MEASURED = 2
+OUT_OF_RANGE = 3
+NEVER_FLIPPED = 4
+TOGGLE_TIMEOUT = 5
+
 EVENT_LOCK_LOST = 1 << 0
 EVENT_WATCHDOG = 1 << 1
 EVENT_WRITE_HELD = 1 << 2
 EVENT_TIMEOUT = 1 << 6
+EVENT_CALIBRATION = 1 << 7
 
 TIMEOUT_LOCK = 1
 TIMEOUT_CHECK = 7
+TIMEOUT_CALIBRATION = 8
 
 # the controller's state while it turns the windows into codes (d2d_rx_ctrl.sv, C_CENTRE)
 CONTROLLER_CENTRE = 6
@@ -47,6 +61,10 @@ CONTROLLER_CENTRE = 6
 TRAIN_LIMIT_US = 20.0
 WAKE_LIMIT_US = 2.0
 DATA_WORDS = 64
+
+# local cycles: the five scans, and training from reset, which has 276 of its 2000 in hand
+MEASURE_LIMIT_CYCLES = 375
+TRAIN_BUDGET_CYCLES = 1724
 
 # sim-time limit of a case; the test's own limit is a backstop that leaves no report
 CASE_LIMIT_US = 400
@@ -131,17 +149,25 @@ def case(body):
     return cocotb.test(timeout_time=CASE_LIMIT_US + 50, timeout_unit="us", name=body.__name__)(test)
 
 
-def tables():
+def tables(path=None):
     from pirwave import model
 
-    return model.load_tables(plusarg("logic_tables"))
+    return model.load_tables(path or plusarg("logic_tables"))
 
 
-def open_link(dut, holder, **options):
-    link = Link(dut, tables(), seed=int(plusarg("logic_seed", "1")), **options)
+def open_link(dut, holder, tables_path=None, **options):
+    link = Link(dut, tables(tables_path), seed=int(plusarg("logic_seed", "1")), **options)
     holder["link"] = link
     link.start()
     return link
+
+
+def rule_steps(model_tables):
+    """N and t0 to t4 that the model's replica gives by the controller's rule."""
+    from pirwave import model
+
+    codes, steps = model.measured_steps(model_tables)
+    return steps, codes
 
 
 # sequences
@@ -158,37 +184,6 @@ async def train_from_reset(link, report, limit_us=TRAIN_WAIT_US):
     report.figures["train_us"] = round(train_us, 4)
     report.check(train_us <= TRAIN_LIMIT_US, f"training took {train_us:.2f} us, over {TRAIN_LIMIT_US} us")
     return release, up
-
-
-async def train_on_tables(link, report, limit_us=TRAIN_WAIT_US):
-    """Training from reset with N from the tables; returns the time of link_up, or None.
-
-    Training starts from reset with the register's reset value of N. When the tables give another
-    N, it is written (the write is held until training ends) and training is asked again by
-    register, and train_us is then taken from that request.
-    """
-    _, up = await train_from_reset(link, report, limit_us)
-    if up is None:
-        return None
-    steps = int(link.lanes[0].tables["trim_steps_per_ui"])
-    current = (await link.read(STEPS)) & 0x3F
-    report.extra["reset_steps"] = current
-    if current == steps:
-        return up
-    report.note(f"N is {current} after reset and {steps} in the tables, so training ran again")
-    await link.write(STEPS, steps)
-    asked = await link.write(CONTROL, TRAIN)
-    if await link.wait_level("link_up", 0, 1_000_000) is None:
-        report.check(False, "link_up did not fall after the training request")
-        return None
-    up = await link.wait_level("link_up", 1, int(limit_us * 1e6))
-    if up is None:
-        report.check(False, f"no link_up within {limit_us} us of the training request")
-        return None
-    train_us = span_us(asked, up)
-    report.figures["train_us"] = round(train_us, 4)
-    report.check(train_us <= TRAIN_LIMIT_US, f"training took {train_us:.2f} us, over {TRAIN_LIMIT_US} us")
-    return up
 
 
 async def wait_training_end(link, report, limit_us=40.0):
@@ -240,21 +235,67 @@ def check_outputs_match_codes(link, report, codes):
     report.check(list(zip(phases, trims)) == codes, "phase and trim outputs differ from the code registers")
 
 
-def check_codes_centred(report, codes, sets, steps, lanes):
-    """Each lane's code must pass on the model and sit within one step of a widest window's centre.
+def check_codes_centred(report, codes, sets, model_tables, lanes):
+    """Each lane's code must pass on the model and sit within one trim step of a widest window's centre.
 
-    SETS is (sure, possible) from reference.passing_sets, so the centre is a span as wide as the
-    model's own uncertainty at the window's edges.
+    Centres and codes are taken in ps from the model's DLL phases and trim delays, so that an N that
+    training got wrong can't hide in positions built with the same N. SETS is (sure, possible) from
+    reference.passing_sets, so the centre is a span as wide as the model's own uncertainty at the
+    window's edges.
     """
+    from pirwave import model
+
     sure, possible = sets
-    spans = reference.centre_spans(sure, possible, steps)
-    report.extra["reference_centres"] = spans
+    delays = reference.code_delays_ps(model_tables)
+    period = model.period_ps(model_tables)
+    step = reference.largest_step_ps(model_tables)
+    spans = reference.centre_spans_ps(sure, possible, delays, period, step)
+    report.extra["reference_centres_ps"] = [[round(low, 1), round(high, 1)] for low, high in spans]
+    worst = 0.0
     for lane in lanes:
         p, t = codes[lane]
-        at = reference.position(p, t, steps)
+        at = delays[(p, t)]
         report.check((p, t) in possible, f"lane {lane}: code ({p}, {t}) does not pass on the model")
-        report.check(bool(spans) and min(reference.distance_to_span(at, s, steps) for s in spans) <= 1.0,
-                     f"lane {lane}: code ({p}, {t}) at position {at} is not within 1 of a centre span {spans}")
+        off = min((reference.distance_to_span_ps(at, s, period) for s in spans), default=None)
+        report.check(off is not None and off <= step,
+                     f"lane {lane}: code ({p}, {t}) at {at % period:.1f} ps lies {off} ps from the nearest centre span "
+                     f"{report.extra['reference_centres_ps']}, over one step ({step:.1f} ps)")
+        if off is not None:
+            worst = max(worst, off)
+    report.figures["centre_error_ps"] = round(worst, 2)
+
+
+async def calibration(link, report):
+    """N, the measurement's outcome and its five codes, read through the register port."""
+    steps = (await link.read(STEPS)) & 0x3F
+    measured = calibration_fields(await link.read(CALIBRATION))
+    codes = scan_codes(await link.read(CALIBRATION_CODES))
+    events = await link.read(EVENTS)
+    report.extra["calibration"] = dict(measured, codes=codes, steps=steps, events=events)
+    report.figures["steps"] = steps
+    report.figures["measure_cycles"] = measured["cycles"]
+    return steps, measured, codes, events
+
+
+async def check_measured(link, report):
+    """N as the model's rule gives it on these tables, measured within its cycles, and the replica off."""
+    steps, measured, codes, events = await calibration(link, report)
+    want, want_codes = rule_steps(link.tables)
+    report.extra["rule"] = {"steps": want, "codes": want_codes, "table_steps": link.tables["trim_steps_per_ui"]}
+    report.check(measured["outcome"] == MEASURED, f"measurement ended {measured['outcome_name']}, not measured")
+    report.check(codes == want_codes, f"scans found {codes}, the model's rule gives {want_codes}")
+    report.check(want is not None and steps == want, f"N is {steps}, the model's rule gives {want}")
+    report.check(measured["cycles"] <= MEASURE_LIMIT_CYCLES,
+                 f"the measurement took {measured['cycles']} local cycles, over {MEASURE_LIMIT_CYCLES}")
+    report.check(not events & EVENT_CALIBRATION, f"events {events:#x} hold a failed measurement")
+    report.check(link.replica_code[:2] == (None, None), "the replica's selects are still on")
+    return steps
+
+
+async def check_training_cycles(link, report):
+    cycles = (await link.read(SEQUENCE)) & 0xFFFF
+    report.figures["train_cycles"] = cycles
+    report.check(cycles <= TRAIN_BUDGET_CYCLES, f"training took {cycles} local cycles, over {TRAIN_BUDGET_CYCLES}")
 
 
 async def idle_and_wake(link, report, idle_us=2.0):
@@ -294,34 +335,53 @@ async def expect_failed_lane(dut, report, holder, lane, fault):
 
 # cases
 
-@case
-async def reset_training(dut, report, holder):
-    link = open_link(dut, holder, tw_state=0, divider_states=[(0, 0)])
-    up = await train_on_tables(link, report)
+async def train_and_judge(dut, report, holder, tables_path=None):
+    """Training from reset with no write of N: N as the model's rule gives it, centres judged in ps."""
+    link = open_link(dut, holder, tables_path=tables_path, tw_state=0, divider_states=[(0, 0)])
+    _, up = await train_from_reset(link, report)
     if up is None:
+        await calibration(link, report)
         return
     codes, mask, _ = await lane_report(link, report)
     check_outputs_match_codes(link, report, codes)
     report.check(mask == 0, f"lanes failed: {mask:#06x}")
-    steps = int(link.lanes[0].tables["trim_steps_per_ui"])
-    check_codes_centred(report, codes, reference.passing_sets(link.lanes[0].tables), steps, range(LANES))
+    await check_measured(link, report)
+    await check_training_cycles(link, report)
+    check_codes_centred(report, codes, reference.passing_sets(link.tables), link.tables, range(LANES))
     await check_data(link, report)
+
+
+@case
+async def reset_training(dut, report, holder):
+    await train_and_judge(dut, report, holder)
+
+
+@case
+async def reset_training_slow(dut, report, holder):
+    await train_and_judge(dut, report, holder, CORNER_TABLES["slow"])
+
+
+@case
+async def reset_training_fast(dut, report, holder):
+    await train_and_judge(dut, report, holder, CORNER_TABLES["fast"])
 
 
 @case
 async def wake_retained(dut, report, holder):
     link = open_link(dut, holder, tw_state=1, divider_states=[(1, 1), (0, 1)])
-    up = await train_on_tables(link, report)
+    _, up = await train_from_reset(link, report)
     if up is None:
-        # the registers still answer, so the runner gets codes and status with its give-up times
+        # the registers still answer, so the runner gets codes, N and status with its give-up times
         report.extra["status"] = await status_word(link)
+        await calibration(link, report)
         await lane_report(link, report)
         return
+    steps = await check_measured(link, report)
+    await check_training_cycles(link, report)
     before, _, _ = await lane_report(link, report)
-    model_tables = link.lanes[0].tables
-    check_codes_centred(report, before, reference.passing_sets(model_tables),
-                        int(model_tables["trim_steps_per_ui"]), range(LANES))
+    check_codes_centred(report, before, reference.passing_sets(link.tables), link.tables, range(LANES))
     await check_data(link, report, label="train_data")
+    edges = link.replica.stats["edges"]
     wake_us = await idle_and_wake(link, report)
     report.extra["status"] = await status_word(link)
     if wake_us is None:
@@ -330,6 +390,8 @@ async def wake_retained(dut, report, holder):
     after, mask, _ = await lane_report(link, report)
     report.check(after == before, "codes changed through idle and wake")
     report.check(mask == 0, f"lanes failed: {mask:#06x}")
+    report.check((await link.read(STEPS)) & 0x3F == steps, "N changed through idle and wake")
+    report.check(link.replica.stats["edges"] == edges, "the replica ran during the wake")
     await check_data(link, report)
 
 
@@ -363,10 +425,10 @@ async def reset_unknown_outputs(dut, report, holder):
     for _ in range(3):
         await FallingEdge(dut.clk_local)
 
-    # through reset, then 15 us after release with clk_dp and clk_dw stopped
+    # through reset, then 20 us after release with clk_dp and clk_dw stopped, past the sweep's time-out
     cycles = 0
     released = None
-    while cycles < 16 + 1500:
+    while cycles < 16 + 2000:
         await FallingEdge(dut.clk_local)
         for name, handle in handles:
             samples[name].append(str(handle.value))
@@ -384,7 +446,7 @@ async def reset_unknown_outputs(dut, report, holder):
     state = await status_word(link)
     report.extra["status"] = state
     report.check(state["busy"] == 0 and state["status"] in (STATUS_LOCK, STATUS_TIMEOUT),
-                 f"status {state} 15 us after release with the datapath stopped")
+                 f"status {state} 20 us after release with the datapath stopped")
     report.note(f"reset released at {released} ps")
 
 
@@ -445,19 +507,24 @@ async def one_code_window(dut, report, holder):
 
 @case
 async def one_code_window_phase_before(dut, report, holder):
-    by_phase = passing_by_phase(reference.passing_codes(tables()))
-    # A code with its trim at or above N (the register's reset value, as training from reset
-    # uses), whose position also has a canonical code on the next phase. The centre lands on that
-    # canonical code, which fails its check, so the lane must take this one.
+    model_tables = tables()
+    by_phase = passing_by_phase(reference.passing_codes(model_tables))
+    # A code with its trim at or above N (as the replica measures it), whose position also has a
+    # canonical code on the next phase. The centre lands on that canonical code, which fails its
+    # check, so the lane must take this one.
+    steps, _ = rule_steps(model_tables)
     code = (1, max(by_phase[1]))
-    report.check(code[1] >= RESET_STEPS, f"no passing trim at or above {RESET_STEPS} on phase 1")
+    report.check(steps is not None and code[1] >= steps, f"no passing trim at or above N = {steps} on phase 1")
     await only_code(dut, report, holder, 11, code)
 
 
 @case
 async def eye_on_phase_boundary(dut, report, holder):
     model_tables = tables()
-    steps = int(model_tables["trim_steps_per_ui"])
+    # the boundary in the positions that training builds with the N it measures
+    steps, _ = rule_steps(model_tables)
+    if not report.check(steps is not None, "the model's replica gives no N"):
+        return
     centres = reference.widest_centre(reference.passing_codes(model_tables), steps)
     step_ps = (model_tables["trim_ps"][-1] - model_tables["trim_ps"][0]) / 31
 
@@ -475,12 +542,14 @@ async def eye_on_phase_boundary(dut, report, holder):
                  f"the moved eye is centred at {moved}, not on the boundary {boundary}")
 
     link = open_link(dut, holder, lane_faults={lane: fault})
-    up = await train_on_tables(link, report)
+    _, up = await train_from_reset(link, report)
     if up is None:
         return
     codes, mask, _ = await lane_report(link, report)
     report.check(mask == 0, f"lanes failed: {mask:#06x}")
-    check_codes_centred(report, codes, reference.passing_sets(model_tables, lane=lane, fault=fault), steps, [lane])
+    report.check((await link.read(STEPS)) & 0x3F == steps, f"training did not measure N = {steps}")
+    check_codes_centred(report, codes, reference.passing_sets(model_tables, lane=lane, fault=fault), model_tables,
+                        [lane])
     await check_data(link, report)
 
 
@@ -606,6 +675,110 @@ async def clock_stops_while_centring(dut, report, holder):
         await check_data(link, report)
 
 
+# N measured on a replica that can't give it, on the slow tables, where the reset value of N is 4 off
+
+async def measurement_end(link, report, limit_us=10.0):
+    """Waits for the measurement to end, reading its outcome once a microsecond; returns the outcome."""
+    deadline = now_ps() + int(limit_us * 1e6)
+    while now_ps() < deadline:
+        await Timer(1_000_000, unit="ps")
+        measured = calibration_fields(await link.read(CALIBRATION))
+        if measured["outcome"] not in (0, 1):
+            return measured
+    report.check(False, f"the measurement had not ended {limit_us} us after reset release")
+    return None
+
+
+async def check_kept_steps(link, report, outcome, scan, timeout=False):
+    """The failed measurement is in the registers and N kept its reset value."""
+    steps, measured, codes, events = await calibration(link, report)
+    report.check(measured["outcome"] == outcome and measured["scan"] == scan,
+                 f"measurement ended {measured['outcome_name']} in scan {measured['scan']}, expected "
+                 f"outcome {outcome} in scan {scan}")
+    report.check(steps == RESET_STEPS, f"N is {steps}, the failed measurement must keep {RESET_STEPS}")
+    report.check(events & EVENT_CALIBRATION, f"events {events:#x} lack the failed measurement")
+    if timeout:
+        step = (await link.read(TIMEOUT)) & 0xF
+        report.check(step == TIMEOUT_CALIBRATION, f"time-out step {step}, expected the replica's toggle")
+        report.check(events & EVENT_TIMEOUT, f"events {events:#x} lack the time-out")
+    report.check(link.replica_code[:2] == (None, None), "the replica's selects are still on")
+    return codes
+
+
+@case
+async def replica_never_flips(dut, report, holder):
+    # a replica trim with half its span can't cover a phase step, so scan 1 reads 0 up to code 31
+    link = open_link(dut, holder, tables_path=CORNER_TABLES["slow"], replica_fault=("trim_scale", 0.5))
+    _, up = await train_from_reset(link, report)
+    codes = await check_kept_steps(link, report, NEVER_FLIPPED, 1)
+    report.check(codes[1] is None, f"scan 1 is {codes[1]}, not unflipped")
+    if up is not None:
+        await check_data(link, report)
+
+
+@case
+async def replica_out_of_range(dut, report, holder):
+    # a replica trim with twice its span gives N near 12, which is refused; the sweep follows
+    fault = ("trim_scale", 2.0)
+    link = open_link(dut, holder, tables_path=CORNER_TABLES["slow"], replica_fault=fault)
+    await link.reset()
+    measured = await measurement_end(link, report)
+    if measured is None:
+        return
+    from pirwave import model
+
+    want_codes, want = model.measured_steps(link.tables, fault=fault)
+    await check_kept_steps(link, report, OUT_OF_RANGE, 4)
+    report.check(measured["result"] == want, f"the refused result reads {measured['result']}, the rule gives {want}")
+    state = await status_word(link)
+    report.check(state["busy"] == 1 and state["status"] == 1, f"status {state}: training did not go on")
+
+
+@case
+async def replica_flickers(dut, report, holder):
+    # Decisions carry 12 ps of noise (about half a step), so readings near each scan's edge flicker
+    # and the majority of eight settles them.
+    link = open_link(dut, holder, tables_path=CORNER_TABLES["slow"], replica_noise_ps=12.0)
+    await link.reset()
+    measured = await measurement_end(link, report)
+    if measured is None:
+        return
+    steps, measured, codes, _ = await calibration(link, report)
+    want, want_codes = rule_steps(link.tables)
+    report.extra["rule"] = {"steps": want, "codes": want_codes}
+    report.figures["decisions_against_rule"] = link.replica.stats["against_rule"]
+    report.check(link.replica.stats["against_rule"] > 0, "no decision flickered")
+    report.check(measured["outcome"] == MEASURED, f"measurement ended {measured['outcome_name']}")
+    report.check(want is not None and abs(steps - want) <= 1, f"N is {steps}, the model's rule gives {want}")
+    report.check(all(c is not None and abs(c - w) <= 1 for c, w in zip(codes, want_codes)),
+                 f"scans found {codes}, the model's rule gives {want_codes}")
+
+
+@case
+async def replica_clock_stops(dut, report, holder):
+    link = open_link(dut, holder, tables_path=CORNER_TABLES["slow"])
+    release = await link.reset()
+
+    # the replica's clock stops in scan 1 while its latch holds a 1, which a reading must never take
+    deadline = release + 10_000_000
+    while now_ps() < deadline:
+        await FallingEdge(dut.clk_local)
+        if link.replica_code[0] == 1 and link.replica_levels[0] == 1:
+            break
+    else:
+        report.check(False, "scan 1 never read 1 within 10 us of reset release")
+        return
+    link.replica_halted = True
+    report.figures["stopped_us"] = round(span_us(release, now_ps()), 4)
+    up = await link.wait_level("link_up", 1, int(TRAIN_WAIT_US * 1e6))
+    report.check(up is not None, "training did not end with link_up after the replica's time-out")
+    codes = await check_kept_steps(link, report, TOGGLE_TIMEOUT, 1, timeout=True)
+    report.check(codes[1:] == [0] * 4, f"scans after the time-out read {codes[1:]}")
+    if up is not None:
+        report.figures["train_us"] = round(span_us(release, up), 4)
+        await check_data(link, report)
+
+
 def drop_window(start, length_ps, mask):
     """A clock-lane filter that ANDs MASK into the bits of each clk_tx cycle in [start, start + length)."""
     def apply(moment, bits):
@@ -656,7 +829,6 @@ async def register_write_in_training(dut, report, holder):
     release = await link.reset()
     await Timer(3_000_000, unit="ps")
     report.check(str(dut.busy.value) == "1", "not training 3 us after reset release")
-    steps_in_use = (await link.read(STEPS)) & 0x3F
     await link.write(STEPS, 20)
     up = await link.wait_level("link_up", 1, 40_000_000)
     report.check(up is not None, "no link_up after a write during training")
@@ -665,8 +837,7 @@ async def register_write_in_training(dut, report, holder):
     report.figures["train_us"] = round(span_us(release, up), 4)
     codes, mask, _ = await lane_report(link, report)
     report.check(mask == 0, f"lanes failed: {mask:#06x}")
-    check_codes_centred(report, codes, reference.passing_sets(link.lanes[0].tables), steps_in_use,
-                        range(LANES))
+    check_codes_centred(report, codes, reference.passing_sets(link.tables), link.tables, range(LANES))
     steps = await link.read(STEPS)
     events = await link.read(EVENTS)
     report.check(steps & 0x3F == 20, f"N reads {steps & 0x3F} after training, the held write was 20")

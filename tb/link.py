@@ -14,8 +14,8 @@ from tb.sweep_trace import SweepRecorder
 # a chosen state; one missing edge (one clk_tx period) is a dropped cycle, which the dividers see as it is.
 RESTART_PERIODS = 1.2
 
-OUTPUTS = ["tx_bits", "fwd_bits", "tx_mode", "dll_start", "phase", "trim", "sideband",
-           "rx_data", "rx_valid", "reg_rdata", "link_up", "busy"]
+OUTPUTS = ["tx_bits", "fwd_bits", "tx_mode", "dll_start", "cal_reference", "cal_scan", "cal_code", "phase", "trim",
+           "sideband", "rx_data", "rx_valid", "reg_rdata", "link_up", "busy"]
 
 
 def now_ps():
@@ -88,12 +88,14 @@ class CreditMonitor:
 class Link:
     def __init__(self, dut, tables, *, seed=1, lane_faults=None, clock_fault=None, tw_state=0,
                  divider_states=((0, 0),), local_period_ps=10007, local_offset_ps=3217,
-                 lane_delay_bits=None, jitter_ps=0.0, data_mask=(1 << 256) - 1):
+                 lane_delay_bits=None, jitter_ps=0.0, data_mask=(1 << 256) - 1, replica_noise_ps=0.0,
+                 replica_fault=None):
         from pirwave import model
 
         self.dut = dut
         faults = lane_faults or {}
         self.clock = model.ClockModel(tables, fault=clock_fault)
+        self.tables = self.clock.tables
 
         # clk_tx runs at the TX word rate of the tables' UI (200 MHz at 1.6 Gb/s)
         self.tx_period = int(round(model.word_ps(self.clock.tables)))
@@ -106,6 +108,14 @@ class Link:
         self.lanes = [model.LaneModel(tables, lane=k, seed=seed, jitter_ps=jitter_ps, fault=faults.get(k),
                                       clock=self.clock, code_in_force=True) for k in range(LANES)]
         self.delays = [BitDelay(d) if d else None for d in (lane_delay_bits or [0] * LANES)]
+
+        # the calibration replica beside the DLL, clocked by the model's P0 edges while its selects are on
+        self.replica = model.ReplicaModel(tables, clock=self.clock, noise_ps=replica_noise_ps, seed=seed,
+                                          fault=replica_fault)
+        self.one_hot = model.one_hot
+        self.replica_code = (None, None, 0)
+        self.replica_levels = (0, 0)
+        self.replica_halted = False
         self.tw_state = tw_state
         self.divider_states = list(divider_states)
         self.starts = 0
@@ -147,7 +157,8 @@ class Link:
 
     def initial_levels(self):
         dut = self.dut
-        for name in ("clk_tx", "clk_tw", "clk_local", "clk_dp", "clk_dw", "dll_lock", "reg_we", "reg_re"):
+        for name in ("clk_tx", "clk_tw", "clk_local", "clk_dp", "clk_dw", "dll_lock", "reg_we", "reg_re",
+                     "cal_decision", "cal_toggle"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -242,6 +253,12 @@ class Link:
             self.lock_level = lock
             dut.dll_lock.value = lock
 
+        # the replica's selects and code, taken once a clk_tx cycle, well inside the controller's settling
+        reference, _ = read_int(dut.cal_reference)
+        scan, _ = read_int(dut.cal_scan)
+        code, _ = read_int(dut.cal_code)
+        self.replica_code = (self.one_hot(reference), self.one_hot(scan), code)
+
     def next_tx_word(self):
         self.tx_word = self.rng.getrandbits(256)
         self.word_number += 1
@@ -253,6 +270,7 @@ class Link:
             self.restart_dividers()
         self.last_p0 = moment
         self.p0_count += 1
+        self.replica_edge(moment)
         if not self.datapath:
             return
         if self.skip_p0:
@@ -284,6 +302,20 @@ class Link:
         if dw != self.dw_out:
             self.dw_out = dw
             dut.clk_dw.value = dw
+
+    def replica_edge(self, moment):
+        """One edge of the replica's scanned clock, which runs only with both of its selects on."""
+        reference, scan, code = self.replica_code
+        if reference is None or scan is None or self.replica_halted:
+            return
+        levels = self.replica.edge(moment, reference, scan, code)
+        if levels != self.replica_levels:
+            decision, toggle = levels
+            if decision != self.replica_levels[0]:
+                self.dut.cal_decision.value = decision
+            if toggle != self.replica_levels[1]:
+                self.dut.cal_toggle.value = toggle
+            self.replica_levels = levels
 
     def restart_dividers(self):
         """Chooses the dividers' start for this run of P0 edges.

@@ -21,6 +21,55 @@ STATUS_NAMES = {
 }
 
 
+# outcome of the N measurement, register 0x07 bits 2..0
+CAL_OUTCOMES = {
+    0: "not run",
+    1: "running",
+    2: "measured",
+    3: "out of range",
+    4: "never flipped",
+    5: "toggle time-out",
+}
+SCANS = 5
+NEVER_FLIPPED = 32
+
+
+def _register(value):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << 32:
+        raise ValueError(f"a register reads 32 bits, not {value!r}")
+    return value
+
+
+def calibration_fields(value):
+    """Register 0x07 as outcome, the scan it ended in, the rounded N (signed) and the local cycles."""
+    value = _register(value)
+    if value & 0x88:
+        raise ValueError(f"register 0x07 reads {value:#010x}: bits 3 and 7 are unused")
+    outcome = value & 0x7
+    scan = value >> 4 & 0x7
+    if outcome not in CAL_OUTCOMES or scan >= SCANS:
+        raise ValueError(f"register 0x07 reads {value:#010x}: outcome {outcome}, scan {scan}")
+    result = value >> 8 & 0xFF
+    return {
+        "outcome": outcome,
+        "outcome_name": CAL_OUTCOMES[outcome],
+        "scan": scan,
+        "result": result - 256 if result & 0x80 else result,
+        "cycles": value >> 16,
+    }
+
+
+def scan_codes(value):
+    """Register 0x08 as t0 to t4, six bits each, None for a scan that never flipped."""
+    value = _register(value)
+    if value >> 6 * SCANS:
+        raise ValueError(f"register 0x08 reads {value:#010x}: bits above 29 are unused")
+    codes = fields(value, 6, SCANS)
+    if any(code > NEVER_FLIPPED for code in codes):
+        raise ValueError(f"register 0x08 reads {value:#010x}: a code above {NEVER_FLIPPED}")
+    return [None if code == NEVER_FLIPPED else code for code in codes]
+
+
 def span_us(start_ps, end_ps):
     """Time from START_PS to END_PS in microseconds; both must be known and in order."""
     if start_ps is None or end_ps is None:

@@ -119,47 +119,94 @@ def distance(a, b, steps_per_ui):
     return min(gap, span - gap)
 
 
-def position(phase, trim, steps_per_ui):
-    return phase * steps_per_ui + trim
+# centres in ps
+
+def code_delays_ps(tables):
+    """Each code's sampling delay after P0, (phase, trim) to ps, from the DLL phases and trim delays."""
+    phases, trims = tables["dll_phase_ps"], tables["trim_ps"]
+    if phases is None or len(phases) != PHASES or len(trims) != TRIMS:
+        raise ValueError("the tables need four DLL phases and 32 trim delays")
+    return {(p, t): phases[p] + trims[t] for p in range(PHASES) for t in range(TRIMS)}
 
 
-def centre_spans(sure, possible, steps_per_ui):
-    """Spans (low, high) of the centres that a widest window between SURE and POSSIBLE can have.
+def runs_ps(codes, delays, period_ps):
+    """Runs of CODES in order of delay round one period, as (first, last) delays in ps.
 
-    A window that training measures holds every sure position of its run and no position that
-    never passes, so it starts between the possible run's start and the sure run's start and ends
-    likewise. Every possible run at least as wide as the widest sure run may be the widest one.
-    High may exceed 4 N when a run passes the wrap.
+    Codes of two phases at about the same delay interleave, so a run is judged by delay alone. A
+    run that passes the wrap ends above PERIOD_PS.
     """
-    span = PHASES * steps_per_ui
-    outer = windows(possible, steps_per_ui)
-    if not outer:
+    if period_ps <= 0:
+        raise ValueError("the period must be positive")
+    if not set(codes) <= set(delays):
+        raise ValueError("a code has no delay")
+    order = sorted(delays, key=lambda code: (delays[code] % period_ps, code))
+    at = [delays[code] % period_ps for code in order]
+    passing = [code in codes for code in order]
+    if not any(passing):
         return []
+    if all(passing):
+        return [(at[0], at[-1])]
+    start = passing.index(False)
+    runs = []
+    inside = False
+    for k in range(1, len(order) + 1):
+        index = (start + k) % len(order)
+        delay = at[index] + (period_ps if start + k >= len(order) else 0.0)
+        if passing[index]:
+            if inside:
+                runs[-1][1] = delay
+            else:
+                runs.append([delay, delay])
+                inside = True
+        else:
+            inside = False
+    return [(first % period_ps, first % period_ps + last - first) for first, last in runs]
+
+
+def centre_spans_ps(sure, possible, delays, period_ps, slack_ps):
+    """Spans (low, high) in ps of the centres that a widest window between SURE and POSSIBLE can have.
+
+    A window that training measures holds every sure code of its run and no code that never passes,
+    so it starts between the possible run's start and the sure run's start and ends likewise. Every
+    possible run about as wide as the widest sure run may be the widest one: training measures
+    widths in whole positions, so windows whose widths in ps differ by less than SLACK_PS (one trim
+    step) may tie. High may exceed the period when a run passes the wrap.
+    """
     if not sure <= possible:
         raise ValueError("a sure code is not a possible one")
-    inner = windows(sure, steps_per_ui)
-    widest_inner = max((length for _, length in inner), default=0)
+    if slack_ps < 0:
+        raise ValueError("the slack must not be negative")
+    outer = runs_ps(possible, delays, period_ps)
+    inner = runs_ps(sure, delays, period_ps)
+    widest_inner = max((last - first for first, last in inner), default=0.0)
     found = []
-    for first, length in outer:
-        if length < widest_inner:
+    for first, last in outer:
+        if last - first < widest_inner - slack_ps:
             continue
-        inside = [(f if f >= first else f + span, n) for f, n in inner
-                  if ((f - first) % span) + n <= length]
+        inside = []
+        for f, l in inner:
+            shift = f + period_ps if f < first else f
+            if shift + (l - f) <= last:
+                inside.append((shift, shift + l - f))
         if inside:
-            f, n = max(inside, key=lambda run: run[1])
-            found.append(((first + f + n - 1) / 2, (f + first + length - 1) / 2))
+            f, l = max(inside, key=lambda run: run[1] - run[0])
+            found.append(((first + l) / 2, (f + last) / 2))
         else:
-            found.append((float(first), float(first + length - 1)))
+            found.append((first, last))
     return found
 
 
-def distance_to_span(at, low_high, steps_per_ui):
-    """Positions from AT to the nearest point of a centre span, the short way round the wrap."""
+def distance_to_span_ps(at, low_high, period_ps):
+    """ps from AT to the nearest point of a centre span, the short way round the period."""
     low, high = low_high
-    span = PHASES * steps_per_ui
     best = None
-    for shift in (-span, 0, span):
-        x = at + shift
+    for shift in (-period_ps, 0.0, period_ps):
+        x = at % period_ps + shift
         gap = 0.0 if low <= x <= high else min(abs(x - low), abs(x - high))
         best = gap if best is None else min(best, gap)
     return best
+
+
+def largest_step_ps(tables):
+    steps = [b - a for a, b in zip(tables["trim_ps"], tables["trim_ps"][1:])]
+    return max(steps)

@@ -24,6 +24,8 @@ SWEEPS = "sweeps.json"
 
 CASES = [
     "reset_training",
+    "reset_training_slow",
+    "reset_training_fast",
     "wake_retained",
     "lane_no_window",
     "reset_unknown_outputs",
@@ -42,6 +44,10 @@ CASES = [
     "dropped_clock_cycle",
     "clock_gap_1us",
     "register_write_in_training",
+    "replica_never_flips",
+    "replica_out_of_range",
+    "replica_flickers",
+    "replica_clock_stops",
 ]
 
 
@@ -215,6 +221,8 @@ def train(tables_path, folder, seed=1):
         "trim": report.get("trim"),
         "lane_status": report.get("lane_status"),
         "failed_lanes": report.get("failed_lanes"),
+        "steps": figures.get("steps"),
+        "measure_cycles": figures.get("measure_cycles"),
         "words_checked": figures.get("words_checked"),
         "word_errors": figures.get("word_errors"),
         "cpu_s": children_cpu() - before,
@@ -246,6 +254,9 @@ def main(argv=None):
     print(f"passed = {int(result['passed'])}")
     if result["failed_lanes"] is not None:
         print(f"failed_lanes = {len(result['failed_lanes'])}")
+    if result["steps"] is not None:
+        print(f"steps = {result['steps']}")
+        print(f"measure_cycles = {result['measure_cycles']}")
     print(f"word_errors = {result['word_errors']}")
     print(f"words_checked = {result['words_checked']}")
     if result["phase"] is not None:

@@ -44,7 +44,7 @@ def test_no_multiplier_on_project_cells():
     assert sum(cell == "rx_phsel" for *_, cell, _ in placed) == 4
 
 
-def test_each_spine_meets_sixteen_spine_buffers_and_its_wire():
+def test_each_spine_meets_the_lanes_and_the_replica_spine_buffers_and_its_wire():
     placed = instances(dll.loads(True, CELLS))
     buffers = {f"p{k}": 0 for k in range(4)}
     wire = {}
@@ -56,7 +56,8 @@ def test_each_spine_meets_sixteen_spine_buffers_and_its_wire():
         # the selects hang on the buffered phases, never on the spine itself
         if cell == "rx_phsel":
             assert all(node.startswith("pb") for node in nodes[:4])
-    assert buffers == {f"p{k}": 16 for k in range(4)}
+    # sixteen lanes and the calibration replica
+    assert buffers == {f"p{k}": 17 for k in range(4)}
     assert wire == pytest.approx({f"p{k}": 160e-15 for k in range(4)})
 
 
@@ -72,13 +73,13 @@ def test_sa_paths_select_their_own_phase_at_the_reset_code():
 
 # vbias
 
-def test_vbias_holds_the_starver_gates_of_64_trims():
+def test_vbias_holds_the_starver_gates_of_64_trims_and_the_replica_two():
     source = (ROOT / "cells" / "rx_trim.sp").read_text().splitlines()
     starvers = [line.split() for line in source if line.startswith("X") and line.split()[2] == "vbias"]
     assert len(starvers) == dll.STARVERS == 4
     stand_in = [p for name, nodes, cell, p in instances(dll.vbias_loads()) if nodes[1] == "vbias"]
     assert len(stand_in) == 1
-    assert int(stand_in[0]["m"]) == 64 * 4
+    assert int(stand_in[0]["m"]) == (64 + 2) * 4
     sizes = {key: stand_in[0][key] for key in ("w", "l", "ng")}
     for fields in starvers:
         assert {key: value for key, value in (f.split("=") for f in fields if "=" in f)

@@ -257,7 +257,8 @@ def test_rx_constraints_follow_the_rate(tmp_path, rate):
     assert crossing.format("clk_local", "clk_dw", want["to_dw"]) in lines
     assert crossing.format("clk_local", "clk_dp", want["to_dp"]) in lines
     assert crossing.format("clk_dw", "clk_local", 15.0) in lines
-    bound = "set_max_delay -ignore_clock_latency -from [list [get_ports {dll_lock}] [get_ports {rst_n}]]"
+    bound = ("set_max_delay -ignore_clock_latency -from [list [get_ports {cal_decision}] [get_ports {cal_toggle}] "
+             "[get_ports {dll_lock}] [get_ports {rst_n}]]")
     assert f"{bound} 10.0000" in lines
     assert delays[("set_input_delay", "rx_bits[0]", "-max")] == (0.6, "clk_dp", True)
     assert delays[("set_input_delay", "rx_bits[0]", "-min")] == (0.1, "clk_dp", True)
@@ -267,6 +268,10 @@ def test_rx_constraints_follow_the_rate(tmp_path, rate):
     assert delays[("set_output_delay", "trim[1]", "-max")] == (want["code"], "clk_dw", False)
     assert delays[("set_input_delay", "reg_we", "-max")] == (3.0, "clk_local", False)
     assert delays[("set_output_delay", "dll_start", "-max")] == (5.0, "clk_local", False)
+    for port in ("cal_reference[1]", "cal_scan[0]", "cal_code[1]"):
+        assert delays[("set_output_delay", port, "-max")] == (5.0, "clk_local", False)
+        assert delays[("set_output_delay", port, "-min")] == (0.0, "clk_local", False)
+    assert "set_false_path -hold -from [list [get_ports {cal_decision}] [get_ports {cal_toggle}]" in " ".join(lines)
     assert "set_clock_uncertainty -hold 0.0500 clk_dw" in lines
 
 

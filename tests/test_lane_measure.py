@@ -244,6 +244,93 @@ def test_pair_spacing_needs_edges():
         pair_spacing([[0.0, np.nan, 2e-9], [UI, 2e-9, 3e-9]], 0.0, 3e-9)
 
 
+# DLL settling
+
+def test_phase_offsets_of_a_known_ring():
+    from pirwave.lane_measure import phase_offsets
+
+    period = 4 * UI
+    base = np.arange(6) * period
+    edges = [base, base + 600e-12, base + 1250e-12, base + 1900e-12]
+    times, offsets = phase_offsets(edges, 0.0, 5 * period + 1950e-12, period)
+    assert times == pytest.approx(base, abs=1e-15)
+    assert offsets == pytest.approx(np.tile([600e-12, 1250e-12, 1900e-12], (6, 1)), abs=1e-15)
+    # the last edge's phase 3 falls after the window, so that row goes
+    times, _ = phase_offsets(edges, 0.0, 5 * period + 1800e-12, period)
+    assert times.size == 5
+
+
+def test_phase_offsets_need_edges():
+    from pirwave.lane_measure import phase_offsets
+
+    with pytest.raises(ValueError):
+        phase_offsets([np.arange(4) * 1e-9], 0.0, 4e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        phase_offsets([[0.0, np.nan], [0.5e-9, 1e-9]], 0.0, 4e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        phase_offsets([[0.0, 2.5e-9], []], 0.0, 4e-9, 2.5e-9)
+
+
+def test_spacing_errors_against_the_last_rows_known_answer():
+    from pirwave.lane_measure import settled_offsets, spacing_errors
+
+    offsets = np.array([[612.0, 1250.0], [603.0, 1246.0], [600.0, 1251.0], [600.0, 1249.0]]) * 1e-12
+    reference = settled_offsets(offsets, 2)
+    assert reference == pytest.approx([600e-12, 1250e-12], abs=1e-16)
+    assert spacing_errors(offsets, reference) == pytest.approx([12e-12, -4e-12, 1e-12, -1e-12], abs=1e-16)
+
+
+@pytest.mark.parametrize("row, worst", [((603.0, 1243.0), -7e-12), ((597.0, 1257.0), 7e-12)])
+def test_spacing_errors_keep_the_worst_phase_with_its_sign(row, worst):
+    from pirwave.lane_measure import spacing_errors
+
+    offsets = np.array([row, (600.0, 1250.0)]) * 1e-12
+    assert spacing_errors(offsets, [600e-12, 1250e-12])[0] == pytest.approx(worst, abs=1e-16)
+
+
+def test_spacing_errors_refuse_bad_input():
+    from pirwave.lane_measure import settled_offsets, spacing_errors
+
+    with pytest.raises(ValueError):
+        settled_offsets(np.ones((3, 2)), 3)
+    with pytest.raises(ValueError):
+        settled_offsets([[1.0, np.nan], [1.0, 1.0], [1.0, 1.0]], 1)
+    with pytest.raises(ValueError):
+        settled_offsets([1.0, 2.0, 3.0], 1)
+    with pytest.raises(ValueError):
+        spacing_errors(np.ones((3, 2)), [1.0, 1.0, 1.0])
+    with pytest.raises(ValueError):
+        spacing_errors(np.ones((3, 2)), [1.0, np.nan])
+    with pytest.raises(ValueError):
+        spacing_errors(np.ones((0, 2)), [1.0, 1.0])
+
+
+def test_settling_time_known_answer():
+    from pirwave.lane_measure import settling_time
+
+    times = np.arange(9) * 2.5e-9
+    errors = np.array([20.0, -9.0, 6.0, 4.0, 3.0, -6.0, 2.0, 1.0, 0.0]) * 1e-12
+    assert settling_time(times, errors, 5e-12) == pytest.approx(15e-9)
+    assert settling_time(times, errors, 10e-12) == pytest.approx(2.5e-9)
+    assert settling_time(times, errors / 10, 5e-12) == 0.0
+
+
+def test_settling_time_refuses_an_unsettled_or_garbled_record():
+    from pirwave.lane_measure import settling_time
+
+    times = np.arange(4) * 1e-9
+    with pytest.raises(ValueError):
+        settling_time(times, [1e-12, 1e-12, 1e-12, 8e-12], 5e-12)
+    with pytest.raises(ValueError):
+        settling_time(times, [1e-12, np.nan, 1e-12, 1e-12], 5e-12)
+    with pytest.raises(ValueError):
+        settling_time(times[:3], [1e-12] * 4, 5e-12)
+    with pytest.raises(ValueError):
+        settling_time(times[::-1], [1e-12] * 4, 5e-12)
+    with pytest.raises(ValueError):
+        settling_time(times, [1e-12] * 4, 0.0)
+
+
 # lane bench progress
 
 @pytest.fixture(scope="module")
@@ -285,7 +372,7 @@ def test_transistor_lane_says_each_step_in_order(lane, tmp_path, monkeypatch, ca
     monkeypatch.setenv("PIRWAVE_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setattr(lane, "neighbour_shift", lambda *args: (3e-12, 30.2))
-    monkeypatch.setattr(lane, "dll_start", lambda *args: ((0.7, 0.65, {}), 6.6))
+    monkeypatch.setattr(lane, "dll_start", lambda *args: (({"vctl_start_v": 0.7}, {}), 6.6))
     monkeypatch.setattr(lane, "clock_state", lambda *args: ({}, 28.3))
 
     def whole_lane(*args):
@@ -459,6 +546,14 @@ def test_last_point_of_a_raw_file_gives_the_node_voltages(lane):
     with pytest.raises(lane.LaneError):
         lane.last_point("ckt = 0.0\n")
 
+
+def test_raw_point_at_a_written_time(lane):
+    assert lane.raw_point(TWO_POINTS, 9.98e-9) == {"ckt": 1.0e-3, "xrk.xseg4.t_5": 1.14, "ref": 0.0}
+    assert lane.raw_point(TWO_POINTS, 1e-8)["ckt"] == 2.0e-3
+    with pytest.raises(lane.LaneError):
+        lane.raw_point(TWO_POINTS, 9.99e-9)
+    with pytest.raises(lane.LaneError):
+        lane.raw_point(TWO_POINTS.rsplit("\n", 3)[0], 1e-8)
 
 def test_first_level_of_a_pwl_source(lane):
     assert lane._first_level("Vkt kts 0 PWL(0 1.14 1e-09 1.14 1.04e-09 0)") == pytest.approx(1.14)

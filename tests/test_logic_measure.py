@@ -4,7 +4,7 @@ import pytest
 
 from tb.measure import (TRAIN_WAIT_US, WAKE_WAIT_US, BitDelay, WordChecker, fields, is_unknown, pack,
                         sideband_errors, span_us, training_figures, unknown_outputs)
-from tb.reference import best_alignment, centre_spans, distance, distance_to_span, widest_centre, windows
+from tb.reference import best_alignment, distance, widest_centre, windows
 
 
 def test_span_in_microseconds():
@@ -147,37 +147,6 @@ def test_widest_window_in_either_order():
 def test_equal_windows_are_all_centres():
     codes = {(p, t) for p in range(4) for t in range(4, 14)}
     assert widest_centre(codes, 24) == [8.5, 32.5, 56.5, 80.5]
-
-
-def test_centre_span_between_the_sure_and_the_possible_window():
-    # N = 24: trims 10..19 of phase 0 always pass, trims 8, 9 and 20 with some patterns
-    sure = {(0, t) for t in range(10, 20)}
-    possible = sure | {(0, 8), (0, 9), (0, 20)}
-    # a measured window starts at 8 to 10 and ends at 19 or 20
-    assert centre_spans(sure, possible, 24) == [(13.5, 15.0)]
-    assert centre_spans(sure, sure, 24) == [(14.5, 14.5)]
-    assert distance_to_span(13, (13.5, 15.0), 24) == 0.5
-    assert distance_to_span(16, (13.5, 15.0), 24) == 1.0
-    assert distance_to_span(14, (13.5, 15.0), 24) == 0.0
-
-
-def test_centre_span_across_the_wrap_and_in_either_order():
-    # phase 3 trims 20..23 and phase 0 trims 0..3 always pass (positions 92..99), trim 4 sometimes
-    sure = {(3, t) for t in range(20, 24)} | {(0, t) for t in range(0, 4)}
-    possible = sure | {(0, 4)}
-    spans = centre_spans(sure, possible, 24)
-    assert spans == [(95.5, 96.0)]
-    assert distance_to_span(0, spans[0], 24) == 0.0
-    assert distance_to_span(95, spans[0], 24) == 0.5
-    # a narrow possible run beside a wide sure one is no candidate
-    narrow = {(2, 5), (2, 6)}
-    assert centre_spans(sure, possible | narrow, 24) == [(95.5, 96.0)]
-    assert centre_spans(set(), set(), 24) == []
-
-
-def test_centre_span_refuses_a_sure_code_that_is_not_possible():
-    with pytest.raises(ValueError):
-        centre_spans({(0, 3)}, {(0, 4)}, 24)
 
 
 def test_alignment_finds_the_offset():

@@ -1,5 +1,6 @@
 module d2d_rx (clk_local, clk_dp, clk_dw, rst_n, dll_lock, rx_bits, rx_data, rx_valid, reg_addr, reg_wdata,
-               reg_we, reg_re, reg_rdata, link_up, busy, phase, trim, sideband, dll_start);
+               reg_we, reg_re, reg_rdata, link_up, busy, phase, trim, sideband, dll_start, cal_reference, cal_scan,
+               cal_code, cal_decision, cal_toggle);
   input clk_local;
   input clk_dp;
   input clk_dw;
@@ -19,4 +20,9 @@ module d2d_rx (clk_local, clk_dp, clk_dw, rst_n, dll_lock, rx_bits, rx_data, rx_
   output [1:0] trim;
   output [1:0] sideband;
   output dll_start;
+  output [1:0] cal_reference;
+  output [1:0] cal_scan;
+  output [1:0] cal_code;
+  input cal_decision;
+  input cal_toggle;
 endmodule

@@ -103,7 +103,7 @@ error rate.
 | dll | lock from start, every detector state | 96.0 ns (slow), 87.4 ns (fast) | sim dll_start slow, fast |
 | dll_stage | vctl for 625 ps | 0.650 V (tt), 0.804 V (slow), 0.558 V (fast) | `make stage` |
 | rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | deskew bench in CI |
-| training logic | local cycles from reset / wake | 1296 of 2000, 140 of 200 | `doc/training.rst`, logic bench |
+| training logic | local cycles from reset (N measured) / wake; N measurement | 1,666 to 1,673 of 2000, 140 of 200; 317 to 325 | `doc/training.rst`, logic bench by hand on the tt, slow and fast tables |
 | d2d_rx | cells at the floorplan (synthesis buffers removed) / after routing, area | 17,324 (15,000 planned, open) / 22,050 cells, 440,065 um2 | CI, flow bench |
 | d2d_tx | cells at the floorplan / after routing, area | 1,876 / 2,846 cells, 61,632 um2 | CI, flow bench |
 | d2d_tx, d2d_rx | worst setup / hold slack at the 2.0 Gb/s clocks (250 and 125 MHz), no row yet | d2d_tx 0.806 / 0.066 ns; d2d_rx -1.342 (slow) / 0.046 ns (open) | CI, flow bench |
