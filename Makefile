@@ -40,7 +40,7 @@ lane-ripple:
 	PIRWAVE_CORNER=tt $(PYTHON) benches/lane.py --ripple --folder build/lane_ripple
 
 # every trim of phase 0 and across into phase 1 on the whole transistor lane, its code stepped as the
-# sweep steps it, beside the model: eight decks side by side, 14,915 CPU-s at slow
+# sweep steps it, beside the model: eight decks side by side, 14,915 CPU-s at slow and 18,067 at tt
 code-scan:
 	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/code_scan.py --folder build/runs/code_scan/$(CORNER)
 

@@ -25,19 +25,19 @@ UI = budget.UI_PS
 
 # Figures quoted from other runs, each with its source. "CI" is the last clean-clone signoff run,
 # whose lane benches carry the drawn pair extracted and the shielded clock (132 bits, no error).
-EYE_SA_PS = {"tt": 567.4, "slow": 535.5, "fast": 587.4}
+EYE_SA_PS = {"tt": 567.5, "slow": 535.5, "fast": 587.4}
 # lane, CI: peak to peak of each SA's clock edge against the data, worst SA
-CLOCK_WANDER_PS = {"tt": 30.6, "slow": 10.1, "fast": 48.4}
+CLOCK_WANDER_PS = {"tt": 7.5, "slow": 12.5, "fast": 8.2}
 # lane, CI: trained code's SA clock edges against the model's for the same code, worst SA
-POSITION_ERROR_PS = {"tt": 6.3, "slow": 6.3, "fast": 7.5}
+POSITION_ERROR_PS = {"tt": 3.6, "slow": 3.9, "fast": 5.6}
 # rx_sa bench, hand runs on the schematic
 SA_APERTURE_PS = {"tt": 18.5, "slow": 26.5, "fast": 14.2}
 # deskew bench, CI: largest trim step
 TRIM_STEP_PS = {"tt": 31.5, "slow": 36.0, "fast": 32.4}
 # dll bench at slow, five mismatch samples, CI, schematic: worst phase error
-DLL_PHASE_ERROR_DEG = 3.27
+DLL_PHASE_ERROR_DEG = 3.26
 # sa_clocks bench at slow, five mismatch samples, CI: worst spread of a lane's four SA clocks at one code
-TRIM_SPREAD_PS = 46.8
+TRIM_SPREAD_PS = 34.3
 # make noise at each corner, schematic pair: rms jitter of one route and of the SA clock path (P3 tap)
 RJ_FS = {"tt": (121.2, 3225.0), "slow": (206.3, 3282.0), "fast": (72.13, 3462.0)}
 

@@ -29,12 +29,11 @@ REPLICA = ROOT / "levels" / "cal_replica.sp"
 SCANS = [(0, 0), (1, 0), (2, 1), (3, 2), (0, 3)]
 
 # Search ranges. t0 reads code 0 first (for the table, and to show the offset is positive), then
-# searches 1..4. t1 searches 16..31, where N of 16 to 32 puts it. t2..t4 search t1 - 2 .. t1 + 2,
-# since the DLL's steps differ by far less than two codes. A flip at the bottom of a range is not
-# pinned by the readings and fails, so a narrow range can't hide a wrong answer.
+# searches 1..4. t1 to t4 each search 16..31, where N of 16 to 32 puts them; under mismatch one
+# boundary can sit two codes from the others. A flip at the bottom of a range is not pinned by the
+# readings and fails, so a narrow range can't hide a wrong answer.
 T0_RANGE = (1, 5)
 T1_RANGE = (16, 32)
-NEAR_T1 = (-2, 3)
 MAX_WINDOWS = 6
 
 # A code is read, and the next one set, this long after the scanned phase's spine edge. The decision
@@ -118,11 +117,7 @@ def control(volts):
             lines += [f"let lo = {T0_RANGE[0]}", f"let hi = {T0_RANGE[1]}", "let new = floor((lo + hi) / 2)",
                       *step(volts)]
         else:
-            if scan == 1:
-                lines += [f"let lo = {T1_RANGE[0]}", f"let hi = {T1_RANGE[1]}"]
-            else:
-                lines += [f"let lo = result1 + {NEAR_T1[0]}", f"let hi = result1 + {NEAR_T1[1]}",
-                          f"if hi gt {ncal.CODES}", f"  let hi = {ncal.CODES}", "end"]
+            lines += [f"let lo = {T1_RANGE[0]}", f"let hi = {T1_RANGE[1]}"]
             lines += ["let new = floor((lo + hi) / 2)"]
             for j, (old, on) in enumerate(zip(selects(scan - 1), selects(scan))):
                 if old != on:
@@ -194,9 +189,7 @@ def _whole(text):
 
 def searches(results):
     """The Search of each scan as the deck runs it; t0's first reading, of code 0, is outside its search."""
-    near = [ncal.Search(results[1] + NEAR_T1[0], min(results[1] + NEAR_T1[1], ncal.CODES))
-            for _ in range(3)]
-    return [ncal.Search(*T0_RANGE), ncal.Search(*T1_RANGE), *near]
+    return [ncal.Search(*T0_RANGE)] + [ncal.Search(*T1_RANGE) for _ in range(4)]
 
 
 def scans(run):

@@ -464,7 +464,7 @@ slice. Every level has ``vdd`` and ``vss`` as its last two pins.
      - out
      - 1
      - analog
-     - replica bias for the 64 trims of the slice
+     - replica bias for the 64 trims of the slice and the calibration replica's two
    * - ``lock``
      - out
      - 1
@@ -644,6 +644,29 @@ as N = round((t1 + t2 + t3 + t4) / 4 - t0), with halves rounded up ("Wake-up and
 "Measurement of N"). The model's replica gives 26 on the tt tables, 23 on the slow and 27 on the
 fast (model, schematic tables). A measurement whose scan never flips, whose result lies outside 16
 to 32 or whose replica clock stops keeps the N there was, sets event 7 and lets training go on.
+
+The replica (``levels/cal_replica.sp``) sits beside the DLL and buffers each spine as a lane does.
+Its reference path (phase select and trim at code 0) and scanned path (phase select and trim at the
+scanned code) end in an SA clock buffer each, and two ``rx_sa`` cells cross-wired as an arbiter
+decide which edge came first. A fixed skew in the reference path keeps the arbiter's offset positive
+and under two steps: 30 to 40 ps at tt, 37 to 54 ps at slow and 11 to 23 ps at fast. The
+``cal_toggle`` output is the scanned clock divided by 16 in four kit flops. With every select low
+the paths carry no edge, but the four spine buffers still switch and draw 88 uW at tt, about
+3.4 fJ a bit of the slice. On transistors the controller's five scans give (``signoff sim
+signoff/pirwave.toml ncal`` by hand, schematic replica on a locked DLL):
+
+======  ===================  ============  ==============================  ================
+corner  t0, t1 to t4         N (replica)   N (rule on the same trim table)  replica step
+======  ===================  ============  ==============================  ================
+tt      2; 29, 29, 28, 28    27            27                               23.5 ps
+slow    2; 25, 25, 25, 25    23            24                               27.0 ps
+fast    1; 29, 29, 29, 29    28            28                               23.1 ps
+======  ===================  ============  ==============================  ================
+
+Under four of the five mismatch samples of ``sa_clocks`` at slow the replica measured 23 or 24,
+with t0 at 1 to 3. Under the fifth it reads 1 from code 16 at the P1 to P2 and P3 to P0 boundaries,
+which would give N = 20; the cause is open. The rule with no offset on the bench's own trim table
+gives the ceiling of steps per UI, so the two differ by at most one step where the replica works.
 
 Status codes
 ~~~~~~~~~~~~
@@ -946,7 +969,7 @@ Rows of the specification
    * - SA clock spread of a lane at trim 31 (the project's own row)
      - at most 80 ps at slow
      -
-     - 10.7 to 46.8 ps, 5 samples
+     - 16.7 to 34.3 ps, 5 samples
      -
      - schematic
      - CI
@@ -1163,18 +1186,18 @@ floorplan are those left once the flow has removed the synthesis buffers.
      - 1.806 / 2.833
      - 0.227 / 0.066
    * - ``d2d_rx``
-     - 17,324
-     - 22,050
-     - 440,065
+     - 18,499
+     - 23,491
+     - 458,566
      - 0
-     - 0.476 / 2.098
-     - 0.181 / 0.046
+     - 0.317 / 2.042
+     - 0.199 / 0.050
 
 ``d2d_rx`` sits in a core of 900 by 900 um. Its lanes keep only line-rate work, and the centring
 runs in the controller one lane after another ("Wake-up and training logic"). It is still above
-the 15,000 cells planned at the floorplan (17,324, open), with the run tracker (232 cells a lane) and the
+the 15,000 cells planned at the floorplan (18,499, open; the measurement of N added 1,175), with the run tracker (232 cells a lane) and the
 marker count (153) its largest parts. At the 2.0 Gb/s clocks (250 and 125 MHz), which no row reads
-yet, ``d2d_tx`` keeps 0.806 ns of setup slack at slow and ``d2d_rx`` misses by 1.342 ns at slow
+yet, ``d2d_tx`` keeps 0.806 ns of setup slack at slow and ``d2d_rx`` misses by 1.320 ns at slow
 ("Logic implementation flow").
 
 Stretch rate of 2.0 Gb/s
@@ -1238,52 +1261,56 @@ budgets are the architecture's, for one run each.
      - Budget
    * - lane (characterisation, the logic on the model, DLL start, whole lane)
      - tt, slow, fast
-     - 1643, 1409, 1988 s (whole lane 1091, 854, 1398 s)
+     - 1890, 1554, 2180 s (whole lane 1299, 964, 1553 s)
      - 1,600 s
    * - lane_stretch (2.0 Gb/s)
      - tt
-     - 1495 s
+     - 1694 s
      - 1,300 s
    * - model (characterisation and the logic on the model)
      - tt, slow, fast
-     - 491, 468, 496 s
+     - 519, 542, 569 s
      - 400 s
    * - dll, one sample
      - slow
-     - 165 to 294 s
+     - 176 to 269 s
      - 250 s
    * - deskew, all 128 codes in one transient
      - tt, slow, fast
-     - 414, 343, 540 s
+     - 461, 371, 608 s
      - 450 s
    * - sa_clocks, one sample
      - slow
-     - 44 to 46 s
+     - 52 to 57 s
      - 40 s
-   * - rx_sa, aperture and trips
+   * - rx_sa, aperture, trips and junction current
      - slow
-     - 62 s
+     - 79 s
      - 60 s
    * - skew, one sample
      - slow
-     - 36 to 42 s
+     - 37 to 45 s
      - 40 s
    * - pair_skew (the pair's own configuration), one sample
      - slow
-     - 36 to 42 s
+     - 38 to 45 s
      - 40 s
-   * - logic, 19 cases
+   * - logic, 25 cases
      - once
-     - 192 s
+     - 321 s
      - 200 s
    * - flow, both tops on 8 threads
      - once
-     - 5,548 s (``d2d_rx`` 5,172, ``d2d_tx`` 376)
+     - 6,462 s (``d2d_rx`` 6,045, ``d2d_tx`` 417)
      - 4,200 s
    * - faults (model at three corners, skew, logic)
      - once
-     - 1,498, 209, 208 s
+     - 1,483, 202, 271 s
      - 1,500 s
+   * - ncal, one run
+     - tt, slow, fast; slow, 5 samples
+     - 80 to 110 s
+     - none yet
    * - dll_start (not in CI, no row uses it)
      - slow, fast
      - 410, 448 s (sim dll_start, before the pair was drawn)
@@ -1292,10 +1319,11 @@ budgets are the architecture's, for one run each.
 Four planted faults rerun their checks in CI and each is caught: the swapped charge pump on the
 model bench at every corner, the surfing inverters at half width on the skew bench's five samples,
 the sweep credit one word late on the logic cases and the open landing via on the pair's LVS. The
-bench runs came to 18,785 CPU-s (18,599 for the slice and 186 for the pair) against 16,000, and the
-whole CI took 2,775 s of wall time on 8 cores against the 35 minutes wanted. The lane bench at fast
+bench runs came to 21,634 CPU-s (21,435 for the slice and 199 for the pair) against 16,000, and the
+whole CI took 3,145 s of wall time on 8 cores against the 35 minutes wanted. The slice's sign-off
+failed on one error there, the calibration replica's fifth mismatch sample, which is an open item. The lane bench at fast
 and the pump fault's model runs after the rows set the wall time, and the flow's 8 threads ran beside
-the lane decks for about ten minutes of it.
+the lane decks.
 
 What is not verified
 --------------------
@@ -1329,12 +1357,12 @@ The items below are open, with the best figure that was run.
 - **Trim bias.** ``vbias`` ripples by 14.8 to 20.6 mV peak to peak with 64 trims on each
   ``dll_bias`` replica, and it sits 105 mV below ``vctl`` at slow (17 mV at tt), so the trim does not
   track the DLL stage as a replica should (deskew bench, schematic).
-- **SA clock spread and ripple.** A lane's four SA clock paths differ by up to 46.8 ps at trim 31 at
+- **SA clock spread and ripple.** A lane's four SA clock paths differ by up to 34.3 ps at trim 31 at
   slow (five samples), against the 20 ps that the margin plan asks, and the SA clock path moves
   1.47 ps/mV with the supply at slow (44 ps for 2 x 15 mV, 20 ps asked).
 - **Logic size and rate.** Both tops route clean and meet setup and hold at slow and fast, but
-  ``d2d_rx`` keeps 17,324 cells at the floorplan against the 15,000 planned, and it misses setup by
-  1.342 ns at slow at the 2.0 Gb/s clocks, which no row reads yet.
+  ``d2d_rx`` keeps 18,499 cells at the floorplan against the 15,000 planned, and it misses setup by
+  1.320 ns at slow at the 2.0 Gb/s clocks, which no row reads yet.
 - **Random jitter on the extracted pair.** The ``.noise`` runs use the schematic repeater pair, and the
   route's own supply sensitivity was not measured.
 - **DLL and deskew on the schematic.** Only the repeater pair is drawn and extracted. The DLL, the
@@ -1346,13 +1374,12 @@ The items below are open, with the best figure that was run.
 - **Model inputs.** The model eye compared with the transistors uses no random jitter, no supply
   noise and no per-SA trim offset. The crossed-corner runs find the SA setup and hold that the model
   takes from the SA deck not valid at the slow corners, where the aperture is wider.
-- **Logic.** The logic bench ran its 19 cases with one seed on the tt tables in CI, and only the
-  training and wake case on the slow and fast tables. Since then N is measured on the calibration
-  replica, and the bench has 25 cases, five of them on the slow tables and one on the fast, which all
-  passed in a run by hand (model and RTL). The replica exists only in the model so far, with a latch
-  offset of 25 ps taken as a design target. The clock-domain crossings are exercised at one
-  ``clk_local`` period and offset, not proven. Whether the 160 ns wait after lock covers the DLL's
-  settling at slow_cold was not checked.
+- **Logic.** The logic bench runs its 25 cases with one seed, five of them on the slow tables and
+  one on the fast, and all passed in the CI run on an idle machine (model and RTL). The model's
+  replica takes a latch offset of 25 ps, at the low end of the 11 to 54 ps that the schematic replica
+  gives over the corners. The clock-domain crossings are exercised at one ``clk_local`` period and
+  offset, not proven. Whether the 160 ns wait after lock covers the DLL's settling at slow_cold was
+  not checked.
 - **Bench cost.** Most benches cost more CPU time than the architecture's budgets in the CI run on
   an idle machine (CPU time, above), the flow (5,548 s against 4,200) and the lane at fast (1,988 s
   against 1,600) most, and CI took 46 minutes against 35.

@@ -1790,3 +1790,17 @@ Reading the replica before its decision settled
       300 ps later, unless it is next to the flip, where the SA resolves an edge pair at its own
       offset (one such reading in three of the five mismatch samples at slow). The controller's
       synchronised readings come many nanoseconds later.
+
+Boundary scans reading 1 from code 16 under one mismatch sample (open)
+   :Symptom: Under the fifth mismatch sample at slow the ``ncal`` bench stopped: the P1 to P2 and
+      P3 to P0 scans read 1 at every code they tried down to 16, the bottom of their search, while
+      t0 = 1, t1 = 26 and t3 = 25 (``signoff sim signoff/pirwave.toml ncal --corner slow --samples 5``
+      by hand). In the clean-clone CI run, when those scans searched only two codes either side of
+      t1, the same sample stopped at code 24. The other four samples measured 23 or 24.
+   :Cause: Not found yet. A 1 at code 16 on a boundary scan means the arbiter saw the reference edge
+      first although the scanned edge led it by about 200 ps, so the arbiter's cross-wired taps or
+      the reading time under that sample's mismatch are the first suspects. The two failing scans are
+      the ones with the reference path on P2 and on P0.
+   :Fix: Open (``pirwave:spec:n_calibration_mismatch`` in the open items). The scans now search the
+      whole of codes 16 to 31, as the controller does, so a wrong flip is not hidden by a narrow
+      range, and the bench stops on a flip at the bottom of its search.

@@ -370,30 +370,38 @@ and the part stands in ``signoff/pending``.
      - Bits are lost after the SA at trim 31 on phase code 0 at slow, a code that training may
        choose.
      - serious
-     - Not built yet: the cause, and a code scan of the receive lane over every trim of a phase and
-       across a phase boundary beside the model's verdict.
-     - Pending (``rx-deck-slow-errors``, ``code-scan``).
+     - The SA's falling decision leaves its SR latch a gate after the rising one, and at slow the
+       retime master closed before it arrived at trim 31. The master now closes on an inverter after
+       the slave opens (design notes). The code scan steps the whole lane deck's code over every
+       trim of phase 0 and into phase 1, eight decks side by side, beside the model's verdict.
+     - ``benches/rx.py`` at slow (0 errors in the trim sweep); ``make code-scan`` at slow and tt
+       (doc/model.rst, Code scan on the transistor lane); the scan at fast pending (``code-scan``).
    * - S4
      - The clock wander at tt and fast is the DLL still settling in the first checked bits, and no
        row looks there.
      - serious
-     - Not built yet: the lane deck starts from the settled DLL of the DLL-alone decks, and the row
-       covers every corner.
-     - Pending (``clock-wander-settled``).
+     - The DLL alone runs until its phases settle and hands every DLL node to the whole deck. What
+       was left was the first dn pulse, which moves the second reference edge early, so the checked
+       window starts a reference period later. The row ``clock_wander`` covers every corner.
+     - Lane bench at tt, slow and fast (row ``clock_wander``); design notes, Lane deck.
    * - S5
      - Training at slow and fast relies on an N that the benches write from the corner's tables.
      - serious
      - Every full training measures N on a calibration replica (``rtl/d2d_rx_cal.sv``), and the model
-       answers for the replica by the same rule; no bench writes N. The replica in transistors is
-       not built yet.
+       answers for the replica by the same rule; no bench writes N. The replica is a level of its
+       own (``levels/cal_replica.sp``), and the ``ncal`` bench runs the controller's five scans on it
+       in transistors.
      - Logic bench ``reset_training``, ``reset_training_slow`` and ``reset_training_fast``; the
-       ``model`` bench at each corner; the transistor replica pending (``n-calibration``).
+       ``model`` bench at each corner; ``ncal`` bench (rows ``n_calibration`` and
+       ``n_calibration_mismatch``).
    * - S6
      - The boosted tail forward-biases the n+ diffusions on it, with no current stated.
      - minor
-     - Not built yet: the ``rx_sa`` bench prints the junction current, and the drawn SA gets a guard
-       ring.
-     - Pending (``sa-boost-hazards``, ``rx_sa-layout``).
+     - The ``rx_sa`` bench prints vt's lowest value and the junctions' peak and mean current at
+       every corner (at most 2.36 nA and 26.5 pA, at slow), and the datasheet states them. The
+       guard ring waits for the drawn SA.
+     - ``rx_sa`` bench, trips part, at the seven corners (doc/rx.rst); pending
+       (``sa-boost-hazards``, ``rx_sa-layout``).
    * - S7
      - Three bench defects: the ``dll`` bench's trims of m=16, the tx deck's 20 to 80 % count at slow,
        and a dlatch setup bisection at fast.
@@ -439,10 +447,10 @@ and the part stands in ``signoff/pending``.
      - Static offsets of the replica's comparator and paths go straight into N.
      - serious
      - A zero scan with both paths on P0 gives the offset's code t0, and the four boundary scans are
-       averaged. Noise is settled by a majority of eight readings. The replica's run under the
-       mismatch samples is not built yet.
+       averaged. Noise is settled by a majority of eight readings. The transistor replica runs
+       under the ``sa_clocks`` mismatch samples.
      - ``tests/test_replica.py`` (the offset cancels, unequal steps average out); logic bench
-       ``replica_flickers``; the mismatch run pending (``n-calibration``).
+       ``replica_flickers``; ``ncal`` bench at slow, five samples (row ``n_calibration_mismatch``).
    * - N2
      - The first code above one UI is a ceiling where the position map needs the nearest N.
      - serious
@@ -461,8 +469,11 @@ and the part stands in ``signoff/pending``.
    * - N4
      - A later checked window breaks the lane deck's CPU budget.
      - minor
-     - Not built yet: the DLL-alone decks settle the loop and hand every DLL node to the whole deck.
-     - Pending (``clock-wander-settled``).
+     - The DLL-alone decks settle the loop and hand every DLL node to the whole deck. The checked
+       window moved by one reference period, 2.5 % of the deck, and the whole deck still costs less
+       than before (775, 1,071 and 1,300 CPU-s at slow, tt and fast in hand runs, against 854,
+       1,091 and 1,398).
+     - Lane bench; the bench fails if the phase spacing at the first checked edge is unsettled.
    * - N5
      - 130 local cycles is too few for a linear scan.
      - minor
@@ -472,6 +483,6 @@ and the part stands in ``signoff/pending``.
    * - N6
      - Many receive lanes on one route end would change the eye being scanned.
      - minor
-     - Not built yet: the code scan is the whole lane deck with its code stepped, split over eight
-       decks.
-     - Pending (``code-scan``).
+     - The code scan is the whole lane deck with its code stepped, split over eight decks, one
+       receive lane on the route end.
+     - ``make code-scan`` at slow and tt; fast pending (``code-scan``).

@@ -354,13 +354,13 @@ final timing with one corner's Liberty, the derate and the flow's SPEF.
      - 1.806, 2.833
      - 0.227, 0.066
    * - ``d2d_rx``
-     - 17,324
-     - 22,050
-     - 440,065
+     - 18,499
+     - 23,491
+     - 458,566
      - 810,000
      - 0
-     - 0.476, 2.098
-     - 0.181, 0.046
+     - 0.317, 2.042
+     - 0.199, 0.050
 
 At the 2.0 Gb/s clocks the same routed tops give these slacks (no row reads them yet).
 
@@ -374,14 +374,14 @@ At the 2.0 Gb/s clocks the same routed tops give these slacks (no row reads them
      - 0.806, 2.083
      - 0.227, 0.066
    * - ``d2d_rx``
-     - -1.342, 1.598
-     - 0.181, 0.046
+     - -1.320, 1.542
+     - 0.199, 0.050
 
-The measurement of N on the calibration replica came after that run. A hand run of ``d2d_rx`` with it
-(Runs, the last row) routes clean with 18,499 cells at the floorplan and 0.317 ns of setup slack at
-slow.
+These figures include the measurement of N on the calibration replica, which added 1,175 cells to
+``d2d_rx`` at the floorplan. Its worst setup path at slow is the datapath reset into a lane's
+history, not the new logic.
 
-``d2d_rx`` misses setup at 2.0 Gb/s at the slow corner by 1.34 ns, on the path from a lane's
+``d2d_rx`` misses setup at 2.0 Gb/s at the slow corner by 1.32 ns, on the path from a lane's
 marker bookkeeping through the word alignment into another lane's ``delay`` register, with 325
 failing endpoints; the rate mode must shorten that path before it can run at 2.0 Gb/s.
 

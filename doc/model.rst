@@ -141,8 +141,9 @@ scanned edge, so it reads 1 when
 
 lies between 0 and half a period, taken round the period. The offset is ``REPLICA_OFFSET_PS``,
 25 ps. It stands for the latch's setup, the two paths' mismatch and the fixed skew in the reference
-path, and is a design target (about one trim step, positive and under three) until the drawn
-replica has a bench of its own. The measured N does not depend on it, only the codes do.
+path. The schematic replica gives 30 to 40 ps at tt, 40 to 54 ps at slow and about 23 ps at fast
+(``ncal`` bench), one to two steps, and the model keeps one figure near the low end. The measured N
+does not depend on it, only the codes do.
 
 The bench calls ``edge`` at every P0 edge while both selects are on, which gives a fresh decision
 and advances the toggle, one change every eight edges (the scanned clock divided by 16). Without P0

@@ -15,7 +15,9 @@ characterised from block simulations at the same corner, and the transistor lane
 through the microbumps and the four repeated segments on the codes that the logic found, without
 error, at the typical, slow and fast corners. The model places every SA's sampling instant within
 7.5 ps of where the transistor lane puts it, so the trained code sits near the eye's centre, and
-the forwarded clock runs on a segment of its own with a grounded line on either side. The surfing repeater pair is drawn (`layout/rep_pair.py`),
+the forwarded clock runs on a segment of its own with a grounded line on either side. The logic
+measures N, the trim steps per UI, on a calibration replica beside the DLL at every full training,
+and a code scan of the transistor lane shows the model's passing codes to be the transistors' own. The surfing repeater pair is drawn (`layout/rep_pair.py`),
 passes the kit's DRC and LVS, and its extracted netlist stands in all sixteen pair places of the lane
 deck; every other block is simulated from its schematic. Both logic tops go through the kit's stock
 OpenROAD flow (`flow/run.py`) in the sign-off, routed with no violation, extracted again with
@@ -48,26 +50,27 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 
 | figure | row and limit | corner | value | from | run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/13, 0/21, 0/23) | extracted pair | CI |
+| PRBS7 bit errors at 1.6 Gb/s on the logic's codes | prbs_typical, prbs_corners, 0 | tt, slow, fast | 0 of 132 bits at each corner (codes 0/13, 1/21, 0/23, N measured 26, 23, 27) | extracted pair | CI |
 | bits compared | prbs_length, at least 127 | tt, slow, fast | 132 | extracted pair | CI |
 | eye width at the SA input | eye_width, at least 344 ps at slow | slow | 535.5 ps (567.4 at tt, 587.4 at fast) | extracted pair | CI |
 | model eye against transistor eye | eye_agreement, at most 20 % | tt, slow, fast | 0.81 %, 1.19 %, 0.08 % (model 562.8, 529.1, 586.9 ps) | model and extracted pair | CI |
 | energy per bit, clock lane and DLL shared over 16 | energy, at most 12 pJ/bit | tt | 4.06 pJ/bit (TX 0.68, TX phase clocks 0.10, repeaters 1.79, RX 1.26, clock share 0.24); 3.86 at slow, 4.50 at fast | extracted pair | CI |
-| wake from idle with retained codes | wake, at most 2 us | tt, slow, fast | 1.40, 1.38, 1.39 us | model | CI (model and lane benches) |
-| training from reset | training, at most 20 us | tt, slow, fast | 13.53, 13.50, 13.52 us | model | CI |
+| wake from idle with retained codes | wake, at most 2 us | tt, slow, fast | 1.41, 1.38, 1.40 us | model | CI (model and lane benches) |
+| training from reset, N measured on the model's replica | training, at most 20 us | tt, slow, fast | 16.77, 16.77, 16.70 us | model | CI |
 | T-to-C skew launched | skew_launched, at least 60 ps | slow, 5 samples | 89.7 to 93.9 ps | extracted pair | CI |
 | T-to-C skew after four pairs | skew, at most 20 ps | slow, 5 samples | 9.1 to 10.0 ps (the same in the pair's own configuration, pair_skew) | extracted pair | CI |
 | DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.55 to 3.27 degrees (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast before the layout and with the former trim load) | schematic | CI |
 | deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, slow, fast | 1004 / 1594 (tt), 1056 / 1651 (slow), 998.5 / 1585.1 (fast) | schematic | CI |
 | largest deskew step | deskew_step, at most 40 ps at slow | slow | 36.0 ps (31.5 at tt, 32.4 at fast) | schematic | CI |
-| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 19 | model (schematic tables) and RTL | CI |
+| logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 25 | model (schematic tables) and RTL | CI |
 | unknown outputs after reset | logic_reset, 0 | once | 0 | RTL in Icarus | CI |
-| SA clock path spread at trim 31 (the project's own row) | sa_clock_spread, at most 80 ps (20 ps wanted, open) | slow, 5 samples | 10.7 to 46.8 ps | schematic | CI |
-| trained code's SA clock edges after the mean data crossing, lane minus model, worst SA (own row) | position_error, -10 to +10 ps | tt, slow, fast | +6.3, +6.3, +7.5 ps; early / late margin 255.4 / 268.2, 258.6 / 255.9, 274.7 / 246.6 ps | model and extracted pair | CI |
-| SA clock wander against the data, peak to peak, worst SA (own row) | clock_wander, at most 20 ps at slow | slow | 10.1 ps (30.6 at tt, 48.4 at fast, no row there) | extracted pair | CI |
+| SA clock path spread at trim 31 (the project's own row) | sa_clock_spread, at most 80 ps (20 ps wanted, open) | slow, 5 samples | 16.7 to 34.3 ps | schematic | CI |
+| trained code's SA clock edges after the mean data crossing, lane minus model, worst SA (own row) | position_error, -10 to +10 ps | tt, slow, fast | +3.6, +3.9, +5.6 ps | model and extracted pair | CI |
+| SA clock wander against the data, peak to peak, worst SA (own row) | clock_wander, at most 20 ps | tt, slow, fast | 7.5, 12.5, 8.2 ps, the DLL handed settled to the whole deck | extracted pair | CI |
+| N measured on the calibration replica in transistors, against the same rule on the bench's own trim table (own rows) | n_calibration, n_calibration_mismatch, within 1 step | tt, slow, fast; slow, 5 samples | 26, 23, 28 against 27, 24, 28; four samples 23 and 24 within a step, the fifth stops on a replica that reads 1 from code 16 at two boundaries (open) | schematic replica | CI |
 | SA aperture, 10 to 90 % (own row) | sa_aperture, at most 30 ps at slow | slow | 26.5 ps (18.5 at tt, 14.2 at fast, 27.5 at worst over the crossings) | schematic | CI, `make rx_sa` by hand at the other corners |
-| PRBS7 bit errors at 2.0 Gb/s, 125 MHz word clock, on the logic's codes | stretch_2g0, 0 (stretch row, gates nothing) | tt | 0 of 132 bits (codes 0/4), eye 442.9 ps, model 435.4 ps, position error +2.9 ps | extracted pair | CI, and sim lane_stretch tt |
-| route violations, setup and hold slack of the logic | flow_violations 0, flow_setup and flow_hold at least 0 ns | slow, fast | d2d_tx: 0 violations, setup 1.806 / 2.833 ns, hold 0.227 / 0.066 ns; d2d_rx: 0 violations, setup 0.476 / 2.098 ns, hold 0.181 / 0.046 ns (slow / fast, 5 % derate) | routed layout, our own extraction | CI |
+| PRBS7 bit errors at 2.0 Gb/s, 125 MHz word clock, on the logic's codes | stretch_2g0, 0 (stretch row, gates nothing) | tt | 0 of 132 bits (codes 2/4), eye 442.9 ps, model 435.4 ps, position error -1.4 ps | extracted pair | CI, and sim lane_stretch tt |
+| route violations, setup and hold slack of the logic | flow_violations 0, flow_setup and flow_hold at least 0 ns | slow, fast | d2d_tx: 0 violations, setup 1.806 / 2.833 ns, hold 0.227 / 0.066 ns; d2d_rx: 0 violations, setup 0.317 / 2.042 ns, hold 0.199 / 0.050 ns (slow / fast, 5 % derate) | routed layout, our own extraction | CI |
 
 ### Link budget
 
@@ -87,6 +90,13 @@ error rate.
 
 ![training trace](doc/plots/training_trace.png)
 
+The code scan (`make code-scan`, `doc/model.rst`, "Code scan on the transistor lane") runs the
+whole transistor lane with its code stepped as the training's sweep steps it, 32 checked bits a code
+over every trim of phase 0 and into phase 1. At slow and tt every code the transistors failed, the model failed too (hand runs,
+schematic blocks); the slow scan is below, with the lane's and the model's verdicts above the bars.
+
+![code scan at slow](doc/plots/code_scan.png)
+
 ### Block figures
 
 | block | figure | value | run |
@@ -104,9 +114,9 @@ error rate.
 | dll_stage | vctl for 625 ps | 0.650 V (tt), 0.804 V (slow), 0.558 V (fast) | `make stage` |
 | rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | deskew bench in CI |
 | training logic | local cycles from reset (N measured) / wake; N measurement | 1,666 to 1,673 of 2000, 140 of 200; 317 to 325 | `doc/training.rst`, logic bench by hand on the tt, slow and fast tables |
-| d2d_rx | cells at the floorplan (synthesis buffers removed) / after routing, area | 17,324 (15,000 planned, open) / 22,050 cells, 440,065 um2 | CI, flow bench |
+| d2d_rx | cells at the floorplan (synthesis buffers removed) / after routing, area | 18,499 (15,000 planned, open; the measurement of N added 1,175) / 23,491 cells, 458,566 um2 | CI, flow bench |
 | d2d_tx | cells at the floorplan / after routing, area | 1,876 / 2,846 cells, 61,632 um2 | CI, flow bench |
-| d2d_tx, d2d_rx | worst setup / hold slack at the 2.0 Gb/s clocks (250 and 125 MHz), no row yet | d2d_tx 0.806 / 0.066 ns; d2d_rx -1.342 (slow) / 0.046 ns (open) | CI, flow bench |
+| d2d_tx, d2d_rx | worst setup / hold slack at the 2.0 Gb/s clocks (250 and 125 MHz), no row yet | d2d_tx 0.806 / 0.066 ns; d2d_rx -1.320 (slow) / 0.050 ns (open) | CI, flow bench |
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
 run by hand on each block's shortest bench and are in `doc/crossed_corners.rst`. The TX driver and
@@ -147,31 +157,30 @@ for one run.
 
 | bench | corner | CPU time, CI | budget |
 |---|---|---|---|
-| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 1643, 1409, 1988 s (whole lane 1091, 854, 1398 s) | 1,600 (over at tt and fast, open) |
-| lane_stretch (2.0 Gb/s) | tt | 1495 s | 1,300 (over, open) |
-| model (characterisation and the logic on the model) | tt, slow, fast | 491, 468, 496 s | 400 (over, open) |
-| dll, one sample | slow | 165 to 294 s | 250 (over in one sample, open) |
-| deskew, all 128 codes in one transient | tt, slow, fast | 414, 343, 540 s | 450 (over at fast, open) |
-| sa_clocks, one sample | slow | 44 to 46 s | 40 (over, open) |
-| rx_sa, aperture and trips | slow | 62 s | 60 (over, open) |
-| skew, one sample | slow | 36 to 42 s | 40 (over in one sample, open) |
-| pair_skew (the pair's own configuration), one sample | slow | 36 to 42 s | 40 (over in one sample, open) |
-| logic, 19 cases | once | 192 s | 200 |
-| flow, both tops, 8 threads | once | 5,548 s (d2d_rx 5,172, d2d_tx 376) | 4,200 (over, open) |
-| faults: model at three corners, skew, logic | - | 1,498, 209, 208 s | 1,500 (over, open) |
+| lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 1890, 1554, 2180 s (whole lane 1299, 964, 1553 s) | 1,600 (over at tt and fast, open) |
+| lane_stretch (2.0 Gb/s) | tt | 1694 s | 1,300 (over, open) |
+| model (characterisation and the logic on the model) | tt, slow, fast | 519, 542, 569 s | 400 (over, open) |
+| ncal (the calibration replica's five scans on a locked DLL) | tt, slow, fast; slow, 5 samples | 110, 90, 96 s; 80 to 101 s (one sample stopped) | none yet |
+| dll, one sample | slow | 176 to 269 s | 250 (over in one sample, open) |
+| deskew, all 128 codes in one transient | tt, slow, fast | 461, 371, 608 s | 450 (over at tt and fast, open) |
+| sa_clocks, one sample | slow | 52 to 57 s | 40 (over, open) |
+| rx_sa, aperture, trips and junction current | slow | 79 s | 60 (over, open) |
+| skew, one sample | slow | 37 to 45 s | 40 (over in two samples, open) |
+| pair_skew (the pair's own configuration), one sample | slow | 38 to 45 s | 40 (over in one sample, open) |
+| logic, 25 cases | once | 321 s | 200 (over, open) |
+| flow, both tops, 8 threads | once | 6,462 s (d2d_rx 6,045, d2d_tx 417) | 4,200 (over, open) |
+| faults: model at three corners, skew, logic | - | 1,483, 202, 271 s | 1,500 (over, open) |
 | dll_start (not in CI, no row uses it) | slow, fast | 410, 448 s (sim dll_start, before the layout) | 700 |
 
-The faults reran their checks after the rows, and the pair's LVS ran under the open landing via. The
-bench runs came to 18,785 CPU-s (18,599 for the slice, 186 for the pair) against 16,000, and
-`.ci/run` took 2,775 s of wall time on 8 cores (526 tests passed; `SIGNOFF PASS` for the slice and
-for the drawn pair, every fault caught), against the 35 minutes wanted (open). At this CPU total 8
-cores need at least 39 minutes however the benches are packed. The critical path is the lane bench
-at fast (1,988 CPU-s, its whole-lane deck alone 1,398) followed by the model runs of the pump fault,
-which start once every row is judged. The flow bench started about 20 minutes in, beside the four
-lane decks, with its 8 threads, and the machine held 10 to 11 runnable threads on 8 cores for about
-ten minutes. Every bench cost 20 to 30 % more CPU time than in the earlier idle-machine run whose
-figures the architecture's budgets come from (the whole-lane decks 659 to 1,083 s there), and the
-share of that due to the flow's threads was not separated.
+The bench runs came to 21,435 CPU-s for the slice and 199 for the pair against 16,000, and `.ci/run`
+took 3,145 s of wall time on 8 cores (647 tests passed; `SIGNOFF FAIL` for the slice on its one
+error, the replica's fifth mismatch sample at slow, which is now an open item; `SIGNOFF PASS` for
+the drawn pair; every fault caught), against the 35 minutes
+wanted (open). At this CPU total 8 cores need at least 45 minutes however the benches are packed.
+The flow bench ran beside the four lane decks with its 8 threads, and the pump fault's model runs
+start once every row is judged. The lane decks cost 20 to 50 % more CPU time here than in hand runs
+beside fewer simulations (775 to 1,300 s), and the share of that due to the flow's threads was not
+separated.
 
 ## Commands
 
@@ -193,7 +202,10 @@ picture) and `make pair` signs the drawn pair off on its own.
 lane at tt with the link budget's supply ripple, `make noise CORNER=c` the random-jitter runs, `make
 budget` the link budget's model runs and plots, `make trace` the training trace alone from the
 logic's own run, and `make flow` both logic tops through the kit's OpenROAD flow (`doc/flow.rst`).
-`make skew|dll|dll_start|deskew|sa_clocks|rx|rx_sa|channel|stage CORNER=tt|slow|fast` runs one bench
+`make code-scan CORNER=c` steps the whole transistor lane's code over every trim of phase 0 and into
+phase 1 on eight decks side by side, beside the model's verdict (15,000 to 18,000 CPU-s a corner,
+`doc/model.rst`, "Code scan on the transistor lane").
+`make skew|dll|dll_start|deskew|sa_clocks|ncal|rx|rx_sa|channel|stage CORNER=tt|slow|fast` runs one bench
 at one corner, `make dll-offsets CORNER=slow` the DLL's release-offset sweep, `make crossed` the leaf
 blocks' benches at the crossed corners, and `make deck DECK=benches/dlatch.sp CORNER=tt` one plain
 deck. `make ci` runs `.ci/run`, which installs what the project uses, runs the tests, runs
@@ -235,6 +247,7 @@ above the leaves are in `levels/` and the interposer segment in `channel/`.
 | route | tin cin ain acin tout cout aout acout vdd vss |
 | rx_lane | inp inn p0..p3 vbias s0..s3 b0..b4 rst q0..q7 clk200 vdd vss |
 | dll | ref start p0 p1 p2 p3 vctl vbias lock vdd vss |
+| cal_replica | p0..p3 vbias r0..r3 s0..s3 b0..b4 decision toggle vdd vss |
 | segment | t_in c_in a_in ac_in t_out c_out a_out ac_out vss |
 
 The training logic is synthesisable SystemVerilog in `rtl/`, one module a file. Its ports, clocks,
@@ -259,7 +272,7 @@ datasheet (`datasheet.rst`), the reviews (`design_review.rst`) and the design fa
 |---|---|
 | cells/ | leaf blocks, hand-written SPICE (cells/gen/ holds the generator of dll_lock) |
 | layout/ | the gdstk script that draws rep_pair |
-| levels/ | tx_lane, route, rx_lane, dll |
+| levels/ | tx_lane, route, rx_lane, dll, cal_replica (the calibration replica on which the logic measures N) |
 | channel/ | the 1 mm segment model and its generator |
 | rtl/ | the training logic, d2d_tx and d2d_rx |
 | tb/ | the cocotb bench of the logic, closed around the link model, and its runner |
