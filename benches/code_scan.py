@@ -117,8 +117,8 @@ def analyse(waves, lead, codes, switches, volts, timing, stop):
     launch = code_scan.launches(read, phases[0], phases, timing.ui)
     sent = lane.sent_bits(stop, timing)
 
-    # Each window counts from the P0 edge that clocks the clk200 edge setting its code. The lead-in
-    # code is checked from half the lane bench's settling, as a check on the deck's start.
+    # Each window counts from the P0 edge that clocks the clk200 edge setting its code. The deck's
+    # first code is checked from half the lane bench's settling, as a check on the deck's start.
     p0 = phases[0]
     clocked = [float(p0[p0 < at][-1]) for at in setting]
     if any(at - edge > timing.period / 2 for at, edge in zip(setting, clocked)):
