@@ -948,7 +948,7 @@ Rows of the specification
    * - DLL phase step error
      - at most 8 degrees at slow
      - 0.65 degrees, nominal devices (sim dll tt)
-     - 0.55 to 3.27 degrees, 5 samples
+     - 0.55 to 3.26 degrees, 5 samples
      - 0.31 degrees, nominal devices (sim dll fast)
      - schematic
      - CI at slow
@@ -1083,21 +1083,20 @@ their runs are in "Link budget", section "Budget". Figures in ps:
      - 3.46
      - ``make noise``, hand runs, schematic pair
    * - eye left
-     - 349.1
-     - 308.4
-     - 358.3
+     - 390.8
+     - 323.3
+     - 415.3
      - ``benches/budget.py`` terms, CI figures
    * - margin against 0.55 UI (344 ps)
-     - +5.4
-     - -35.4
-     - +14.6
+     - +47.1
+     - -20.4
+     - +71.5
      - ``benches/budget.py`` terms, CI figures
 
 The linear sum leaves less than 0.55 UI at slow. The largest sampling terms are the spread of a
-lane's four SA clocks (46.8 ps, worst of five samples at slow), the supply ripple on the clock path
-(25.9, 44.1 and 17.1 ps for +-15 mV) and, at tt and fast, the SA clock wander (30.6 and 48.4 ps;
-10.1 ps at slow). The SA aperture (18.5, 26.5 and 14.2 ps) and the sampling place against the model
-(twice 6.3, 6.3 and 7.5 ps) are within the margin plan. The row of the specification that the slice
+lane's four SA clocks (34.3 ps, worst of five samples at slow) and the supply ripple on the clock
+path (25.4, 44.1 and 16.7 ps for +-15 mV). The SA clock wander is 7.5, 12.5 and 8.2 ps. The SA aperture (18.5, 26.5 and 14.2 ps) and the sampling place against the model
+(twice 3.6, 3.9 and 5.6 ps) are within the margin plan. The row of the specification that the slice
 is held to is the data eye at the SA input, which is met (535.5 ps at slow), and the transistor lane
 with the ripple on every supply carried 132 bits at tt without error, with an eye of 554.1 ps against
 567.4 ps without it (hand runs, schematic pair, before the shield). From the model's bathtub the

@@ -33,24 +33,24 @@ tables of ``make budget`` (run on the same cells), and the rows are those of ``t
      - fast
      - Source
    * - Data eye closure at the SA input (launch spread, ISI, aggressor crosstalk, T/C skew)
-     - 57.6
+     - 57.5
      - 89.5
      - 37.6
-     - lane bench, CI, extracted pair (eye 567.4 / 535.5 / 587.4 ps)
+     - lane bench, CI, extracted pair (eye 567.5 / 535.5 / 587.4 ps)
    * - Sampling clock wander against the data (peak to peak, worst SA)
-     - 30.6
-     - 10.1
-     - 48.4
+     - 7.5
+     - 12.5
+     - 8.2
      - lane bench, CI, extracted pair
    * - Sampling place, lane against model (twice the position error)
-     - 12.6
-     - 12.6
-     - 15.0
-     - lane bench, CI, extracted pair (+6.3 / +6.3 / +7.5 ps)
-   * - DLL phase error (3.27 degrees)
-     - 22.7
-     - 22.7
-     - 22.7
+     - 7.2
+     - 7.8
+     - 11.2
+     - lane bench, CI, extracted pair (+3.6 / +3.9 / +5.6 ps)
+   * - DLL phase error (3.26 degrees)
+     - 22.6
+     - 22.6
+     - 22.6
      - dll bench at slow, 5 mismatch samples, CI, schematic
    * - Trim quantisation (half the largest step)
      - 15.8
@@ -58,9 +58,9 @@ tables of ``make budget`` (run on the same cells), and the rows are those of ``t
      - 16.2
      - deskew bench, CI, schematic
    * - Trim mismatch (spread of a lane's four SA clocks)
-     - 46.8
-     - 46.8
-     - 46.8
+     - 34.3
+     - 34.3
+     - 34.3
      - sa_clocks bench at slow, 5 mismatch samples, CI, schematic
    * - SA aperture
      - 18.5
@@ -68,14 +68,14 @@ tables of ``make budget`` (run on the same cells), and the rows are those of ``t
      - 14.2
      - rx_sa bench, CI at slow and hand runs, schematic
    * - Supply ripple on the clock path (2 x 15 mV x sensitivity)
-     - 25.9
+     - 25.4
      - 44.1
-     - 17.1
+     - 16.7
      - model tables of ``make budget``, trim deck, schematic
    * - **Deterministic, linear sum**
-     - **230.4**
-     - **270.3**
-     - **218.0**
+     - **188.7**
+     - **255.3**
+     - **161.0**
      -
    * - Random jitter, sigma (two routes and the clock path, RSS)
      - 3.23
@@ -88,44 +88,39 @@ tables of ``make budget`` (run on the same cells), and the rows are those of ``t
      - **48.7**
      -
    * - **Total closure**
-     - **275.9**
-     - **316.6**
-     - **266.7**
+     - **234.2**
+     - **301.7**
+     - **209.7**
      -
    * - Eye left
-     - 349.1
-     - 308.4
-     - 358.3
+     - 390.8
+     - 323.3
+     - 415.3
      -
    * - **Margin against 0.55 UI (344 ps)**
-     - **+5.4**
-     - **-35.4**
-     - **+14.6**
+     - **+47.1**
+     - **-20.4**
+     - **+71.5**
      -
 
 With every term at its worst and added linearly, the eye left is above 0.55 UI at tt and fast and
-35.4 ps short at slow (-100.6 ps before the shield, the mended model and the boosted SA, with
-centred sampling assumed). The two terms that miss their targets in the architecture's margin plan
-are the trim mismatch (46.8 ps against 20) and the ripple on the clock path (44.1 ps against 20);
-met together they would give +15.5 ps at slow. The other sampling terms meet theirs: the clock
-wander (10.1 ps against 20), the sampling place (12.6 ps against 20) and the aperture (26.5 ps
-against 30). At tt and fast the clock wander is larger than at slow (30.6 and 48.4 ps) and enters
-between P0 and the SA clocks (P0 wanders 9.3 and 12.2 ps there). The trim mismatch and the DLL
-phase error are the worst of five samples at slow (the DLL's from the ``dll`` bench with the slice's
-loads, 3.27 degrees, where the former load of m=16 gave 3.19 and the margins 0.6 ps more), used at every corner because those benches run
-at slow only, and the random jitter integrates flicker noise from 1 kHz with no credit for the
-DLL's loop. The specification's eye row is the data eye at the SA input, which is met (535.5 ps at
-slow in CI).
+20.4 ps short at slow. The two terms that miss their targets in the architecture's margin plan are
+the trim mismatch (34.3 ps against 20) and the ripple on the clock path (44.1 ps against 20); met
+together they would give +18.0 ps at slow. The other sampling terms meet theirs: the clock wander
+(7.5, 12.5 and 8.2 ps against 20, now settled at every corner), the sampling place (7.8 ps at slow
+against 20) and the aperture (26.5 ps against 30). The trim mismatch and the DLL phase error are the
+worst of five samples at slow (the DLL's from the ``dll`` bench with the slice's loads and the
+calibration replica's, 3.26 degrees), used at every corner because those benches run at slow only,
+and the random jitter integrates flicker noise from 1 kHz with no credit for the DLL's loop. The
+specification's eye row is the data eye at the SA input, which is met (535.5 ps at slow in CI).
 
 The budget was not computed at the crossed corners, because the lane has not run there, so no
 data eye, wander or sampling place of its own exists for them.
 
-``make budget`` itself (run on the cells of the CI run, with the lane figures of the hand runs that
-preceded it: eye 567.6 / 535.4 / 587.4 ps, wander 29.4 / 10.9 / 48.1 ps, position error -2.4 / -3.5
-/ +4.7 ps, spread 46.4 ps) gave margins of +15.6, -29.7 and +21.4 ps. The table above replaces
-those lane figures with the CI run's, through the same ``terms_for``, on the tables of that run.
+``make budget`` was run by hand on the committed cells with the CI run's lane, DLL and spread
+figures (run ``integrate/budget``, 1,160 CPU-s), and the table above is its output.
 
-The supply term uses the model's ``trim_supply_ps_per_mv`` (0.863, 1.470 and 0.569 ps/mV), which
+The supply term uses the model's ``trim_supply_ps_per_mv`` (0.845, 1.470 and 0.557 ps/mV), which
 covers the phase select, trim and SA clock buffer. The route's own supply sensitivity was not
 measured and is left out. The forwarded clock crosses the same kind of route, so a slow change of
 supply moves data and clock alike, but the ripple steps every 250 ps, which is not slow against the

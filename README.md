@@ -59,7 +59,7 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 | training from reset, N measured on the model's replica | training, at most 20 us | tt, slow, fast | 16.77, 16.77, 16.70 us | model | CI |
 | T-to-C skew launched | skew_launched, at least 60 ps | slow, 5 samples | 89.7 to 93.9 ps | extracted pair | CI |
 | T-to-C skew after four pairs | skew, at most 20 ps | slow, 5 samples | 9.1 to 10.0 ps (the same in the pair's own configuration, pair_skew) | extracted pair | CI |
-| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.55 to 3.27 degrees (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast before the layout and with the former trim load) | schematic | CI |
+| DLL phase step error | dll_phase, at most 8 degrees at slow | slow, 5 samples | 0.55 to 3.26 degrees with the calibration replica's load (0.65 at tt, 0.31 at fast, nominal devices, sim dll tt and fast before the layout and with the former trim load) | schematic | CI |
 | deskew range early / late | deskew_early, deskew_late, at least 625 ps | tt, slow, fast | 1004 / 1594 (tt), 1056 / 1651 (slow), 998.5 / 1585.1 (fast) | schematic | CI |
 | largest deskew step | deskew_step, at most 40 ps at slow | slow | 36.0 ps (31.5 at tt, 32.4 at fast) | schematic | CI |
 | logic cases failed / run | logic_bench, 0; logic_cases, at least 4 | once | 0 of 25 | model (schematic tables) and RTL | CI |
@@ -77,10 +77,11 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 The link budget (`doc/link_budget.rst`, `make budget`) adds every sampling-side term at its worst to
 the data eye that the transistor lane measured, with the lane's own clock wander and sampling place
 (CI), random jitter from `.noise` runs (3.2 to 3.5 ps rms, mostly the SA clock path) and a stated
-supply ripple of +-15 mV on every supply. The linear sum leaves 349.1 / 308.4 / 358.3 ps of the UI
-at tt / slow / fast, against 0.55 UI (344 ps), so the margin is +5.4 / -35.4 / +14.6 ps (open at
-slow). The two terms over the margin plan are the spread of a lane's four SA clocks (46.8 ps) and
-the ripple on the clock path (44.1 ps at slow), each against 20 ps. With the ripple on every supply
+supply ripple of +-15 mV on every supply. The linear sum leaves 390.8 / 323.3 / 415.3 ps of the UI
+at tt / slow / fast, against 0.55 UI (344 ps), so the margin is +47.1 / -20.4 / +71.5 ps (open at
+slow; `make budget` by hand on the CI run's figures). The two terms over the margin plan are the
+spread of a lane's four SA clocks (34.3 ps) and the ripple on the clock path (44.1 ps at slow), each
+against 20 ps. With the ripple on every supply
 the transistor lane at tt still carried 132 bits without error, its eye 554.1 ps against 567.4 ps
 (`make lane-ripple`, hand runs, schematic pair, before the shield). The model's bathtub, below, is an
 estimate with the jitter and ripple that it assumes, and the 132-bit transistor runs prove no low
