@@ -281,4 +281,5 @@ if __name__ == "__main__":
         sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else None))
     except (spice.SpiceError, RuntimeError, ValueError, OSError) as error:
         print(f"deskew bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.spent():.1f}")  # what the runs before the failure spent
         sys.exit(1)

@@ -277,6 +277,7 @@ def main():
         settled = abs(values["drift"]) < DRIFT and abs(values["dprev"]) < DRIFT
     except (spice.SpiceError, RuntimeError, ValueError, KeyError) as error:
         print(f"dll bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.spent():.1f}")  # what the runs before the failure spent
         return 1
 
     print(f"phase_error_deg = {phase.worst(steps):.2f}")

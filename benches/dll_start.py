@@ -180,6 +180,7 @@ def main():
         ok = sweep(bench) if args.sweep else cases(bench)
     except (spice.SpiceError, ValueError, KeyError) as error:
         print(f"dll_start bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.spent():.1f}")  # what the runs before the failure spent
         return 1
     print(f"cpu_s = {bench.cpu:.1f}")
     if not ok:

@@ -1056,4 +1056,5 @@ if __name__ == "__main__":
         main()
     except (RuntimeError, ValueError, OSError, KeyError, ImportError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
+        print(f"cpu_s = {spice.spent():.1f}")  # what the runs before the failure spent
         sys.exit(1)

@@ -36,14 +36,14 @@ T0_RANGE = (1, 5)
 T1_RANGE = (16, 32)
 MAX_WINDOWS = 6
 
-# A code is read, and the next one set, this long after the scanned phase's spine edge. The decision
-# is valid about 350 ps after the scanned SA edge at slow (the taps, the SA and its NAND latch), and
-# that edge comes up to 1.87 ns after the spine edge at code 31, so the reading waits 2.4 ns; the
-# next cycle's decision changes no earlier than 3.1 ns. A cell switched off while its node is high
-# leaves charge that moves the next edge by up to 66 ps, and at the top codes at slow no moment of
-# the cycle is free of it, so a code that switches a cell off is read on the second edge after the
-# change. A code that only switches cells on is read on the next edge. A change of selects waits
-# two edges.
+# A code is read, and the next one set, this long after the scanned phase's spine edge. On a clear
+# win the decision is valid about 465 ps after the later SA clock edge at slow (the tap, a NAND3, the
+# NAND latch and its buffer), and the scanned edge comes up to 1.87 ns after the spine edge at code
+# 31, so the reading waits 2.4 ns; each reading is checked to hold for HOLD after it. A cell
+# switched off while its node is high leaves charge that moves the next edge by up to 66 ps, and at
+# the top codes at slow no moment of the cycle is free of it, so a code that switches a cell off is
+# read on the second edge after the change. A code that only switches cells on is read on the next
+# edge. A change of selects waits two edges.
 READ = 2.4e-9
 # a decision that still moves this long after its reading was resolving when read
 HOLD = 300e-12
@@ -375,4 +375,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SpiceError, RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"ncal bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.spent():.1f}")  # what the runs before the failure spent
         sys.exit(1)

@@ -448,6 +448,7 @@ def main():
             cpu += spice.cpu_seconds(log)
     except (spice.SpiceError, ValueError, LookupError, OSError) as problem:
         print(f"rx_sa bench failed: {problem}", file=sys.stderr)
+        print(f"cpu_s = {spice.spent():.1f}")  # what the runs before the failure spent
         return 1
     figures["cpu_s"] = cpu
     # the junction currents run from fA when cold to nA when hot, so they keep significant digits

@@ -120,4 +120,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SpiceError, RuntimeError, ValueError, OSError) as error:
         print(f"sa_clocks bench failed: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.spent():.1f}")  # what the runs before the failure spent
         sys.exit(1)

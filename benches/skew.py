@@ -148,6 +148,7 @@ def main():
         figures = run(schematic_cells=cells)
     except (spice.SpiceError, ValueError, OSError) as problem:
         print(f"skew bench failed: {problem}", file=sys.stderr)
+        print(f"cpu_s = {spice.spent():.1f}")  # what the runs before the failure spent
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")

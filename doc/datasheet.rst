@@ -647,26 +647,27 @@ to 32 or whose replica clock stops keeps the N there was, sets event 7 and lets 
 
 The replica (``levels/cal_replica.sp``) sits beside the DLL and buffers each spine as a lane does.
 Its reference path (phase select and trim at code 0) and scanned path (phase select and trim at the
-scanned code) end in an SA clock buffer each, and two ``rx_sa`` cells cross-wired as an arbiter
-decide which edge came first. A fixed skew in the reference path keeps the arbiter's offset positive
-and under two steps: 30 to 40 ps at tt, 37 to 54 ps at slow and 11 to 23 ps at fast. The
-``cal_toggle`` output is the scanned clock divided by 16 in four kit flops. With every select low
-the paths carry no edge, but the four spine buffers still switch and draw 88 uW at tt, about
-3.4 fJ a bit of the slice. On transistors the controller's five scans give (``signoff sim
-signoff/pirwave.toml ncal`` by hand, schematic replica on a locked DLL):
+scanned code) end in an SA clock buffer and an ``rx_sa`` each, as a lane's SA clock paths do. Two
+inverters tap each SA clock, and an arbiter of two cross-coupled kit NAND2s says which tap rose
+first; a kit NAND latch, set or reset through two NAND3s while both taps are high, holds the answer
+for the cycle. A fixed skew in the reference tap keeps the offset positive and under three steps:
+35 ps at tt and fast and 38 to 64 ps at slow. The decision comes about 465 ps after the later SA
+clock edge at slow on a clear win. The ``cal_toggle`` output is the scanned clock divided by 16 in
+four kit flops. With every select low the paths carry no edge, but the four spine buffers still
+switch and draw 88 uW at tt, about 3.4 fJ a bit of the slice. On transistors the controller's five
+scans give (``signoff sim signoff/pirwave.toml ncal`` by hand, schematic replica on a locked DLL):
 
 ======  ===================  ============  ==============================  ================
 corner  t0, t1 to t4         N (replica)   N (rule on the same trim table)  replica step
 ======  ===================  ============  ==============================  ================
-tt      2; 29, 29, 28, 28    27            27                               23.5 ps
-slow    2; 25, 25, 25, 25    23            24                               27.0 ps
-fast    1; 29, 29, 29, 29    28            28                               23.1 ps
+tt      2; 29, 29, 29, 29    27            27                               23.5 ps
+slow    3; 26, 26, 26, 26    23            24                               27.1 ps
+fast    2; 29, 29, 29, 29    27            28                               23.1 ps
 ======  ===================  ============  ==============================  ================
 
-Under four of the five mismatch samples of ``sa_clocks`` at slow the replica measured 23 or 24,
-with t0 at 1 to 3. Under the fifth it reads 1 from code 16 at the P1 to P2 and P3 to P0 boundaries,
-which would give N = 20; the cause is open. The rule with no offset on the bench's own trim table
-gives the ceiling of steps per UI, so the two differ by at most one step where the replica works.
+Under each of the five mismatch samples of ``sa_clocks`` at slow the replica measured 23, with t0
+at 2 or 3 and the boundaries at 24 to 26, against 23 or 24 by the rule. The rule with no offset on
+the bench's own trim table gives the ceiling of steps per UI, so the two differ by at most one step.
 
 Status codes
 ~~~~~~~~~~~~

@@ -1791,16 +1791,27 @@ Reading the replica before its decision settled
       offset (one such reading in three of the five mismatch samples at slow). The controller's
       synchronised readings come many nanoseconds later.
 
-Boundary scans reading 1 from code 16 under one mismatch sample (open)
+Boundary scans reading 1 from code 16 under one mismatch sample
    :Symptom: Under the fifth mismatch sample at slow the ``ncal`` bench stopped: the P1 to P2 and
       P3 to P0 scans read 1 at every code they tried down to 16, the bottom of their search, while
       t0 = 1, t1 = 26 and t3 = 25 (``signoff sim signoff/pirwave.toml ncal --corner slow --samples 5``
       by hand). In the clean-clone CI run, when those scans searched only two codes either side of
       t1, the same sample stopped at code 24. The other four samples measured 23 or 24.
-   :Cause: Not found yet. A 1 at code 16 on a boundary scan means the arbiter saw the reference edge
-      first although the scanned edge led it by about 200 ps, so the arbiter's cross-wired taps or
-      the reading time under that sample's mismatch are the first suspects. The two failing scans are
-      the ones with the reference path on P2 and on P0.
-   :Fix: Open (``pirwave:spec:n_calibration_mismatch`` in the open items). The scans now search the
-      whole of codes 16 to 31, as the controller does, so a wrong flip is not hidden by a narrow
-      range, and the bench stops on a flip at the bottom of its search.
+   :Cause: The arbiter was two ``rx_sa`` cells clocked by the two SA clocks, with the clock taps on
+      their inputs. The SA's boost takes its tail to -0.5 V at slow within 75 ps of its clock edge,
+      while both taps are still low, so the input pair conducts with its gates at 0 V and draws the
+      latch to mid-rail (outp and outn near 0.6 V) before either tap rises. In the failing scans
+      the latch then stalled on the first tap alone and decided for the second, reading 1 with the
+      scanned edge 169 ps ahead (node voltages of the sample's own deck, rerun by hand with the SA's
+      internal nodes saved).
+   :Fix: The arbiter is now two cross-coupled kit NAND2s on the taps, and a kit NAND latch, set or
+      reset through two NAND3s while both taps are high, holds the winner for the cycle; the two
+      ``rx_sa`` stay on the SA clocks as a lane's load, with their inputs held apart. A first try
+      that captured the arbiter in a kit flop on the later tap read 0 everywhere: the flop needs
+      more than 100 ps of setup at tt, and the arbiter had settled only 60 to 100 ps before the
+      capture. A second try with inverters between the arbiter and the NAND3s gave the decision
+      544 ps after the later SA clock edge under that sample, too late for the bench's reading at code 28;
+      the loser's own arbiter output now marks the winner, and the decision comes 465 ps after that
+      edge on a clear win (slow, schematic). ``signoff sim signoff/pirwave.toml ncal``: N = 27, 23,
+      27 at tt, slow and fast and 23 under each of the five samples at slow, -1 to 0 steps from the
+      rule; the offset is 35 ps at tt and fast and 38 to 64 ps at slow.

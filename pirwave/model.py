@@ -509,9 +509,9 @@ class ClockModel:
 
 # The replica latch reads 1 when the reference path's edge leads the scanned path's by more than
 # this. It is the sum of the arbiter's own skew, the two paths' mismatch and a fixed skew in the
-# reference path. The ncal bench puts it at 30 to 40 ps at tt, 40 to 54 ps at slow and about 23 ps
-# at fast on the schematic replica (one to two steps); the model keeps one figure near the low
-# end, which moves t0 and every boundary scan alike and so leaves N within a step.
+# reference tap. The ncal bench puts it at 35 ps at tt and fast and 38 to 64 ps at slow on the
+# schematic replica (one and a half to two and a half steps); the model keeps one figure below
+# these, which moves t0 and every boundary scan alike and so leaves N within a step.
 REPLICA_OFFSET_PS = 25.0
 # the toggle is the scanned clock divided by 16, so it changes every 8 edges
 REPLICA_EDGES_PER_TOGGLE = 8

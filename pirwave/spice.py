@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -137,6 +138,16 @@ FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
+# CPU seconds of every ngspice run of this process, so a bench that fails still prints what it spent
+_spent = [0.0]
+_spent_lock = threading.Lock()
+
+
+def spent():
+    """CPU seconds (user and system) of every ngspice run that run() has made in this process."""
+    return _spent[0]
+
+
 def run(title, body, folder, name="deck", schematic_cells=()):
     """Write TITLE, the header, the cells and BODY to FOLDER/NAME.sp, run ngspice, and return the log text.
 
@@ -151,6 +162,8 @@ def run(title, body, folder, name="deck", schematic_cells=()):
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         code, cpu = run_child(["ngspice", "-b", deck.name], folder, out, _environment(folder))
+        with _spent_lock:
+            _spent[0] += cpu
         out.write(CPU_FORMAT.format(cpu) + "\n")
     text = log.read_text(errors="replace")
     if code != 0:

@@ -47,3 +47,18 @@ def test_exit_code_of_the_child(tmp_path):
         assert code == 3
         code, _ = run_child([sys.executable, "-c", "pass"], tmp_path, out, None)
         assert code == 0
+
+
+def test_a_failed_run_still_counts_in_spent(tmp_path, monkeypatch):
+    # a bench that fails prints spice.spent(), so the CPU of a deck that ngspice ended with an error counts
+    from pirwave import spice
+    results = iter([(0, 2.5), (1, 0.75)])
+    monkeypatch.setattr(spice, "run_child", lambda *args: next(results))
+    monkeypatch.setattr(spice, "header", lambda folder: tmp_path / "header.spice")
+    monkeypatch.setattr(spice, "netlist", lambda folder, cells=(): tmp_path / "cells.spice")
+    before = spice.spent()
+    spice.run("title", "", tmp_path, "first")
+    assert spice.spent() - before == pytest.approx(2.5)
+    with pytest.raises(SpiceError):
+        spice.run("title", "", tmp_path, "second")
+    assert spice.spent() - before == pytest.approx(3.25)

@@ -67,7 +67,7 @@ clone, and `signoff sim signoff/pirwave.toml BENCH --corner C` is written as "si
 | SA clock path spread at trim 31 (the project's own row) | sa_clock_spread, at most 80 ps (20 ps wanted, open) | slow, 5 samples | 16.7 to 34.3 ps | schematic | CI |
 | trained code's SA clock edges after the mean data crossing, lane minus model, worst SA (own row) | position_error, -10 to +10 ps | tt, slow, fast | +3.6, +3.9, +5.6 ps | model and extracted pair | CI |
 | SA clock wander against the data, peak to peak, worst SA (own row) | clock_wander, at most 20 ps | tt, slow, fast | 7.5, 12.5, 8.2 ps, the DLL handed settled to the whole deck | extracted pair | CI |
-| N measured on the calibration replica in transistors, against the same rule on the bench's own trim table (own rows) | n_calibration, n_calibration_mismatch, within 1 step | tt, slow, fast; slow, 5 samples | 26, 23, 28 against 27, 24, 28; four samples 23 and 24 within a step, the fifth stops on a replica that reads 1 from code 16 at two boundaries (open) | schematic replica | CI |
+| N measured on the calibration replica in transistors, against the same rule on the bench's own trim table (own rows) | n_calibration, n_calibration_mismatch, within 1 step | tt, slow, fast; slow, 5 samples | 27, 23, 27 against 27, 24, 28; each of the five samples 23 against 23 or 24 (signoff sim by hand) | schematic replica | CI |
 | SA aperture, 10 to 90 % (own row) | sa_aperture, at most 30 ps at slow | slow | 26.5 ps (18.5 at tt, 14.2 at fast, 27.5 at worst over the crossings) | schematic | CI, `make rx_sa` by hand at the other corners |
 | PRBS7 bit errors at 2.0 Gb/s, 125 MHz word clock, on the logic's codes | stretch_2g0, 0 (stretch row, gates nothing) | tt | 0 of 132 bits (codes 2/4), eye 442.9 ps, model 435.4 ps, position error -1.4 ps | extracted pair | CI, and sim lane_stretch tt |
 | route violations, setup and hold slack of the logic | flow_violations 0, flow_setup and flow_hold at least 0 ns | slow, fast | d2d_tx: 0 violations, setup 1.806 / 2.833 ns, hold 0.227 / 0.066 ns; d2d_rx: 0 violations, setup 0.317 / 2.042 ns, hold 0.199 / 0.050 ns (slow / fast, 5 % derate) | routed layout, our own extraction | CI |
@@ -161,7 +161,7 @@ for one run.
 | lane (characterisation, the logic on the model, DLL start, whole lane) | tt, slow, fast | 1890, 1554, 2180 s (whole lane 1299, 964, 1553 s) | 1,600 (over at tt and fast, open) |
 | lane_stretch (2.0 Gb/s) | tt | 1694 s | 1,300 (over, open) |
 | model (characterisation and the logic on the model) | tt, slow, fast | 519, 542, 569 s | 400 (over, open) |
-| ncal (the calibration replica's five scans on a locked DLL) | tt, slow, fast; slow, 5 samples | 110, 90, 96 s; 80 to 101 s (one sample stopped) | none yet |
+| ncal (the calibration replica's five scans on a locked DLL) | tt, slow, fast; slow, 5 samples | 97, 89, 102 s; 79 to 92 s (signoff sim by hand) | none yet |
 | dll, one sample | slow | 176 to 269 s | 250 (over in one sample, open) |
 | deskew, all 128 codes in one transient | tt, slow, fast | 461, 371, 608 s | 450 (over at tt and fast, open) |
 | sa_clocks, one sample | slow | 52 to 57 s | 40 (over, open) |
