@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: layout layout-png pair test lane model logic skew dll dll_start dll-offsets deskew sa_clocks ncal rx_sa channel rx stage logical-effort deck crossed lint flow stretch lane-ripple code-scan noise budget trace signoff ci clean
+.PHONY: layout layout-png pair test lane model logic skew dll dll_start dll-offsets deskew sa_clocks ncal rx_sa channel rx stage logical-effort deck crossed lint flow stretch stretch-corners lane-crossed lane-ripple code-scan noise budget trace signoff ci clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -40,9 +40,11 @@ lane-ripple:
 	PIRWAVE_CORNER=tt $(PYTHON) benches/lane.py --ripple --folder build/lane_ripple
 
 # every trim of phase 0 and across into phase 1 on the whole transistor lane, its code stepped as the
-# sweep steps it, beside the model: eight decks side by side, 14,915 CPU-s at slow and 18,067 at tt
+# sweep steps it, beside the model: eight decks side by side (DECKS), 14,915 CPU-s at slow and 18,067 at
+# tt, and 22,107 at fast on six
+DECKS ?= 8
 code-scan:
-	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/code_scan.py --folder build/runs/code_scan/$(CORNER)
+	PIRWAVE_CORNER=$(CORNER) $(PYTHON) benches/code_scan.py --folder build/runs/code_scan/$(CORNER) --decks $(DECKS)
 
 # random jitter: .noise of the repeater chain and the SA clock path, e.g. make noise CORNER=slow
 noise:
@@ -91,6 +93,29 @@ crossed:
 	  echo "== $$corner skew"; PIRWAVE_CORNER=$$corner $(PYTHON) benches/skew.py || status=1; \
 	  echo "== $$corner rx_sa"; PIRWAVE_CORNER=$$corner $(PYTHON) benches/rx_sa.py --folder $$dir/rx_sa || status=1; \
 	done; exit $$status
+
+# the whole lane bench once at each crossed corner, side by side, a log each under LANE_RUNS
+LANE_RUNS ?= build/runs/lane_crossed
+lane-crossed:
+	@mkdir -p $(LANE_RUNS); status=0; pids=""; \
+	for corner in $(CROSSED); do \
+	  echo "lane at $$corner: $(LANE_RUNS)/$$corner.log"; \
+	  PIRWAVE_CORNER=$$corner $(PYTHON) benches/lane.py --folder $(LANE_RUNS)/$$corner > $(LANE_RUNS)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CROSSED); do echo "== $$corner"; cat $(LANE_RUNS)/$$corner.log; done; exit $$status
+
+# the lane at 2.0 Gb/s at slow and fast, side by side (lane_stretch runs at tt in CI)
+STRETCH_CORNERS ?= slow fast
+STRETCH_RUNS ?= build/runs/stretch
+stretch-corners:
+	@mkdir -p $(STRETCH_RUNS); status=0; pids=""; \
+	for corner in $(STRETCH_CORNERS); do \
+	  echo "lane at 2.0 Gb/s at $$corner: $(STRETCH_RUNS)/$$corner.log"; \
+	  PIRWAVE_CORNER=$$corner $(PYTHON) benches/lane.py --rate 2.0 --folder $(STRETCH_RUNS)/$$corner > $(STRETCH_RUNS)/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(STRETCH_CORNERS); do echo "== $$corner"; cat $(STRETCH_RUNS)/$$corner.log; done; exit $$status
 
 # training logic: Icarus compiles both tops, Yosys reads each with no error, latch or loop
 lint:

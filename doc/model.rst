@@ -589,6 +589,13 @@ phase 0 trims 0, 1 and 26 to 28 and phase 1 trims 0 and 1, which sample on the s
 scan took 18,067 CPU-s (445 for the model, 114 for the start decks and 2,161 to 2,207 for each deck
 of five codes).
 
+At fast (run ``code_scan/fast``, N = 27, 44 codes, six decks side by side with ``--decks 6``) every
+code that the lane failed, the model failed too. The lane fails phase 0 trim 9 and phase 1 trim 9,
+with 7 and 5 errors in 32 bits, where the model gives 44 of 380. The model also fails trim 10 of
+both phases (20 and 22 of 380) where the lane had none, so its window is again a code narrower than
+the transistors'. That scan took 22,107 CPU-s (409 for the model, 107 for the start decks and 3,451
+to 3,860 for each deck of seven or eight codes), 4,353 s of wall time beside other runs.
+
 .. figure:: plots/code_scan.png
 
    Bits checked and errors on every code of the slow scan in sweep order, with the lane's and the

@@ -93,7 +93,7 @@ error rate.
 
 The code scan (`make code-scan`, `doc/model.rst`, "Code scan on the transistor lane") runs the
 whole transistor lane with its code stepped as the training's sweep steps it, 32 checked bits a code
-over every trim of phase 0 and into phase 1. At slow and tt every code the transistors failed, the model failed too (hand runs,
+over every trim of phase 0 and into phase 1. At slow, tt and fast every code the transistors failed, the model failed too (hand runs,
 schematic blocks); the slow scan is below, with the lane's and the model's verdicts above the bars.
 
 ![code scan at slow](doc/plots/code_scan.png)
