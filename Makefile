@@ -92,6 +92,7 @@ crossed:
 	  done; \
 	  echo "== $$corner skew"; PIRWAVE_CORNER=$$corner $(PYTHON) benches/skew.py || status=1; \
 	  echo "== $$corner rx_sa"; PIRWAVE_CORNER=$$corner $(PYTHON) benches/rx_sa.py --folder $$dir/rx_sa || status=1; \
+	  echo "== $$corner clkbuf_duty"; PIRWAVE_CORNER=$$corner $(PYTHON) benches/clkbuf_duty.py || status=1; \
 	done; exit $$status
 
 # the whole lane bench once at each crossed corner, side by side, a log each under LANE_RUNS

@@ -2,12 +2,15 @@
 .subckt dll_pd ref fb start up dn vdd vss
 
 * arm: set by the first fb edge after start, so the next ref edge pairs with it
+* Every stack node that both its devices leave off while start is high gets a small restoring device
+* (Xapk, Xupk, Xdpk, Xbk, Xrk, Xsuk). With leakage alone the operating point was not found at slow_cold.
 Xap1 a1 fb vdd vdd sg13_lv_pmos w=0.5u l=0.13u         ; precharge, same as the dn side
 Xap2 an start a1 vdd sg13_lv_pmos w=0.5u l=0.13u       ; series with the start block
 Xapr an start vss vss sg13_lv_nmos w=0.3u l=0.13u      ; clear: small, no contention
 Xapq1 aqb an vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; output pull-up
 Xapq2 aqb fb a2 vss sg13_lv_nmos w=0.4u l=0.13u        ; stacked pull-down, clock
 Xapq3 a2 an vss vss sg13_lv_nmos w=0.4u l=0.13u        ; stacked pull-down, data
+Xapk a2 an vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; small: ties the stack node high while an is low
 Xaop arm aqb vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; output inverter: one gate load
 Xaon arm aqb vss vss sg13_lv_nmos w=0.3u l=0.13u       ; output inverter
 
@@ -18,6 +21,7 @@ Xupr un rstu vss vss sg13_lv_nmos w=0.6u l=0.13u       ; reset pull-down, fast c
 Xupq1 uqb un vdd vdd sg13_lv_pmos w=1u l=0.13u         ; output pull-up
 Xupq2 uqb ref u2 vss sg13_lv_nmos w=0.8u l=0.13u       ; stacked pull-down, clock
 Xupq3 u2 un vss vss sg13_lv_nmos w=0.8u l=0.13u        ; stacked pull-down, data
+Xupk u2 un vdd vdd sg13_lv_pmos w=0.3u l=0.13u         ; small: ties the stack node high while un is low
 Xuop up uqb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; output inverter: pump switch and reset gate
 Xuon up uqb vss vss sg13_lv_nmos w=0.6u l=0.13u        ; output inverter
 
@@ -28,6 +32,7 @@ Xdpr dnn rstd vss vss sg13_lv_nmos w=0.6u l=0.13u      ; same as up
 Xdpq1 dqb dnn vdd vdd sg13_lv_pmos w=1u l=0.13u        ; same as up
 Xdpq2 dqb fb d2 vss sg13_lv_nmos w=0.8u l=0.13u        ; same as up
 Xdpq3 d2 dnn vss vss sg13_lv_nmos w=0.8u l=0.13u       ; same as up
+Xdpk d2 dnn vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; same as up
 Xdop dn dqb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; same as up
 Xdon dn dqb vss vss sg13_lv_nmos w=0.6u l=0.13u        ; same as up
 
@@ -38,12 +43,14 @@ Xrdn rdm ref vss vss sg13_lv_nmos w=0.4u l=0.13u       ; as Xapq2
 * both set: nor of the inverted outputs
 Xbp1 b1 uqb vdd vdd sg13_lv_pmos w=1u l=0.13u          ; series pull-up, twice width
 Xbp2 both dqb b1 vdd sg13_lv_pmos w=1u l=0.13u         ; series pull-up
+Xbk b1 uqb vss vss sg13_lv_nmos w=0.15u l=0.13u        ; minimum: ties the stack node low while uqb is high
 Xbn1 both uqb vss vss sg13_lv_nmos w=0.3u l=0.13u      ; minimum
 Xbn2 both dqb vss vss sg13_lv_nmos w=0.3u l=0.13u      ; minimum
 
 * rstb = nor(both, start)
 Xrp1 r1 start vdd vdd sg13_lv_pmos w=1u l=0.13u        ; series pull-up, twice width
 Xrp2 rstb both r1 vdd sg13_lv_pmos w=1u l=0.13u        ; series pull-up
+Xrk r1 start vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum: ties the stack node low while start is high
 Xrn1 rstb both vss vss sg13_lv_nmos w=0.4u l=0.13u     ; drives two gates
 Xrn2 rstb start vss vss sg13_lv_nmos w=0.4u l=0.13u    ; start path
 
@@ -52,6 +59,7 @@ Xsup rstu rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; matches the dn inverter
 Xsua rstu arm vdd vdd sg13_lv_pmos w=0.6u l=0.13u      ; arm path
 Xsun1 rstu rstb s1 vss sg13_lv_nmos w=0.8u l=0.13u     ; stacked, twice the inverter
 Xsun2 s1 arm vss vss sg13_lv_nmos w=0.8u l=0.13u       ; stacked
+Xsuk s1 arm vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; small: ties the stack node high while arm is low
 
 * dn reset: inverter of rstb
 Xsdp rstd rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u     ; same rise as the nand

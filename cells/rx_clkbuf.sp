@@ -6,12 +6,12 @@ Xn1 bias ckt ns vss sg13_lv_nmos w=2u l=0.13u          ; input pair, 2 um: about
 Xn2 o ckc ns vss sg13_lv_nmos w=2u l=0.13u             ; matched to Xn1
 Xp1 bias ckt ps vdd sg13_lv_pmos w=4u l=0.13u          ; twice the nmos pair for a mid-rail crossing
 Xp2 o ckc ps vdd sg13_lv_pmos w=4u l=0.13u             ; matched to Xp1
-Xnt ns bias vss vss sg13_lv_nmos w=4u l=0.13u          ; tail, twice the pair
-Xpt ps bias vdd vdd sg13_lv_pmos w=8u l=0.13u          ; tail, twice the pair
+Xnt ns bias vss vss sg13_lv_nmos w=12u l=0.13u         ; tail, 3x the pair: the self-bias swings only 0.36 to 0.72 V at slow_cold
+Xpt ps bias vdd vdd sg13_lv_pmos w=12u l=0.13u         ; tail, as wide as Xnt: a wider pmos tail delays the rise of o at slow_cold
 
 * restore rails and drive the DLL reference input
 Xi1p oa o vdd vdd sg13_lv_pmos w=1.5u l=0.13u          ; small load on the pair output
-Xi1n oa o vss vss sg13_lv_nmos w=0.8u l=0.13u          ; small load on the pair output
+Xi1n oa o vss vss sg13_lv_nmos w=1.5u l=0.13u          ; as wide as Xi1p: oa falls as fast as it rises on the pair's slow edges
 Xi2p ck oa vdd vdd sg13_lv_pmos w=4u l=0.13u           ; fan-out 3
 Xi2n ck oa vss vss sg13_lv_nmos w=2u l=0.13u           ; fan-out 3
 

@@ -45,12 +45,15 @@ The receive clocking is not part of ``make crossed``. Its benches are run by han
 for example ``PIRWAVE_CORNER=slow_cold python3 benches/dll.py``, and each writes its header under the
 crossing's name with its models, supply and temperature. The stage characterisation is
 ``benches/stage_char.py``, the loaded DLL ``benches/dll.py`` (nominal devices), the start-up
-``benches/dll_start.py`` and the deskew ``benches/deskew.py``. The duty cycle of ``rx_clkbuf`` has no
-bench of its own, so it comes from a short deck run by hand and not kept in the repository. T and C
-come from 400 MHz sources with 40 ps edges through 100 ohm, an ``sg13g2_buf_2`` and an ``sg13g2_buf_8``
-each, into 150 fF, as in the DLL benches, and ``ck`` drives the DLL's reference input (an
-``sg13g2_inv_1`` into an ``sg13g2_inv_4``). The duty cycle is the high share at vdd/2 averaged over
-three periods after the first two, in 12.5 ns of transient (about 2 CPU-s).
+``benches/dll_start.py`` and the deskew ``benches/deskew.py``. The duty cycle of ``rx_clkbuf`` comes
+from ``benches/clkbuf_duty.py``, which ``make crossed`` runs and CI runs at tt, slow and fast. T and
+C come from 400 MHz sources with 40 ps edges through 100 ohm, an ``sg13g2_buf_2`` and an
+``sg13g2_buf_8`` each, into 150 fF, as in the DLL benches, and ``ck`` drives the DLL's reference
+input (an ``sg13g2_inv_1`` into an ``sg13g2_inv_4``). The duty cycle is the high share at vdd/2 over
+three periods after the first two, in 12.5 ns of transient (about 1 CPU-s).
+
+The whole lane bench runs at the crossings with ``make lane-crossed`` (four lane runs side by side,
+a log each under ``build/runs/lane_crossed``).
 
 Results
 -------
@@ -305,6 +308,14 @@ figures at slow and fast are those of the DLL document (``signoff sim signoff/pi
      - 6.26 deg, 47.2 ns
      - 3.78 deg, 48.5 ns
    * - rx_clkbuf, duty cycle into the DLL reference (50 +- 3 %)
+     - 50.33 %
+     - 50.40 %
+     - 50.25 %
+     - 49.58 %
+     - 50.30 %
+     - 50.40 %
+     - 50.26 %
+   * - same, before the tail change
      - 49.2 %
      - 48.7 %
      - 49.6 %
@@ -336,14 +347,14 @@ figures at slow and fast are those of the DLL document (``signoff sim signoff/pi
      - 575 ps (missed), 0.531
      - 710 ps, 0.597
      - 759 ps, 0.594
-   * - lane
+   * - lane (``make lane-crossed``, before the rx_clkbuf tail change)
      - not run here
      - not run here
      - not run here
-     - not run here
-     - not run here
-     - not run here
-     - not run here
+     - no figure: the model's route decks find no operating point
+     - no figure: stopped at the DLL settling check (-5.4 ps against 5)
+     - no result recorded
+     - no result recorded
 
 Findings
 --------
@@ -387,7 +398,7 @@ page) first shortened the aperture to 45.0 ps at slow, 44.5 ps at slow_bcs and 6
 slow_cold, which still missed, because with ss transistors the input pair at 0.57 V of common mode
 is close to its threshold, most of all in the cold. The boosted tail of the present cell takes the
 pair's source below vss while it decides, and meets the aperture at every corner and crossing
-(first rows of the table). The lane was not run at the crossings.
+(first rows of the table).
 
 Two decks were mended after these runs. The tx deck's count of 20-80 % edges started while the
 edge into bit 0 was still rising when the launch delay nears 590 ps (slow and slow_cold), so it
@@ -456,3 +467,22 @@ through the DLL's loads and the deskew bench, and the DLL's sampled rows only at
 The SA offset sigma was not run either, because it needs mismatch samples and the crossed
 corners are hand runs without them. ``tx_sel2`` and ``tx_mux4`` have no bench of their own and are
 judged through the tx deck.
+
+The duty cycle of ``rx_clkbuf`` missed at slow_cold (44.6 %) because the self-biased pair's edges
+were slow and unequal in the cold. Its tails are now 12 um each and its first inverter 1.5 / 1.5 um,
+and ``benches/clkbuf_duty.py`` gives 49.58 to 50.40 % at all seven corners (``PIRWAVE_CORNER=CORNER
+python3 benches/clkbuf_duty.py`` at the crossings and ``signoff sim signoff/pirwave.toml
+clkbuf_duty`` at the locked corners, schematic). The design notes give the cause and fix.
+
+The lane bench was run at the crossings by ``make lane-crossed`` on the design before that change
+(schematic, with the drawn pair extracted), and none of the runs gave bits or an eye. At slow_cold
+the model's characterisation stops because its route deck and its clock route deck find no
+operating point. The TX latches in those decks hold their state at the operating point and are
+bistable there: a shunt of 1e11 or 1e13 ohm gives opposite latch states, the TX alone and the route
+alone converge, and so does the deck with either TX lane removed, while a nodeset on each latch and
+a run without the KLU solver do not help. At fast_hot_low the model trained the lane to phase 0,
+trim 20, and the bench stopped at its check of the DLL's settling: the phase spacing at the first
+checked edge (16.59 ns) was 5.4 ps off against the 5 ps allowed, with the DLL alone settled at
+16.5 ns (1,287 CPU-s, the whole deck 840 of them). The runs at slow_bcs and fast_wcs left no
+result.
+

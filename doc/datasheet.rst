@@ -1333,10 +1333,13 @@ The items below are open, with the best figure that was run.
 - **Crossed corners.** Each leaf block's shortest bench, the DLL and the deskew were also run by hand
   at four crossings ("Crossed corners"), which are slow_cold (ss with worst-case passives, 1.14 V, -40 C), fast_hot_low (ff
   with best-case passives, 1.14 V, 125 C), slow_bcs (ss with best-case passives, 1.14 V, 125 C) and
-  fast_wcs (ff with worst-case passives, 1.26 V, -40 C). The lane bench and the SA clock paths were
-  not run there. Three results miss. The deskew at fast_hot_low reaches only 301 ps early and 274 ps
-  late with a 55.3 ps step, because the trim spans 575 ps there. The duty cycle of ``rx_clkbuf`` is
-  44.6 % at slow_cold against 50 +- 3 %. The ``dll_start`` bench finds no operating point at
+  fast_wcs (ff with worst-case passives, 1.26 V, -40 C). The SA clock paths were not run there, and
+  the lane bench gave no bits there (``make lane-crossed``, before the ``rx_clkbuf`` change below):
+  the model's route decks find no operating point at slow_cold, and at fast_hot_low the bench stopped
+  at its check of the DLL's settling. Two results miss. The deskew at fast_hot_low reaches only 301 ps early and 274 ps
+  late with a 55.3 ps step, because the trim spans 575 ps there. The duty cycle of ``rx_clkbuf``,
+  44.6 % at slow_cold before its tails were widened, is 49.58 to 50.40 % at all seven corners
+  (``benches/clkbuf_duty.py``, schematic). The ``dll_start`` bench finds no operating point at
   slow_cold, so it has no lock figure there (with a 1 Tohm shunt on every node, added only to find
   the cause, the loop locked in 138.5 ns).
 - **SA boost.** ``rx_sa`` meets its aperture by taking the tail's source to about -0.3 V while it

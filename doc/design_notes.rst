@@ -1109,30 +1109,37 @@ First checked SA clocks early after the first dn pulse
 Receive clocking at the crossed corners
 ---------------------------------------
 
-rx_clkbuf duty cycle at slow_cold (open)
-   :Symptom: The duty cycle at the output of ``rx_clkbuf`` is 44.6 % at slow_cold (ss, wcs, 1.14 V,
+rx_clkbuf duty cycle at slow_cold
+   :Symptom: The duty cycle at the output of ``rx_clkbuf`` was 44.6 % at slow_cold (ss, wcs, 1.14 V,
       -40 C), against the 50 +- 3 % of its budget, and 48.7 to 49.6 % at tt, slow, fast and the other
-      three crossings. This comes from a hand deck with T and C driven as in the DLL benches (kit
-      buffers, 150 fF) and ``ck`` loaded by the DLL's reference input, schematic.
-   :Cause: The pair's output is 46.9 % high at slow_cold, and the first inverter (1.5 / 0.8 um) takes
-      off 2.1 points more, the second 0.3. The self-bias swings only 0.39 to 0.78 V there (0.28 to
-      0.95 V at tt), so the pair's output edges are slow and unequal, and the first inverter's PMOS is
-      the weaker side with ss transistors in the cold.
-   :Fix: Needs a change to ``rx_clkbuf`` that balances the output edges at ss and -40 C without moving
-      tt and ff, for example a stronger first inverter with its trip point set at the pair's
-      crossing, or more drive in the pair, and then the duty cycle again at all seven corners.
+      three crossings (a hand deck with T and C driven as in the DLL benches, schematic).
+   :Cause: The pair's output was 46.9 % high at slow_cold, and the first inverter (1.5 / 0.8 um) took
+      off 2.1 points more. The self-bias swings only 0.39 to 0.78 V there (0.28 to 0.95 V at tt), so
+      with 4 and 8 um tails the pair's output edges were slow and unequal, and the first inverter's
+      narrow NMOS made its falling edge the slower one.
+   :Fix: Both tails are 12 um (3x the pair), which steepens the pair's edges in the cold, and the
+      first inverter is 1.5 / 1.5 um. The buffer has its own bench now (``benches/clkbuf_duty.py``,
+      about 1 CPU-s, in CI at tt, slow and fast and in ``make crossed``): the duty cycle is 50.33,
+      50.40 and 50.25 % at tt, slow and fast, and 49.58, 50.30, 50.40 and 50.26 % at slow_cold,
+      fast_hot_low, slow_bcs and fast_wcs. The wider tails also shorten the buffer's delay from T
+      (168.6 ps at tt against 189.9 before, 237.7 against 269.1 at slow, 331.3 against 443.4 at
+      slow_cold), which the model takes from its own characterisation.
 
 dll_start without an operating point at slow_cold (open)
-   :Symptom: ``PIRWAVE_CORNER=slow_cold python3 benches/dll_start.py`` stops in its first case
-      (detector clear): the operating point fails and every node is NaN. The loaded ``dll`` case and
-      the stage chain run at slow_cold.
+   :Symptom: ``PIRWAVE_CORNER=slow_cold python3 benches/dll_start.py`` stops in its detector-clear
+      case: the operating point fails and every node is NaN. The loaded ``dll`` case and the stage
+      chain run at slow_cold.
    :Cause: Not found. Gmin stepping, source stepping, gmin at 1e-10, raised iteration limits and the
       running detector state forced by ``.ic`` all fail. With ``.option rshunt=1e12`` in the header
-      the operating point converges by dynamic gmin stepping and all four cases pass (lock at
-      138.5 ns, ``lock_ok`` = 1), so the loop itself works there.
-   :Fix: Needs the bench (or its header) to give the clear case a converging start at slow_cold, for
-      example a 1 Tohm shunt or a nodeset on the node that has no DC path in the cold, found first,
-      and then the bench again at slow_cold.
+      the operating point converges and all four cases pass (lock at 138.5 ns, ``lock_ok`` = 1), so
+      the loop itself works there. Six stack nodes of ``dll_pd`` were left floating by both their
+      devices while ``start`` is high, so each now has a small restoring device that is off whenever
+      its stack conducts (Xapk, Xupk, Xdpk, Xsuk, Xbk, Xrk). With them the bench still stops in
+      its clear case at slow_cold (``lock_clear_3``, after dynamic gmin, true gmin and source
+      stepping fail), so those nodes were not what held the operating point apart.
+   :Fix: Needs the node that holds the operating point apart in the cold to be found (a DC sweep of
+      temperature that stops where the solution jumps, for example), and then the bench again at
+      slow_cold.
 
 Deskew gaps between phases at fast_hot_low (open)
    :Symptom: ``PIRWAVE_CORNER=fast_hot_low python3 benches/deskew.py`` (ff, bcs, 1.14 V, 125 C,

@@ -117,7 +117,12 @@ Clock buffer
 It switches where T and C cross, so a rise-to-fall difference that the two lines share moves both output
 edges the same way and leaves the duty cycle alone. With T and C driven through kit buffers and 150 fF
 bump loads, the duty cycle at its output was 48.3 % with no skew between the lines, and 48.2 to 49.1 %
-with 30 to 60 ps of skew either way (the input itself was 48.9 %).
+with 30 to 60 ps of skew either way (the input itself was 48.9 %). Those figures are from the first
+sizing. The tails are now 12 um each, three times the pair, because the self-bias swings only 0.36
+to 0.72 V at slow and cold and the pair's edges were slow and unequal there, and the first inverter
+is 1.5 / 1.5 um. ``benches/clkbuf_duty.py`` (in CI at tt, slow and fast, row ``clkbuf_duty``, 47 to
+53 %) gives 50.33, 50.40 and 50.25 % at tt, slow and fast and 49.58 % at slow and cold, schematic,
+with a delay from T of 168.6 ps at tt and 237.7 ps at slow.
 
 Benches
 -------

@@ -111,6 +111,7 @@ schematic blocks); the slow scan is below, with the lane's and the model's verdi
 | rep_pair | area, extracted wiring capacitance | 264.88 um2, 36.95 fF | signoff run signoff/rep_pair.toml |
 | rx_lane | retime slack over trims 24 to 31, worst SA | 239 ps at trim 31 (slow) | `benches/rx.py` at slow |
 | rx_sa | aperture; offset sigma of 32 SAs (seed 1) | 18.5 ps (tt), 26.5 ps (slow), 14.2 ps (fast); 7.8 to 9.3 mV over the corners and crossings (schematic) | `make rx_sa`, and CI at slow |
+| rx_clkbuf | duty cycle into the DLL reference; delay from T | 50.33 % (tt), 50.40 % (slow), 50.25 % (fast), 49.58 to 50.40 % at the crossings; 168.6 ps (tt), 237.7 ps (slow) (schematic) | sim clkbuf_duty, and CI at tt, slow and fast |
 | dll | lock from start, every detector state | 96.0 ns (slow), 87.4 ns (fast) | sim dll_start slow, fast |
 | dll_stage | vctl for 625 ps | 0.650 V (tt), 0.804 V (slow), 0.558 V (fast) | `make stage` |
 | rx_trim | span over 31 steps | 713 ps (tt), 822 ps (slow), 693 ps (fast; budget 700, open) | deskew bench in CI |
@@ -121,10 +122,14 @@ schematic blocks); the slow scan is below, with the lane's and the model's verdi
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were
 run by hand on each block's shortest bench and are in `doc/crossed_corners.rst`. The TX driver and
-the SA's latch were mended there. Three misses stand in `signoff/pending`: the deskew at fast and hot
-with a low supply (the trim spans 575 ps, so the phases leave 274 to 301 ps of range and a 55 ps
-step), the forwarded-clock buffer's duty cycle at slow and cold (44.6 %), and the `dll_start` deck,
-which finds no operating point at slow and cold. The lane itself was not run at the crossings.
+the SA's latch were mended there, and so was the forwarded-clock buffer, whose duty cycle was 44.6 %
+at slow and cold and is now 49.58 to 50.40 % at all seven corners (`benches/clkbuf_duty.py`, in CI at
+tt, slow and fast). Two misses stand in `signoff/pending`: the deskew at fast and hot with a low
+supply (the trim spans 575 ps, so the phases leave 274 to 301 ps of range and a 55 ps step), and the
+`dll_start` deck, which finds no operating point at slow and cold. `make lane-crossed` ran the lane
+at the crossings before the buffer change and gave no bits there: the model's route decks find no
+operating point at slow and cold, and at fast and hot with a low supply the bench stopped at its
+check of the DLL's settling (5.4 ps against 5).
 
 ### Repeater pair layout
 
