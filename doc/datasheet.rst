@@ -26,7 +26,7 @@ Features
 - quarter-rate TX with a domino 4:1 multiplexer on four 400 MHz phases
 - four SAs a lane on a four-phase DLL that is shared by the slice, with a phase select and a 5-bit
   trim on every SA clock for a deskew range of more than 1 UI either way
-- training from reset in about 13 us and wake from idle with retained codes in about 1.4 us (link
+- training from reset in about 17 us and wake from idle with retained codes in about 1.4 us (link
   model), with time-outs on every wait so that a stopped forwarded clock never hangs the logic
 - PRBS7 generator and checker on every lane, an eight-word framing sequence for word alignment, and
   a counter-word verify across all 256 bits
@@ -806,12 +806,11 @@ Times
 ~~~~~
 
 The times come from the link model, with the real ``d2d_tx`` and ``d2d_rx`` in Icarus under cocotb
-and the model's tables characterised from block simulations at the same corner, in the ``model`` and
-``lane`` benches of the CI run. Each is counted to ``link_up``, training from the training request
-that follows the write of the corner's N and wake from the wake request. These CI figures predate
-the measurement of N on chip. With it, training from reset needs no write of N and takes 16.77,
-16.77 and 16.70 us on the tt, slow and fast tables in the logic bench (model, a run by hand), 317
-to 325 local cycles of it for the measurement, and wake is unchanged at 1.41 us on the tt tables.
+and the model's tables characterised from block simulations at the same corner. Each is counted to
+``link_up``. Training is counted from the release of ``rst_n``, with N measured on the model's
+replica (317 to 325 local cycles of it), in the logic bench's ``reset_training`` cases on the tt,
+slow and fast tables. Wake is counted from the wake request, in the ``model`` and ``lane`` benches
+of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -823,11 +822,11 @@ to 325 local cycles of it for the measurement, and wake is unchanged at 1.41 us 
      - Limit of the specification
      - From
    * - training from reset
-     - 13.53 us
-     - 13.50 us
-     - 13.52 us
+     - 16.77 us
+     - 16.77 us
+     - 16.70 us
      - 20 us
-     - model, CI
+     - logic bench, model
    * - wake from idle with retained codes
      - 1.40 us
      - 1.38 us
